@@ -1,0 +1,44 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := fdbuf cmfb bias rtune tuneamp
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+GENERATED := hp_network lpl_network lph_network tuning_string
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists generated filter check test signoff plots clean
+
+all: netlists filter
+
+netlists: $(NETLISTS) generated
+
+# xschem needs its own folder under HOME, and runs started together can cut a netlist short, so they run one at a time
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
+
+.NOTPARALLEL: $(NETLISTS)
+
+generated:
+	@mkdir -p build/generated
+	$(PYTHON) model/synthesis.py build/generated > build/generated/synthesis.txt
+	$(PYTHON) -m aarband.tapstring build/generated/tuning_string.spice
+
+filter: netlists
+	$(PYTHON) benches/ac.py
+	$(PYTHON) benches/plot.py build/run/ac_trimmed.data build/plots
+
+check: netlists test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
+
+plots: filter
+	cp build/plots/*.png doc/plots/
+
+clean:
+	rm -rf build

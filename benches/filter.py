@@ -1,0 +1,124 @@
+"""Runs the whole filter in ngspice for the command benches, at the corner that signoff sets."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from aarband import measure, trim  # noqa: E402
+
+LEAVES = ["fdbuf", "cmfb", "bias", "rtune", "tuneamp"]
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+def folder():
+    path = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header():
+    """The corner's models and parameters: signoff's header, or the typical corner for a plain run."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    pdk = os.environ["PDK_ROOT"]
+    leaves = "".join(f'.include "{ROOT}/build/xschem/{leaf}.spice"\n' for leaf in LEAVES)
+    return f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt\n.temp 27\n.param vdd=1.8\n{leaves}'
+
+
+def environment():
+    """A plain run gets the same start-up file as signoff's runs: one thread and the kit's HSPICE compatibility."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return dict(os.environ)
+    init = folder() / "init"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(init))
+
+
+STEADY = "vdd vdd 0 dc {vdd}\nibench vdd ibias dc 10u"
+
+
+def deck(title, body, code, temp=None, supply=STEADY):
+    lines = [f"* {title}", header()]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += [f'.include "{ROOT}/spice/aarband.spice"', f".param code={code}", f'.include "{ROOT}/benches/fixture.sp"', supply, body, ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(name, text, minutes=20):
+    path = folder() / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=environment(), capture_output=True, text=True,
+                          timeout=minutes * 60)
+    log = done.stdout + done.stderr
+    (folder() / f"{name}.log").write_text(log)
+    found = ERRORS.search(log)
+    if done.returncode != 0 or found:
+        raise RuntimeError(f"ngspice failed in {name}: {found[0].strip() if found else f'exit {done.returncode}'}; see {path.parent / name}.log")
+    return log
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+AC_BODY = """vsig sig 0 dc 0 ac 1
+.control
+op
+let vtune_rest = v(xdut.vtune)
+let vcm_rest = v(xdut.vcm)
+print vtune_rest vcm_rest
+ac dec 200 100k 100meg
+let gain = vdb(outp, outn)
+wrdata {data} gain
+.endc
+"""
+
+
+def response(name, code, temp=None):
+    """Frequency and differential gain in dB of the whole filter, and its printed operating point."""
+    data = folder() / f"{name}.data"
+    log = simulate(name, deck(f"aarband ac at code {code}", AC_BODY.format(data=data), code, temp))
+    freq, gain = measure.read_columns(data, 2)
+    return freq, gain, log
+
+
+def trimmed(temp=None):
+    """The production trim: one measurement at code 16, then the code that the ratio table gives."""
+    freq, gain, _ = response("ac_code16", 16, temp)
+    untrimmed = measure.bandpass(freq, gain)
+    return trim.code_for(untrimmed["fc_mhz"]), untrimmed
+
+
+SWING_NODES = ["xdut.hpp", "xdut.hpn", "xdut.lplp", "xdut.lpln", "outp", "outn"] + [
+    f"xdut.{section}.{node}" for section in ("xhp", "xlpl", "xlph") for node in ("bufp", "bufn", "xnet.ap", "xnet.an")]
+PROBE_FET = "m.xdut.xhp.xnet.xr2p_0_0.{fet}.msky130_fd_pr__nfet_01v8"
+
+OVERDRIVE_BODY = """vsig sig 0 dc 0 ac 1
+.control
+op
+let vov_rest = @{fet}[vgs] - @{fet}[vth]
+print vov_rest
+ac lin 1 {freq} {freq}
+let out = mag(v(outp, outn))
+print out
+{prints}
+.endc
+"""
+
+
+def overdrive(code, fc_mhz, output_vpp, fet="xm1"):
+    """The least triode overdrive of the tuning FETs over the swing: the rest value less the largest node amplitude."""
+    prints = "\n".join(f"let swing{index} = mag(v({node}))\nprint swing{index}" for index, node in enumerate(SWING_NODES))
+    body = OVERDRIVE_BODY.format(fet=PROBE_FET.format(fet=fet), freq=fc_mhz * 1e6, prints=prints)
+    log = simulate("overdrive", deck(f"aarband overdrive at code {code}", body, code))
+    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
+    largest = max(values[f"swing{index}"] for index in range(len(SWING_NODES)))
+    return values["vov_rest"] - largest / values["out"] * output_vpp / 2

@@ -1,0 +1,58 @@
+* tuning servo: bridge of replica rtune and tap string
+
+.include tuning_string.spice
+
+.subckt tuning trim4 trim3 trim2 trim1 trim0 vcm vtune ibias vdd vss
+
+* trim complements
+* minimum inverters, the trim pins are static
+XMN4 trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1
+XMP4 trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1
+XMN3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1
+XMP3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1
+XMN2 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1
+XMP2 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1
+XMN1 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1
+XMP1 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1
+XMN0 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1
+XMP0 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1
+
+* bridge supply
+* the source feeds top and the foot returns bottom to vss; the second servo holds the
+* string middle, which is exactly (top + bottom) / 2, at vcm whatever the replica does
+* source: 50 uA at about 0.3 V overdrive, 1.1 V of headroom left at ss
+XMS top drive vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1
+Xmiddle middle vcm drive ibias vdd vss tuneamp
+* foot: five ru in parallel (ru/5) put bottom near vcm - 0.19 V
+XRF1 bottom vss vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRF2 bottom vss vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRF3 bottom vss vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRF4 bottom vss vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRF5 bottom vss vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+
+* replica branch
+* each arm is six ru in parallel, so a = 1/3 is a ratio of counts
+XRT1 top upper vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRT2 top upper vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRT3 top upper vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRT4 top upper vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRT5 top upper vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRT6 top upper vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+Xreplica upper lower vtune vss rtune
+XRB1 lower bottom vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRB2 lower bottom vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRB3 lower bottom vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRB4 lower bottom vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRB5 lower bottom vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+XRB6 lower bottom vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
+
+* string and tap tree
+Xstring top bottom middle tap trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b vss tuning_string
+
+* servo
+* both amplifiers share the ib_tune current through their bias diodes
+Xservo upper tap vtune ibias vdd vss tuneamp
+* filter: 5 pF beside about 6.5 pF of rtune gates
+XCF vtune vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+
+.ends tuning

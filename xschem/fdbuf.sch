@@ -1,0 +1,395 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -160 0 0 {name=p2 lab=inn}
+C {ipin.sym} -400 -120 0 0 {name=p3 lab=fbp}
+C {ipin.sym} -400 -80 0 0 {name=p4 lab=fbn}
+C {opin.sym} -400 -40 0 0 {name=p5 lab=outp}
+C {opin.sym} -400 0 0 0 {name=p6 lab=outn}
+C {ipin.sym} -400 40 0 0 {name=p7 lab=cmc}
+C {iopin.sym} -400 80 0 0 {name=p8 lab=ibias}
+C {iopin.sym} -400 120 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 160 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1
+L=0.35
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 30 0 1 {name=l1 lab=ibias}
+C {lab_pin.sym} 180 0 0 0 {name=l2 lab=ibias}
+C {lab_pin.sym} 220 -30 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
+T {reference diode, unit 4/0.35} 140 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M2
+L=0.35
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 30 0 1 {name=l5 lab=nbias}
+C {lab_pin.sym} 540 0 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} 580 -30 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
+T {1:1 into nfet bias} 500 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=M3
+L=1
+W=6
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -30 0 1 {name=l9 lab=nbias}
+C {lab_pin.sym} 900 0 0 0 {name=l10 lab=nbias}
+C {lab_pin.sym} 940 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 940 0 0 1 {name=l12 lab=vss}
+T {nfet bias diode, long for match} 860 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4
+L=0.35
+W=40
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 30 0 1 {name=l13 lab=taila}
+C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=ibias}
+C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=vdd}
+T {tail a, wide for 0.1 v headroom} 1220 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=M5
+L=0.35
+W=40
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 30 0 1 {name=l17 lab=tailb}
+C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=ibias}
+C {lab_pin.sym} 1660 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1660 0 0 1 {name=l20 lab=vdd}
+T {tail b, wide for 0.1 v headroom} 1580 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6
+L=0.3
+W=120
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 30 0 1 {name=l21 lab=xp}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=inp}
+C {lab_pin.sym} 2020 -30 0 1 {name=l23 lab=taila}
+C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=taila}
+T {short, weak inversion for low cm} 1940 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M7
+L=0.3
+W=120
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 330 0 1 {name=l25 lab=xn}
+C {lab_pin.sym} 180 300 0 0 {name=l26 lab=fbp}
+C {lab_pin.sym} 220 270 0 1 {name=l27 lab=taila}
+C {lab_pin.sym} 220 300 0 1 {name=l28 lab=taila}
+T {short, weak inversion for low cm} 140 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 300 0 0 {name=M8
+L=0.3
+W=120
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 330 0 1 {name=l29 lab=xn}
+C {lab_pin.sym} 540 300 0 0 {name=l30 lab=inn}
+C {lab_pin.sym} 580 270 0 1 {name=l31 lab=tailb}
+C {lab_pin.sym} 580 300 0 1 {name=l32 lab=tailb}
+T {short, weak inversion for low cm} 500 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 300 0 0 {name=M9
+L=0.3
+W=120
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 330 0 1 {name=l33 lab=xp}
+C {lab_pin.sym} 900 300 0 0 {name=l34 lab=fbn}
+C {lab_pin.sym} 940 270 0 1 {name=l35 lab=tailb}
+C {lab_pin.sym} 940 300 0 1 {name=l36 lab=tailb}
+T {short, weak inversion for low cm} 860 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M10
+L=1
+W=14
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 270 0 1 {name=l37 lab=xp}
+C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=nbias}
+C {lab_pin.sym} 1300 330 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1300 300 0 1 {name=l40 lab=vss}
+T {fixed share of first-stage load} 1220 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=M11
+L=1
+W=14
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 270 0 1 {name=l41 lab=xn}
+C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=nbias}
+C {lab_pin.sym} 1660 330 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1660 300 0 1 {name=l44 lab=vss}
+T {fixed share of first-stage load} 1580 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M12
+L=1
+W=12
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=xp}
+C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=cmc}
+C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
+T {cmc share sets cm loop gain} 1940 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13
+L=1
+W=12
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 570 0 1 {name=l49 lab=xn}
+C {lab_pin.sym} 180 600 0 0 {name=l50 lab=cmc}
+C {lab_pin.sym} 220 630 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
+T {cmc share sets cm loop gain} 140 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=M14
+L=0.3
+W=40
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 570 0 1 {name=l53 lab=outp}
+C {lab_pin.sym} 540 600 0 0 {name=l54 lab=xp}
+C {lab_pin.sym} 580 630 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 580 600 0 1 {name=l56 lab=vss}
+T {sink, wide for 0.13 v output} 500 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 600 0 0 {name=M15
+L=0.3
+W=40
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 570 0 1 {name=l57 lab=outn}
+C {lab_pin.sym} 900 600 0 0 {name=l58 lab=xn}
+C {lab_pin.sym} 940 630 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 940 600 0 1 {name=l60 lab=vss}
+T {sink, wide for 0.13 v output} 860 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 600 0 0 {name=M16
+L=0.35
+W=112
+nf=28
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 630 0 1 {name=l61 lab=outp}
+C {lab_pin.sym} 1260 600 0 0 {name=l62 lab=gp}
+C {lab_pin.sym} 1300 570 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 1300 600 0 1 {name=l64 lab=vdd}
+T {source, sets quiescent current} 1220 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 600 0 0 {name=M17
+L=0.35
+W=112
+nf=28
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 630 0 1 {name=l65 lab=outn}
+C {lab_pin.sym} 1620 600 0 0 {name=l66 lab=gn}
+C {lab_pin.sym} 1660 570 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1660 600 0 1 {name=l68 lab=vdd}
+T {source, sets quiescent current} 1580 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 570 0 0 {name=l69 lab=xp}
+C {lab_pin.sym} 2000 630 0 0 {name=l70 lab=gp}
+T {couples drive to source gate} 1940 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 870 0 0 {name=l71 lab=xn}
+C {lab_pin.sym} 200 930 0 0 {name=l72 lab=gn}
+T {couples drive to source gate} 140 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 560 900 0 0 {name=R1
+W=0.35
+L=215
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 560 870 0 0 {name=l73 lab=gp}
+C {lab_pin.sym} 560 930 0 0 {name=l74 lab=ibias}
+C {lab_pin.sym} 540 900 0 0 {name=l75 lab=vss}
+T {dc bias of source gate, corner well below 3 mhz} 500 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 920 900 0 0 {name=R2
+W=0.35
+L=215
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 870 0 0 {name=l76 lab=gn}
+C {lab_pin.sym} 920 930 0 0 {name=l77 lab=ibias}
+C {lab_pin.sym} 900 900 0 0 {name=l78 lab=vss}
+T {dc bias of source gate, corner well below 3 mhz} 860 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 900 0 0 {name=C3 model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1280 870 0 0 {name=l79 lab=outp}
+C {lab_pin.sym} 1280 930 0 0 {name=l80 lab=zp}
+T {miller, sets gbw with input gm} 1220 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 900 0 0 {name=C4 model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1640 870 0 0 {name=l81 lab=outn}
+C {lab_pin.sym} 1640 930 0 0 {name=l82 lab=zn}
+T {miller, sets gbw with input gm} 1580 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R3
+W=1.41
+L=1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 870 0 0 {name=l83 lab=zp}
+C {lab_pin.sym} 2000 930 0 0 {name=l84 lab=xp}
+C {lab_pin.sym} 1980 900 0 0 {name=l85 lab=vss}
+T {nulling, moves the rhp zero} 1940 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R4
+W=1.41
+L=1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 1170 0 0 {name=l86 lab=zn}
+C {lab_pin.sym} 200 1230 0 0 {name=l87 lab=xn}
+C {lab_pin.sym} 180 1200 0 0 {name=l88 lab=vss}
+T {nulling, moves the rhp zero} 140 1100 0 0 0.25 0.25 {}
