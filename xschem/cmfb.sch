@@ -88,9 +88,9 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=tail}
 T {weak inversion for low cm} 1220 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=M5
-L=1
-W=6
-nf=3
+L=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,11 +105,11 @@ C {lab_pin.sym} 1660 -30 0 1 {name=l17 lab=cmc}
 C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=cmc}
 C {lab_pin.sym} 1660 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1660 0 0 1 {name=l20 lab=vss}
-T {mirror master for load cmc share} 1580 -100 0 0 0.25 0.25 {}
+T {mirror master for the buffer's cmc share, 10 uA; short enough that the cmc pole stays high} 1580 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M6
-L=1
-W=6
-nf=3
+L=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 220 270 0 1 {name=l21 lab=ref}
 C {lab_pin.sym} 180 300 0 0 {name=l22 lab=ref}
 C {lab_pin.sym} 220 330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 220 300 0 1 {name=l24 lab=vss}
-T {keeps the pair drains equal} 140 200 0 0 0.25 0.25 {}
+T {keeps the pair drains equal, matched to the cmc diode} 140 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 560 300 0 0 {name=R1
 W=0.35
 L=215

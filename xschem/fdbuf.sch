@@ -53,9 +53,9 @@ C {lab_pin.sym} 580 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
 T {1:1 into nfet bias} 500 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=M3
-L=1
-W=6
-nf=3
+L=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,13 +68,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 940 -30 0 1 {name=l9 lab=nbias}
 C {lab_pin.sym} 900 0 0 0 {name=l10 lab=nbias}
-C {lab_pin.sym} 940 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 940 30 0 1 {name=l11 lab=sb}
 C {lab_pin.sym} 940 0 0 1 {name=l12 lab=vss}
-T {nfet bias diode, long for match} 860 -100 0 0 0.25 0.25 {}
+T {nbias diode, 10 uA, degenerated like the loads so that they copy it at 1:8} 860 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4
 L=0.35
-W=40
-nf=10
+W=80
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,11 +89,11 @@ C {lab_pin.sym} 1300 30 0 1 {name=l13 lab=taila}
 C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=vdd}
-T {tail a, wide for 0.1 v headroom} 1220 -100 0 0 0.25 0.25 {}
+T {tail a, 100 uA (10x reference), 50 uA per input device for low noise} 1220 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=M5
 L=0.35
-W=40
-nf=10
+W=80
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -108,11 +108,11 @@ C {lab_pin.sym} 1660 30 0 1 {name=l17 lab=tailb}
 C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 1660 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1660 0 0 1 {name=l20 lab=vdd}
-T {tail b, wide for 0.1 v headroom} 1580 -100 0 0 0.25 0.25 {}
+T {tail b, 100 uA (10x reference), 50 uA per input device for low noise} 1580 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6
 L=0.3
-W=120
-nf=12
+W=200
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,11 +127,11 @@ C {lab_pin.sym} 2020 30 0 1 {name=l21 lab=xp}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 lab=taila}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=taila}
-T {short, weak inversion for low cm} 1940 -100 0 0 0.25 0.25 {}
+T {short, weak inversion at 50 uA: gm near I/nUt for low noise and low cm} 1940 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M7
 L=0.3
-W=120
-nf=12
+W=200
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,11 +146,11 @@ C {lab_pin.sym} 220 330 0 1 {name=l25 lab=xn}
 C {lab_pin.sym} 180 300 0 0 {name=l26 lab=fbp}
 C {lab_pin.sym} 220 270 0 1 {name=l27 lab=taila}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=taila}
-T {short, weak inversion for low cm} 140 200 0 0 0.25 0.25 {}
+T {short, weak inversion at 50 uA: gm near I/nUt for low noise and low cm} 140 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 300 0 0 {name=M8
 L=0.3
-W=120
-nf=12
+W=200
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,11 +165,11 @@ C {lab_pin.sym} 580 330 0 1 {name=l29 lab=xn}
 C {lab_pin.sym} 540 300 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 580 270 0 1 {name=l31 lab=tailb}
 C {lab_pin.sym} 580 300 0 1 {name=l32 lab=tailb}
-T {short, weak inversion for low cm} 500 200 0 0 0.25 0.25 {}
+T {short, weak inversion at 50 uA: gm near I/nUt for low noise and low cm} 500 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 300 0 0 {name=M9
 L=0.3
-W=120
-nf=12
+W=200
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,11 +184,11 @@ C {lab_pin.sym} 940 330 0 1 {name=l33 lab=xp}
 C {lab_pin.sym} 900 300 0 0 {name=l34 lab=fbn}
 C {lab_pin.sym} 940 270 0 1 {name=l35 lab=tailb}
 C {lab_pin.sym} 940 300 0 1 {name=l36 lab=tailb}
-T {short, weak inversion for low cm} 860 200 0 0 0.25 0.25 {}
+T {short, weak inversion at 50 uA: gm near I/nUt for low noise and low cm} 860 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M10
-L=1
-W=14
-nf=7
+L=2
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -201,13 +201,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1300 270 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=nbias}
-C {lab_pin.sym} 1300 330 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1300 330 0 1 {name=l39 lab=sp}
 C {lab_pin.sym} 1300 300 0 1 {name=l40 lab=vss}
-T {fixed share of first-stage load} 1220 200 0 0 0.25 0.25 {}
+T {fixed 80 uA share of the load (8x the nbias diode), wide for low overdrive under its degeneration} 1220 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=M11
-L=1
-W=14
-nf=7
+L=2
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -220,13 +220,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1660 270 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=nbias}
-C {lab_pin.sym} 1660 330 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1660 330 0 1 {name=l43 lab=sn}
 C {lab_pin.sym} 1660 300 0 1 {name=l44 lab=vss}
-T {fixed share of first-stage load} 1580 200 0 0 0.25 0.25 {}
+T {fixed 80 uA share of the load (8x the nbias diode), wide for low overdrive under its degeneration} 1580 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M12
-L=1
-W=12
-nf=6
+L=2
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -241,11 +241,11 @@ C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=cmc}
 C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
-T {cmc share sets cm loop gain} 1940 200 0 0 0.25 0.25 {}
+T {cmc 20 uA share (2x the cmfb diode) sets the cm loop gain; L=2 keeps the cmc pole well above the cm crossover} 1940 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13
-L=1
-W=12
-nf=6
+L=2
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,7 +260,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l49 lab=xn}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 220 630 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
-T {cmc share sets cm loop gain} 140 500 0 0 0.25 0.25 {}
+T {cmc 20 uA share (2x the cmfb diode) sets the cm loop gain; L=2 keeps the cmc pole well above the cm crossover} 140 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=M14
 L=0.3
 W=40
@@ -301,8 +301,8 @@ C {lab_pin.sym} 940 600 0 1 {name=l60 lab=vss}
 T {sink, wide for 0.13 v output} 860 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 600 0 0 {name=M16
 L=0.35
-W=112
-nf=28
+W=92
+nf=23
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -317,11 +317,11 @@ C {lab_pin.sym} 1300 630 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 1260 600 0 0 {name=l62 lab=gp}
 C {lab_pin.sym} 1300 570 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1300 600 0 1 {name=l64 lab=vdd}
-T {source, sets quiescent current} 1220 500 0 0 0.25 0.25 {}
+T {source, 115 uA quiescent (11.5x reference), keeps the buffer within 450 uA} 1220 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 600 0 0 {name=M17
 L=0.35
-W=112
-nf=28
+W=92
+nf=23
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -336,7 +336,7 @@ C {lab_pin.sym} 1660 630 0 1 {name=l65 lab=outn}
 C {lab_pin.sym} 1620 600 0 0 {name=l66 lab=gn}
 C {lab_pin.sym} 1660 570 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1660 600 0 1 {name=l68 lab=vdd}
-T {source, sets quiescent current} 1580 500 0 0 0.25 0.25 {}
+T {source, 115 uA quiescent (11.5x reference), keeps the buffer within 450 uA} 1580 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l69 lab=xp}
 C {lab_pin.sym} 2000 630 0 0 {name=l70 lab=gp}
@@ -365,14 +365,14 @@ C {lab_pin.sym} 920 870 0 0 {name=l76 lab=gn}
 C {lab_pin.sym} 920 930 0 0 {name=l77 lab=ibias}
 C {lab_pin.sym} 900 900 0 0 {name=l78 lab=vss}
 T {dc bias of source gate, corner well below 3 mhz} 860 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 900 0 0 {name=C3 model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 900 0 0 {name=C3 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 870 0 0 {name=l79 lab=outp}
 C {lab_pin.sym} 1280 930 0 0 {name=l80 lab=zp}
-T {miller, sets gbw with input gm} 1220 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 900 0 0 {name=C4 model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
+T {miller 0.6 pF, sets gbw near 100 mhz with the 50 uA input gm} 1220 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 900 0 0 {name=C4 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 870 0 0 {name=l81 lab=outn}
 C {lab_pin.sym} 1640 930 0 0 {name=l82 lab=zn}
-T {miller, sets gbw with input gm} 1580 800 0 0 0.25 0.25 {}
+T {miller 0.6 pF, sets gbw near 100 mhz with the 50 uA input gm} 1580 800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R3
 W=1.41
 L=1
@@ -393,3 +393,33 @@ C {lab_pin.sym} 200 1170 0 0 {name=l86 lab=zn}
 C {lab_pin.sym} 200 1230 0 0 {name=l87 lab=xn}
 C {lab_pin.sym} 180 1200 0 0 {name=l88 lab=vss}
 T {nulling, moves the rhp zero} 140 1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 560 1200 0 0 {name=R5
+W=1.41
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 560 1170 0 0 {name=l89 lab=sp}
+C {lab_pin.sym} 560 1230 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 540 1200 0 0 {name=l91 lab=vss}
+T {degenerates the fixed load share: 0.3 v at 80 uA cuts its noise current about threefold} 500 1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 920 1200 0 0 {name=R6
+W=1.41
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 1170 0 0 {name=l92 lab=sn}
+C {lab_pin.sym} 920 1230 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 900 1200 0 0 {name=l94 lab=vss}
+T {degenerates the fixed load share: 0.3 v at 80 uA cuts its noise current about threefold} 860 1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 1200 0 0 {name=R7
+W=1.41
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1280 1170 0 0 {name=l95 lab=sb}
+C {lab_pin.sym} 1280 1230 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 1260 1200 0 0 {name=l97 lab=vss}
+T {8x the load degeneration, so the nbias diode copies the loads at 1:8} 1220 1100 0 0 0.25 0.25 {}
