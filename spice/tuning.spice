@@ -2,7 +2,8 @@
 
 .include tuning_string.spice
 
-.subckt tuning trim4 trim3 trim2 trim1 trim0 vcm vtune ibias vdd vss
+* the bridge and the servo are separate cells so that the stability bench can open the loop at vtune
+.subckt tuning_bridge trim4 trim3 trim2 trim1 trim0 vcm vtune upper tap ibias vdd vss
 
 * trim complements
 * minimum inverters, the trim pins are static
@@ -49,10 +50,17 @@ XRB6 lower bottom vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
 * string and tap tree
 Xstring top bottom middle tap trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b vss tuning_string
 
-* servo
+.ends tuning_bridge
+
+.subckt tuning_servo upper tap vtune ibias vdd vss
 * both amplifiers share the ib_tune current through their bias diodes
 Xservo upper tap vtune ibias vdd vss tuneamp
 * filter: 5 pF beside about 6.5 pF of rtune gates
 XCF vtune vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 
+.ends tuning_servo
+
+.subckt tuning trim4 trim3 trim2 trim1 trim0 vcm vtune ibias vdd vss
+xbridge trim4 trim3 trim2 trim1 trim0 vcm vtune upper tap ibias vdd vss tuning_bridge
+xservo upper tap vtune ibias vdd vss tuning_servo
 .ends tuning
