@@ -1,19 +1,4 @@
-* bench current with a finite output resistance
-rbench vdd ibias 20meg
-
-* static trim pins from the code parameter, following the supply
-etrim4 trim4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
-etrim3 trim3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
-etrim2 trim2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
-etrim1 trim1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
-etrim0 trim0 0 vdd 0 {code - 2*floor(code/2)}
-
-* 1 kohm differential source at the mixer's common mode
-vcmin cmin 0 dc 0.9
-esp sp cmin sig 0 0.5
-esn sn cmin sig 0 -0.5
-rsp sp inp 500
-rsn sn inn 500
+.include source.sp
 
 xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 ibias vdd 0 aarband
 
