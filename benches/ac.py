@@ -4,7 +4,7 @@ import os
 import re
 
 import filter
-from filter import figure, measure
+from filter import figure, measure, trim
 
 TARGET_MHZ = 3.0
 OUTPUT_VPP = 0.4
@@ -27,6 +27,8 @@ def main():
     figure("fc_untrimmed_err_pct", 100 * (untrimmed["fc_mhz"] / TARGET_MHZ - 1))
     figure("fc_mhz", trimmed["fc_mhz"])
     figure("fc_err_pct", 100 * (trimmed["fc_mhz"] / TARGET_MHZ - 1))
+    predicted = trim.predicted_mhz(untrimmed["fc_mhz"], code, curve=trim.model_curve())
+    figure("trim_prediction_err_pct", 100 * (trimmed["fc_mhz"] / predicted - 1))
     figure("bw_mhz", trimmed["bw_mhz"])
     figure("gain_db", trimmed["gain_db"])
     figure("atten_1m_db", trimmed["atten_1m_db"])
@@ -37,7 +39,8 @@ def main():
     # production trims once at room temperature, so the part is held to the row with that code
     temp = float(os.environ.get("SIGNOFF_TEMP", ROOM_C))
     if abs(temp - ROOM_C) > 0.5:
-        room_code, _ = filter.trimmed(temp=ROOM_C)
+        room_code, room = filter.trimmed(temp=ROOM_C)
+        figure("room_fc_untrimmed_mhz", room["fc_mhz"])
         freq, gain, _ = filter.response("ac_room_code", room_code)
         held = measure.bandpass(freq, gain)
     else:

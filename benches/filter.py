@@ -91,10 +91,10 @@ def response(name, code, temp=None):
 
 
 def trimmed(temp=None):
-    """The production trim: one measurement at code 16, then the code that the ratio table gives."""
+    """The production trim: one measurement at code 16, then the code that the ratio table and the model's centre curve give."""
     freq, gain, _ = response("ac_code16", 16, temp)
     untrimmed = measure.bandpass(freq, gain)
-    return trim.code_for(untrimmed["fc_mhz"]), untrimmed
+    return trim.code_for(untrimmed["fc_mhz"], curve=trim.model_curve()), untrimmed
 
 
 SWING_NODES = ["xdut.hpp", "xdut.hpn", "xdut.lplp", "xdut.lpln", "outp", "outn"] + [

@@ -209,6 +209,32 @@ def quantised(capacitors):
     return drawn
 
 
+def centre_curve(capacitors, scales=np.geomspace(0.5, 2.0, 57)):
+    """Centre frequency against a common scale of every branch conductance, with the fixed source, load and buffers."""
+    global UNIT_OHM
+    freq = np.geomspace(0.5e6, 12e6, 6001)
+    nominal, curve = UNIT_OHM, []
+    for scale in scales:
+        UNIT_OHM = nominal / scale
+        fc, _, _ = edges(freq, 20 * np.log10(np.abs(response(capacitors, freq))))
+        curve.append((float(scale), fc / 1e6))
+    UNIT_OHM = nominal
+    return curve
+
+
+def write_curve(curve, folder):
+    lines = ['"""Centre frequency of the drawn sections against a common conductance scale.',
+             "",
+             f"Written by model/synthesis.py with one-pole buffers of {GBW_HZ / 1e6:.0f} MHz, the 1 kOhm source and",
+             'the 2 pF loads; do not edit."""',
+             "",
+             "CURVE = ("]
+    lines += [f"    ({scale:.6f}, {fc:.6f})," for scale, fc in curve]
+    lines += [")", ""]
+    with open(f"{folder}/centre_curve.py", "w") as handle:
+        handle.write("\n".join(lines))
+
+
 NETWORK = {"highpass": "hp_network", "lowpass_low_q": "lpl_network", "lowpass_high_q": "lph_network"}
 
 
@@ -299,6 +325,7 @@ def main():
     print(f"cap_mim_m3_1 area {area * 1e-6:.3f} mm^2")
     if len(sys.argv) > 1:
         write_networks(drawn, sys.argv[1])
+        write_curve(centre_curve([value for value, _, _ in drawn]), sys.argv[1])
     return 0
 
 

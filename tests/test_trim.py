@@ -198,3 +198,59 @@ def test_command_with_string_table():
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout == "code = 16\n"
+
+
+# centre curve
+
+PROPORTIONAL = tuple((scale, 3.0 * scale) for scale in (0.5, 1.0, 2.0))
+# a centre that gains only 80% of every step above scale 1, as a slow buffer gives
+BENT = ((0.5, 1.5), (1.0, 3.0), (2.0, 3.0 * 2 ** 0.8))
+
+
+def test_proportional_curve_matches_the_ratio_table():
+    for fc in (2.3, 2.9, 3.0, 3.4, 3.9):
+        assert trim.code_for(fc, table=GEOMETRIC, curve=PROPORTIONAL) == trim.code_for(fc, table=GEOMETRIC)
+        assert trim.predicted_mhz(fc, 9, GEOMETRIC, PROPORTIONAL) == pytest.approx(trim.predicted_mhz(fc, 9, GEOMETRIC))
+
+
+def test_bent_curve_steps_further():
+    # 3.0 * 1.02**8 reads as scale 1.02**10 on the bent curve, so the step back is ten codes, not eight
+    fc = 3.0 * STEP ** 8
+    assert trim.code_for(fc, table=GEOMETRIC) == 8
+    assert trim.code_for(fc, table=GEOMETRIC, curve=BENT) == 6
+    assert trim.predicted_mhz(fc, 6, GEOMETRIC, BENT) == pytest.approx(3.0, rel=1e-9)
+    assert trim.residual_pct(fc, 8, table=GEOMETRIC, curve=BENT) == pytest.approx(100 * (STEP ** 1.6 - 1), rel=1e-6)
+
+
+def test_bent_curve_leaves_low_readings_alone():
+    fc = 3.0 / STEP ** 5
+    assert trim.code_for(fc, table=GEOMETRIC, curve=BENT) == 21
+
+
+@pytest.mark.parametrize("curve", [
+    ((1.0, 3.0),),
+    ((0.5, 1.5), (1.0, 1.4)),
+    ((1.0, 3.0), (0.5, 1.5)),
+    ((0.5, 1.5), (1.0, float("nan"))),
+    ((0.5, "1.5"), (1.0, 3.0)),
+    (0.5, 1.0),
+    5,
+])
+def test_bad_curve_fails(curve):
+    with pytest.raises(ValueError):
+        trim.code_for(3.0, table=GEOMETRIC, curve=curve)
+
+
+def test_model_curve_rises_through_the_target():
+    curve = trim.model_curve()
+    scales, freqs = zip(*curve)
+    assert all(b > a for a, b in zip(freqs, freqs[1:]))
+    assert freqs[0] < 3.0 < freqs[-1]
+    assert trim.code_for(3.0, curve=curve) == 16
+
+
+def test_command_with_model_curve():
+    result = subprocess.run([sys.executable, "-m", "aarband.trim", "--model", "3.0"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout == "code = 16\n"
