@@ -9,8 +9,26 @@ BOLTZMANN_T = 1.380649e-23 * 300.15
 SOURCE_OHM = 1000.0
 LOAD_F = 2e-12
 UNIT_OHM = 4000.0
-GBW_HZ = 100e6
-BUFFER_NOISE = 8e-9
+BUFFER_NOISE = 10e-9
+
+# the capacitors are sized with ideal followers of one pole and no parasitics, as the plan's values were
+SIZING_GBW_HZ = 100e6
+
+# rtune unit as an RC line at tt (mostly the FET channel to its gate), with a lumped junction at each end
+UNIT_LINE_F = 73e-15
+UNIT_END_F = 6.3e-15
+
+# estimated wire loads of the section nets, and the buffer's input
+WIRE_F = 20e-15
+OUTPUT_WIRE_F = 50e-15
+BUFFER_INPUT_F = 30e-15
+
+# fdbuf open loop at tt (gain from its inputs, output impedance of one side with the inputs held)
+DC_GAIN = 590.0
+UNITY_HZ = 189e6
+OUT_OHM = 235.0
+OUT_F = 118e-12
+OUT_DC_OHM = 6.5e3
 NOISE_TARGET = 85e-9
 SWING_LIMIT = 0.650
 OUTPUT_SWING = 0.400
@@ -41,9 +59,14 @@ def ideal(freq):
 
 
 def edges(freq, gain_db):
-    peak = gain_db.max()
-    inside = freq[gain_db >= peak - 3]
-    low, high = inside[0], inside[-1]
+    """Centre, bandwidth and peak, with the -3 dB edges interpolated in log frequency."""
+    top = int(np.argmax(gain_db))
+    peak, level = gain_db[top], gain_db[top] - 3
+    below = np.flatnonzero(gain_db[:top] < level)[-1]
+    above = top + np.flatnonzero(gain_db[top:] < level)[0]
+    log_freq = np.log(freq)
+    low = np.exp(np.interp(level, gain_db[below:below + 2], log_freq[below:below + 2]))
+    high = np.exp(np.interp(level, gain_db[above - 1:above + 1][::-1], log_freq[above - 1:above + 1][::-1]))
     return np.sqrt(low * high), high - low, peak
 
 
@@ -55,9 +78,10 @@ def resistance(section, name):
 class Network:
     """Half circuit by modified nodal analysis, with unity-gain buffers of one pole."""
 
-    def __init__(self):
+    def __init__(self, sizing=False):
         self.nodes = {"0": None}
         self.parts = []
+        self.sizing = sizing
 
     def node(self, name):
         if name not in self.nodes:
@@ -69,8 +93,12 @@ class Network:
         self.parts.append((kind, a, b, value, label))
 
     def solve(self, s, inject=None):
-        count = len(self.nodes) - 1
+        """Node voltages at s. Each buffer is an open-loop gain A(s) from (plus - out) behind its output impedance."""
         buffers = [part for part in self.parts if part[0] == "buffer"]
+        if not self.sizing:
+            for _, out, _, _, _ in buffers:
+                self.node(out + ".drive")
+        count = len(self.nodes) - 1
         size = count + 1 + len(buffers)
         matrix = np.zeros((size, size), complex)
         rhs = np.zeros(size, complex)
@@ -90,12 +118,25 @@ class Network:
         matrix[source, count] += 1
         matrix[count, source] = 1
         rhs[count] = 0 if inject else 1
-        for index, (_, out, into, _, _) in enumerate(buffers):
+        if self.sizing:
+            gain = 1 / (1 + s / (2 * np.pi * SIZING_GBW_HZ))
+        else:
+            gain = DC_GAIN / (1 + s * DC_GAIN / (2 * np.pi * UNITY_HZ))
+            output = 1 / (1 / (OUT_OHM + 1 / (s * OUT_F)) + 1 / OUT_DC_OHM)
+        for index, (_, out, plus, _, _) in enumerate(buffers):
             row = count + 1 + index
-            gain = 1 / (1 + s / (2 * np.pi * GBW_HZ))
-            matrix[self.nodes[out], row] += 1
-            matrix[row, self.nodes[out]] = 1
-            matrix[row, self.nodes[into]] -= gain
+            if self.sizing:
+                # an ideal follower of one pole
+                matrix[self.nodes[out], row] += 1
+                matrix[row, self.nodes[out]] = 1
+                matrix[row, self.nodes[plus]] -= gain
+            else:
+                drive = out + ".drive"
+                stamp(drive, out, 1 / output)
+                matrix[self.nodes[drive], row] += 1
+                matrix[row, self.nodes[drive]] = 1
+                matrix[row, self.nodes[plus]] -= gain
+                matrix[row, self.nodes[out]] += gain
             if inject and inject[0] == "buffer" and inject[1] == out:
                 rhs[row] = gain
         if inject and inject[0] == "current":
@@ -109,32 +150,47 @@ class Network:
         return solution[self.nodes[name]]
 
 
-def build(capacitors):
-    net = Network()
+def build(capacitors, sizing=False):
+    net = Network(sizing)
     net.add("r", "in", "n0", SOURCE_OHM / 2, "source")
+
+    def branch(a, b, section, name):
+        # an RC line: C/2 to ground at each end and -C/6 across gives Y11 = G + jwC/3 and Y12 = -G + jwC/6
+        series, parallel = UNITS[section][name]
+        line = series * parallel * UNIT_LINE_F
+        net.add("r", a, b, resistance(section, name), f"{section}.{name}")
+        if sizing:
+            return
+        net.add("c", a, b, -line / 6)
+        for end in (a, b):
+            net.add("c", end, "0", line / 2 + parallel * UNIT_END_F)
+
     previous = "n0"
     for index, (section, kind, _, _) in enumerate(SECTIONS):
         c1, c2 = capacitors[2 * index], capacitors[2 * index + 1]
-        r1, r2 = resistance(section, "r1"), resistance(section, "r2")
         mid, plus, out = f"{section}.a", f"{section}.b", f"{section}.out"
         if kind == "hp":
             net.add("c", previous, mid, c1)
             net.add("c", mid, plus, c2)
-            net.add("r", mid, out, r1, f"{section}.r1")
-            net.add("r", plus, "0", r2, f"{section}.r2")
+            branch(mid, out, section, "r1")
+            branch(plus, "0", section, "r2")
         else:
-            net.add("r", previous, mid, r1, f"{section}.r1")
-            net.add("r", mid, plus, r2, f"{section}.r2")
+            branch(previous, mid, section, "r1")
+            branch(mid, plus, section, "r2")
             net.add("c", mid, out, c1)
             net.add("c", plus, "0", c2)
+        if not sizing:
+            net.add("c", mid, "0", WIRE_F)
+            net.add("c", plus, "0", WIRE_F + BUFFER_INPUT_F)
+            net.add("c", out, "0", OUTPUT_WIRE_F)
         net.add("buffer", out, plus, 0, section)
         previous = out
     net.add("c", previous, "0", LOAD_F)
     return net
 
 
-def response(capacitors, freq):
-    net = build(capacitors)
+def response(capacitors, freq, sizing=False):
+    net = build(capacitors, sizing)
     return np.array([net.voltage(net.solve(2j * np.pi * f), SECTIONS[-1][0] + ".out") for f in freq])
 
 
@@ -159,14 +215,26 @@ def fit():
     start = starting_capacitors()
 
     def error(scale):
-        return 20 * np.log10(np.abs(response(start * scale, freq))) - target
+        return 20 * np.log10(np.abs(response(start * scale, freq, sizing=True))) - target
 
     found = least_squares(error, np.ones(len(start)), bounds=(0.5, 2.0))
     return start * found.x
 
 
-def noise(capacitors, freq=3e6):
-    net = build(capacitors)
+def figures(capacitors, freq=np.geomspace(0.5e6, 12e6, 2000), sizing=False):
+    gain = 20 * np.log10(np.abs(response(capacitors, freq, sizing)))
+    fc, bw, peak = edges(freq, gain)
+    return {"fc_mhz": fc / 1e6, "bw_mhz": bw / 1e6, "peak_db": peak,
+            "atten_1m_db": peak - np.interp(1e6, freq, gain), "atten_5m_db": peak - np.interp(5e6, freq, gain)}
+
+
+def describe(found):
+    return (f"fc = {found['fc_mhz']:.3f} MHz, bw = {found['bw_mhz']:.3f} MHz, peak = {found['peak_db']:+.2f} dB, "
+            f"1 MHz -{found['atten_1m_db']:.1f} dB, 5 MHz -{found['atten_5m_db']:.1f} dB")
+
+
+def noise(capacitors, freq=3e6, sizing=False):
+    net = build(capacitors, sizing)
     s = 2j * np.pi * freq
     out = SECTIONS[-1][0] + ".out"
     gain = abs(net.voltage(net.solve(s), out))
@@ -183,13 +251,13 @@ def noise(capacitors, freq=3e6):
     return np.sqrt(sum(value ** 2 for value in referred.values())), referred
 
 
-def swings(capacitors):
-    net = build(capacitors)
+def swings(capacitors, sizing=False):
+    net = build(capacitors, sizing)
     freq = np.linspace(1e6, 6e6, 101)
     solutions = [net.solve(2j * np.pi * f) for f in freq]
     out = SECTIONS[-1][0] + ".out"
     scale = OUTPUT_SWING / max(abs(net.voltage(x, out)) for x in solutions)
-    names = [name for name in net.nodes if name not in ("0", "in")]
+    names = [name for name in net.nodes if name not in ("0", "in") and not name.endswith(".drive")]
     return {name: scale * max(abs(net.voltage(x, name)) for x in solutions) for name in names}
 
 
@@ -212,7 +280,7 @@ def quantised(capacitors):
 def centre_curve(capacitors, scales=np.geomspace(0.5, 2.0, 57)):
     """Centre frequency against a common scale of every branch conductance, with the fixed source, load and buffers."""
     global UNIT_OHM
-    freq = np.geomspace(0.5e6, 12e6, 6001)
+    freq = np.geomspace(0.5e6, 12e6, 1201)
     nominal, curve = UNIT_OHM, []
     for scale in scales:
         UNIT_OHM = nominal / scale
@@ -225,8 +293,8 @@ def centre_curve(capacitors, scales=np.geomspace(0.5, 2.0, 57)):
 def write_curve(curve, folder):
     lines = ['"""Centre frequency of the drawn sections against a common conductance scale.',
              "",
-             f"Written by model/synthesis.py with one-pole buffers of {GBW_HZ / 1e6:.0f} MHz, the 1 kOhm source and",
-             'the 2 pF loads; do not edit."""',
+             "Written by model/synthesis.py with the fdbuf open-loop model, the rtune parasitics,",
+             'the 1 kOhm source and the 2 pF loads; do not edit."""',
              "",
              "CURVE = ("]
     lines += [f"    ({scale:.6f}, {fc:.6f})," for scale, fc in curve]
@@ -282,17 +350,14 @@ def write_networks(drawn, folder):
 
 
 def main():
-    freq = np.logspace(5, 8, 3001)
+    freq = np.geomspace(0.1e6, 100e6, 3001)
     ideal_db = 20 * np.log10(np.abs(ideal(freq)))
     fc, bw, peak = edges(freq, ideal_db)
     print(f"ideal cascade: fc = {fc / 1e6:.3f} MHz, bw = {bw / 1e6:.3f} MHz, peak = {peak:+.2f} dB, "
           f"1 MHz {np.interp(1e6, freq, ideal_db) - peak:.1f} dB, 5 MHz {np.interp(5e6, freq, ideal_db) - peak:.1f} dB")
 
     capacitors = fit()
-    real_db = 20 * np.log10(np.abs(response(capacitors, freq)))
-    fc, bw, peak = edges(freq, real_db)
-    print(f"with source, load and {GBW_HZ / 1e6:.0f} MHz buffers: fc = {fc / 1e6:.3f} MHz, bw = {bw / 1e6:.3f} MHz, "
-          f"peak = {peak:+.2f} dB, 1 MHz {np.interp(1e6, freq, real_db) - peak:.1f} dB, 5 MHz {np.interp(5e6, freq, real_db) - peak:.1f} dB")
+    print(f"sized with the source, the load and {SIZING_GBW_HZ / 1e6:.0f} MHz followers: {describe(figures(capacitors, sizing=True))}")
 
     print("\nsection          f0 MHz  Q     r1 units  r2 units  r1 kohm  r2 kohm  c1 pF   c2 pF")
     for index, (section, _, f0, q) in enumerate(SECTIONS):
@@ -302,30 +367,34 @@ def main():
               f"{capacitors[2 * index] * 1e12:6.2f}  {capacitors[2 * index + 1] * 1e12:6.2f}")
     print("lowpass c2 is one floating capacitor of c2/2 between the halves; highpass r2 halves share a centre tap at vcm")
 
-    total, referred = noise(capacitors)
-    print(f"\ninput-referred noise at 3 MHz: {total * 1e9:.1f} nV/rtHz (target {NOISE_TARGET * 1e9:.0f}, buffers {BUFFER_NOISE * 1e9:.0f} nV/rtHz each)")
-    for label, value in sorted(referred.items(), key=lambda item: -item[1]):
-        print(f"  {label:26s} {value * 1e9:6.1f}")
-
-    levels = swings(capacitors)
-    print(f"\nlargest differential swing at {OUTPUT_SWING * 1e3:.0f} mVpp output, 1 to 6 MHz:")
-    for name, value in sorted(levels.items(), key=lambda item: -item[1])[:4]:
-        print(f"  {name:22s} {value * 1e3:6.0f} mVpp (limit {SWING_LIMIT * 1e3:.0f})")
     drawn = quantised(capacitors)
-    real_db = 20 * np.log10(np.abs(response([value for value, _, _ in drawn], freq)))
-    fc, bw, peak = edges(freq, real_db)
+    values = [value for value, _, _ in drawn]
     print("\ncapacitors as unit cap_mim_m3_1 squares, one unit size a section")
     for index, (value, count, side) in enumerate(drawn):
         section = SECTIONS[index // 2][0]
         floating = SECTIONS[index // 2][1] == "lp" and index % 2
         print(f"  {section:16s} c{index % 2 + 1}  {count:4d} x {side:6.2f} um{'  floating, c2/2' if floating else ''}  = {value * 1e12:7.2f} pF a half")
-    print(f"with units: fc = {fc / 1e6:.3f} MHz, bw = {bw / 1e6:.3f} MHz, peak = {peak:+.2f} dB")
     area = sum(count * (side + MIM_DW) ** 2 * (1 if SECTIONS[index // 2][1] == "lp" and index % 2 else 2)
                for index, (_, count, side) in enumerate(drawn))
     print(f"cap_mim_m3_1 area {area * 1e-6:.3f} mm^2")
+
+    print(f"\ndrawn units, sizing model: {describe(figures(values, sizing=True))}")
+    print(f"drawn units, fdbuf model and rtune parasitics: {describe(figures(values))}")
+
+    total, referred = noise(values)
+    print(f"\ninput-referred noise at 3 MHz, fdbuf model: {total * 1e9:.1f} nV/rtHz "
+          f"(target {NOISE_TARGET * 1e9:.0f}, buffers {BUFFER_NOISE * 1e9:.0f} nV/rtHz each)")
+    for label, value in sorted(referred.items(), key=lambda item: -item[1]):
+        print(f"  {label:26s} {value * 1e9:6.1f}")
+
+    levels = swings(values)
+    print(f"\nlargest differential swing at {OUTPUT_SWING * 1e3:.0f} mVpp output, 1 to 6 MHz, fdbuf model:")
+    for name, value in sorted(levels.items(), key=lambda item: -item[1])[:4]:
+        print(f"  {name:22s} {value * 1e3:6.0f} mVpp (limit {SWING_LIMIT * 1e3:.0f})")
+
     if len(sys.argv) > 1:
         write_networks(drawn, sys.argv[1])
-        write_curve(centre_curve([value for value, _, _ in drawn]), sys.argv[1])
+        write_curve(centre_curve(values), sys.argv[1])
     return 0
 
 
