@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aarband import measure  # noqa: E402
 
-LOOPS = ["highpass", "lowpass_low_q", "lowpass_high_q", "highpass_cm", "lowpass_low_q_cm", "lowpass_high_q_cm", "tuning"]
+LOOPS = ["highpass", "lowpass_low_q", "lowpass_high_q", "highpass_cm", "lowpass_low_q_cm", "lowpass_high_q_cm", "tuning", "bridge_middle"]
 
 
 def main():

@@ -12,7 +12,10 @@ vsig sig 0 dc 0
 xbias ibias vcm ib_hp ib_lpl ib_lph ib_cm_hp ib_cm_lpl ib_cm_lph ib_tune vdd 0 bias
 
 * tuning
-xbridge trim4 trim3 trim2 trim1 trim0 vcm vtune upper tap ib_tune vdd 0 tuning_bridge
+xbridge trim4 trim3 trim2 trim1 trim0 vtune upper tap middle drive vdd 0 tuning_bridge
+xmiddle vcm middle dx ib_tune vdd 0 tuneamp
+vmn drive dx dc 0 ac 0
+imn 0 drive dc 0 ac 0
 xservo upper tap vtx ib_tune vdd 0 tuning_servo
 vtn vtune vtx dc 0 ac 0
 itn 0 vtune dc 0 ac 0
@@ -159,5 +162,17 @@ ac dec 20 1 3g
 let ti = i(vtn) / (1 - i(vtn))
 let t = (ac13.tv * ti - 1) / (ac13.tv + ti + 2)
 wrdata tuning.data t
+alter itn acmag = 0
+
+* middle of the bridge
+alter vmn acmag = 1
+ac dec 20 1 3g
+let tv = -v(dx) / v(drive)
+alter vmn acmag = 0
+alter imn acmag = 1
+ac dec 20 1 3g
+let ti = i(vmn) / (1 - i(vmn))
+let t = (ac15.tv * ti - 1) / (ac15.tv + ti + 2)
+wrdata bridge_middle.data t
 .endc
 .end

@@ -2,8 +2,8 @@
 
 .include tuning_string.spice
 
-* the bridge and the servo are separate cells so that the stability bench can open the loop at vtune
-.subckt tuning_bridge trim4 trim3 trim2 trim1 trim0 vcm vtune upper tap ibias vdd vss
+* the bridge, its middle servo and the vtune servo are separate so that the stability bench can open both loops
+.subckt tuning_bridge trim4 trim3 trim2 trim1 trim0 vtune upper tap middle drive vdd vss
 
 * trim complements
 * minimum inverters, the trim pins are static
@@ -19,11 +19,12 @@ XMN0 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 XMP0 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1
 
 * bridge supply
-* the source feeds top and the foot returns bottom to vss; the second servo holds the
+* the follower feeds top and the foot returns bottom to vss; the second servo holds the
 * string middle, which is exactly (top + bottom) / 2, at vcm whatever the replica does
-* source: 50 uA at about 0.3 V overdrive, 1.1 V of headroom left at ss
-XMS top drive vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1
-Xmiddle middle vcm drive ibias vdd vss tuneamp
+* a follower rather than a pfet source: the pfet's gain of about 4 put the middle loop's
+* crossover near 5 MHz and it oscillated from power-up, the follower keeps it near 1 MHz
+* follower: 50 uA, drive sits 0.3 V below vdd at ss, -40 C
+XMS vdd drive top vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
 * foot: five ru in parallel (ru/5) put bottom near vcm - 0.19 V
 XRF1 bottom vss vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
 XRF2 bottom vss vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
@@ -55,12 +56,14 @@ Xstring top bottom middle tap trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim
 .subckt tuning_servo upper tap vtune ibias vdd vss
 * both amplifiers share the ib_tune current through their bias diodes
 Xservo upper tap vtune ibias vdd vss tuneamp
-* filter: 5 pF beside about 6.5 pF of rtune gates
-XCF vtune vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+* filter: 2 pF beside about 6.5 pF of rtune gates
+XCF vtune vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 
 .ends tuning_servo
 
 .subckt tuning trim4 trim3 trim2 trim1 trim0 vcm vtune ibias vdd vss
-xbridge trim4 trim3 trim2 trim1 trim0 vcm vtune upper tap ibias vdd vss tuning_bridge
+xbridge trim4 trim3 trim2 trim1 trim0 vtune upper tap middle drive vdd vss tuning_bridge
+* inputs crossed because the follower does not invert
+xmiddle vcm middle drive ibias vdd vss tuneamp
 xservo upper tap vtune ibias vdd vss tuning_servo
 .ends tuning

@@ -271,7 +271,7 @@ C {lab_pin.sym} 1780 200 0 0 {name=l55 lab=ibias}
 C {lab_pin.sym} 1820 200 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M15
 L=1
-W=8
+W=3.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,7 +288,7 @@ C {lab_pin.sym} 2120 30 0 0 {name=l58 lab=foot7}
 C {lab_pin.sym} 2080 0 0 0 {name=l59 lab=ibias}
 C {lab_pin.sym} 2120 0 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=M16
-L=4
+L=10
 W=2
 nf=1
 mult=1
@@ -301,6 +301,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {ib_tune sinks 4 uA, 2 uA into each tuneamp diode; the foot keeps the stack's width} 2140 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 170 0 0 {name=l61 lab=foot7}
 C {lab_pin.sym} 2120 230 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 2080 200 0 0 {name=l63 lab=ibias}

@@ -11,8 +11,8 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1
-L=2
-W=4
+L=1
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,10 +28,10 @@ C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
-T {bias diode, 5 uA when two amplifiers share one ibias} 40 -340 0 0 0.2 0.2 {}
+T {bias diode, 2 uA when two amplifiers share one ibias; weak inversion so every mirror saturates near 0.1 V} 40 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M2
-L=2
-W=2
+L=1
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,10 +47,10 @@ C {lab_pin.sym} 320 -330 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 -270 0 0 {name=l6 lab=tail}
 C {lab_pin.sym} 280 -300 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 320 -300 0 0 {name=l8 lab=vdd}
-T {tail, half the diode} 340 -340 0 0 0.2 0.2 {}
+T {tail 2 uA, low saturation voltage for input range} 340 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3
-L=2
-W=80
+L=1
+W=160
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,10 +66,10 @@ C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=first}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=tail}
-T {input pair 160 um2 each for sub-mV offset, weak inversion for headroom at ss} 40 -40 0 0 0.2 0.2 {}
+T {input pair 160 um2 each for sub-mV offset; L = 1 and body on tail keep 0.38 V inputs in range at ss, -40 C} 40 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M4
-L=2
-W=80
+L=1
+W=160
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 280 300 0 0 {name=l23 lab=mirror}
 C {lab_pin.sym} 320 300 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M7
 L=4
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,10 +140,10 @@ C {lab_pin.sym} 620 270 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 620 330 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 580 300 0 0 {name=l27 lab=first}
 C {lab_pin.sym} 620 300 0 0 {name=l28 lab=vss}
-T {twice the mirror, so no systematic offset} 640 260 0 0 0.2 0.2 {}
+T {4 uA at the mirror's density, so no systematic offset} 640 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M8
-L=2
-W=2
+L=1
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,8 +159,18 @@ C {lab_pin.sym} 620 -330 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 620 -270 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 580 -300 0 0 {name=l31 lab=ibias}
 C {lab_pin.sym} 620 -300 0 0 {name=l32 lab=vdd}
-T {output load; large W/L so out reaches vdd - 0.1 V} 640 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {output load 4 uA in weak inversion so out reaches vdd - 0.1 V; sets the vtune slew} 640 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l33 lab=out}
-C {lab_pin.sym} 600 30 0 0 {name=l34 lab=first}
-T {miller cap 5 pF: the loops stay below the output pole} 620 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 30 0 0 {name=l34 lab=zero}
+T {miller cap 1.25 pF: vtune loop crosses at 0.1 to 0.3 MHz, bridge middle loop near 1 MHz} 620 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R1
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 -30 0 0 {name=l35 lab=zero}
+C {lab_pin.sym} 900 30 0 0 {name=l36 lab=first}
+C {lab_pin.sym} 880 0 0 0 {name=l37 lab=vss}
+T {nulling resistor about 60 kohm, well above 1/gm of M7 (9 kohm)} 920 -40 0 0 0.2 0.2 {}

@@ -1,0 +1,53 @@
+tuning loop gain at vtune by double injection
+
+.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.temp 27
+.param vdd=1.8 code=16
+.include ../../build/xschem/tuneamp.spice
+.include ../../build/xschem/bias.spice
+.include ../../build/xschem/rtune.spice
+.include ../../spice/tuning.spice
+
+vdd vdd 0 {vdd}
+ibench vdd ibias 10u
+xbias ibias vcm vdd vdd vdd vdd vdd vdd ib_tune vdd 0 bias
+
+etrim4 trim4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
+etrim3 trim3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
+etrim2 trim2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
+etrim1 trim1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
+etrim0 trim0 0 vdd 0 {code - 2*floor(code/2)}
+
+* loop opened at vtune: servo output on x, bridge and filter gates on y
+xservo upper tap vx ib_tune vdd 0 tuning_servo
+vinj vy vx dc 0 ac 1
+iinj 0 vx dc 0 ac 0
+xbridge trim4 trim3 trim2 trim1 trim0 vy upper tap middle drive vdd 0 tuning_bridge
+xmiddle vcm middle drive ib_tune vdd 0 tuneamp
+cgates vy 0 7p
+
+.control
+set num_threads=1
+op
+let vtune_v = v(vy)
+let bridge_error_mv = (v(upper) - v(tap))*1e3
+let middle_error_mv = (v(middle) - v(vcm))*1e3
+print vtune_v bridge_error_mv middle_error_mv
+
+ac dec 40 10 1g
+let tv = -v(vx)/v(vy)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+let iy = -i(vinj)
+let ti = (1 - iy)/iy
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac tuning_dc_gain_db find tdb at=10
+meas ac tuning_ugf_hz when tdb=0 fall=1
+meas ac tuning_phase find tph at=tuning_ugf_hz
+let tuning_pm_deg = 180 + tuning_phase
+print tuning_dc_gain_db tuning_ugf_hz tuning_pm_deg
+.endc
+.end
