@@ -1,0 +1,18 @@
+# Tuning range at the slow and fast corners
+
+## Failure
+
+The first ac runs at the locked corners (schematic, `signoff sim` of the ac bench, first-cut rtune with a 3.2/2 µm FET) gave:
+
+| corner | code | vtune | least overdrive | trimmed centre |
+|---|---|---|---|---|
+| ss_hot | 29 | 1.62 V | 0.59 V | -6.2% |
+| ff_cold | 3 | 1.27 V | 0.06 V | -2.4% |
+
+## Cause
+
+At ss_hot the passives are slow, so the trim asks for a high code, and the FET must carry about 78% of a unit whose res_high_po is itself high, with low mobility and 1.62 V. The servo output reaches the rail and the bridge no longer balances. At ff_cold the trim asks for a low code with fast, cold FETs, so the FET sits near threshold and the replica, which has about 0.2 V across it, no longer matches the signal FETs at rest. The two ends pull the FET size in opposite directions.
+
+## Fix
+
+Not made yet. The FET's share of a unit and its length must be chosen together with the code range so that vtune stays 0.1 V below VDD at ss_hot and the overdrive stays above 0.15 V over the swing at ff_cold. The rows stand in `signoff/pending` until the corners are closed.

@@ -1,0 +1,13 @@
+# Trim step and buffer bandwidth
+
+## Failure
+
+With the code chosen from the string's ratio table alone, the trimmed centre frequency landed 1.6% above the value that the table predicted at ff_hot and 0.6% below it at ss_cold (schematic, ac bench through `signoff sim`). The budget for buffer and parasitic error after trim is ±0.5%.
+
+## Cause
+
+The buffers, the 1 kΩ source and the 2 pF loads do not scale with the tuned conductance. A finite buffer bandwidth lowers each section's f0 by a share that grows with f0, so a part with fast passives reads less high at code 16 than its conductance is, and a step by the ratio alone falls short. The synthesis model shows the same bend: scaling every conductance by 1.24 raises its centre by 1.4% less than 24%.
+
+## Fix
+
+`model/synthesis.py` writes the centre frequency of the drawn sections against a common conductance scale into `aarband/centre_curve.py`. `code_for` places the reading at code 16 on that curve and steps along it by the string's ratios, so the part that does not scale stays out of the step. The ac bench prints the trimmed centre against the prediction (`trim_prediction_err_pct`), held to ±0.5% by the project's `trim_prediction` row. At ff_hot the error fell from 1.6% to 0.2%. At ss_cold it is 0.65%, because the model's one-pole buffers bend the curve more at low frequency than the transistors do, and that row stands in `signoff/pending`.
