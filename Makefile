@@ -6,7 +6,7 @@ GENERATED := hp_network lpl_network lph_network tuning_string
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists generated filter check test signoff plots clean
+.PHONY: all netlists generated filter check test pending signoff plots clean
 
 all: netlists filter
 
@@ -29,10 +29,14 @@ filter: netlists
 	$(PYTHON) benches/ac.py
 	$(PYTHON) benches/plot.py build/run/ac_trimmed.data build/plots
 
-check: netlists test signoff
+check: netlists test pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 
 signoff: netlists
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
