@@ -35,8 +35,8 @@ C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
 T {reference diode, unit 4/0.35} 140 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M2
 L=0.35
-W=8
-nf=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,9 +51,9 @@ C {lab_pin.sym} 580 30 0 1 {name=l5 lab=nbias}
 C {lab_pin.sym} 540 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 580 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
-T {1:1 into nfet bias} 500 -100 0 0 0.25 0.25 {}
+T {1:2 of the reference, 5 uA into the nbias diode} 500 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=M3
-L=2
+L=1
 W=4
 nf=1
 mult=1
@@ -70,11 +70,11 @@ C {lab_pin.sym} 940 -30 0 1 {name=l9 lab=nbias}
 C {lab_pin.sym} 900 0 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 940 30 0 1 {name=l11 lab=sb}
 C {lab_pin.sym} 940 0 0 1 {name=l12 lab=vss}
-T {nbias diode, 10 uA, degenerated like the loads so that they copy it at 1:8} 860 -100 0 0 0.25 0.25 {}
+T {nbias diode, 5 uA through r7 (0.4 v), so the fixed loads copy it at 15.5:1} 860 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4
 L=0.35
-W=80
-nf=20
+W=104
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,11 +89,11 @@ C {lab_pin.sym} 1300 30 0 1 {name=l13 lab=taila}
 C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=vdd}
-T {tail a, 100 uA (10x reference), 50 uA per input device for low noise} 1220 -100 0 0 0.25 0.25 {}
+T {tail a, 120 uA (13x reference), 60 uA per input device for low noise} 1220 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=M5
 L=0.35
-W=80
-nf=20
+W=104
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -108,11 +108,11 @@ C {lab_pin.sym} 1660 30 0 1 {name=l17 lab=tailb}
 C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 1660 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1660 0 0 1 {name=l20 lab=vdd}
-T {tail b, 100 uA (10x reference), 50 uA per input device for low noise} 1580 -100 0 0 0.25 0.25 {}
+T {tail b, 120 uA (13x reference), 60 uA per input device for low noise} 1580 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6
 L=0.3
-W=200
-nf=20
+W=500
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,11 +127,11 @@ C {lab_pin.sym} 2020 30 0 1 {name=l21 lab=xp}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 lab=taila}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=taila}
-T {short, weak inversion at 50 uA: gm near I/nUt for low noise and low cm} 1940 -100 0 0 0.25 0.25 {}
+T {short and near weak inversion at 60 uA for low noise; wider adds input capacitance that lowers the filter gain} 1940 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M7
 L=0.3
-W=200
-nf=20
+W=500
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,11 +146,11 @@ C {lab_pin.sym} 220 330 0 1 {name=l25 lab=xn}
 C {lab_pin.sym} 180 300 0 0 {name=l26 lab=fbp}
 C {lab_pin.sym} 220 270 0 1 {name=l27 lab=taila}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=taila}
-T {short, weak inversion at 50 uA: gm near I/nUt for low noise and low cm} 140 200 0 0 0.25 0.25 {}
+T {short and near weak inversion at 60 uA for low noise; wider adds input capacitance that lowers the filter gain} 140 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 300 0 0 {name=M8
 L=0.3
-W=200
-nf=20
+W=500
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,11 +165,11 @@ C {lab_pin.sym} 580 330 0 1 {name=l29 lab=xn}
 C {lab_pin.sym} 540 300 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 580 270 0 1 {name=l31 lab=tailb}
 C {lab_pin.sym} 580 300 0 1 {name=l32 lab=tailb}
-T {short, weak inversion at 50 uA: gm near I/nUt for low noise and low cm} 500 200 0 0 0.25 0.25 {}
+T {short and near weak inversion at 60 uA for low noise; wider adds input capacitance that lowers the filter gain} 500 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 300 0 0 {name=M9
 L=0.3
-W=200
-nf=20
+W=500
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,11 +184,11 @@ C {lab_pin.sym} 940 330 0 1 {name=l33 lab=xp}
 C {lab_pin.sym} 900 300 0 0 {name=l34 lab=fbn}
 C {lab_pin.sym} 940 270 0 1 {name=l35 lab=tailb}
 C {lab_pin.sym} 940 300 0 1 {name=l36 lab=tailb}
-T {short, weak inversion at 50 uA: gm near I/nUt for low noise and low cm} 860 200 0 0 0.25 0.25 {}
+T {short and near weak inversion at 60 uA for low noise; wider adds input capacitance that lowers the filter gain} 860 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M10
-L=2
-W=32
-nf=8
+L=1
+W=62
+nf=31
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -203,11 +203,11 @@ C {lab_pin.sym} 1300 270 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 1300 330 0 1 {name=l39 lab=sp}
 C {lab_pin.sym} 1300 300 0 1 {name=l40 lab=vss}
-T {fixed 80 uA share of the load (8x the nbias diode), wide for low overdrive under its degeneration} 1220 200 0 0 0.25 0.25 {}
+T {fixed 70 uA share of the load (15.5x the nbias diode), wide enough for 0.1 v vdsat above its 0.4 v degeneration} 1220 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=M11
-L=2
-W=32
-nf=8
+L=1
+W=62
+nf=31
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,11 +222,11 @@ C {lab_pin.sym} 1660 270 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 1660 330 0 1 {name=l43 lab=sn}
 C {lab_pin.sym} 1660 300 0 1 {name=l44 lab=vss}
-T {fixed 80 uA share of the load (8x the nbias diode), wide for low overdrive under its degeneration} 1580 200 0 0 0.25 0.25 {}
+T {fixed 70 uA share of the load (15.5x the nbias diode), wide enough for 0.1 v vdsat above its 0.4 v degeneration} 1580 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M12
-L=2
-W=8
-nf=2
+L=0.5
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,13 +239,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=cmc}
-C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=scp}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
-T {cmc 20 uA share (2x the cmfb diode) sets the cm loop gain; L=2 keeps the cmc pole well above the cm crossover} 1940 200 0 0 0.25 0.25 {}
+T {cmc 50 uA share (4x the cmfb diode); enough range to pull xp down when the outputs start at ground} 1940 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13
-L=2
-W=8
-nf=2
+L=0.5
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,9 +258,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 570 0 1 {name=l49 lab=xn}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=cmc}
-C {lab_pin.sym} 220 630 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 220 630 0 1 {name=l51 lab=scn}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
-T {cmc 20 uA share (2x the cmfb diode) sets the cm loop gain; L=2 keeps the cmc pole well above the cm crossover} 140 500 0 0 0.25 0.25 {}
+T {cmc 50 uA share (4x the cmfb diode); enough range to pull xp down when the outputs start at ground} 140 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=M14
 L=0.3
 W=40
@@ -301,8 +301,8 @@ C {lab_pin.sym} 940 600 0 1 {name=l60 lab=vss}
 T {sink, wide for 0.13 v output} 860 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 600 0 0 {name=M16
 L=0.35
-W=92
-nf=23
+W=72
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -317,11 +317,11 @@ C {lab_pin.sym} 1300 630 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 1260 600 0 0 {name=l62 lab=gp}
 C {lab_pin.sym} 1300 570 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1300 600 0 1 {name=l64 lab=vdd}
-T {source, 115 uA quiescent (11.5x reference), keeps the buffer within 450 uA} 1220 500 0 0 0.25 0.25 {}
+T {source, 97 uA quiescent (9x reference), keeps the buffer within 450 uA} 1220 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 600 0 0 {name=M17
 L=0.35
-W=92
-nf=23
+W=72
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -336,7 +336,7 @@ C {lab_pin.sym} 1660 630 0 1 {name=l65 lab=outn}
 C {lab_pin.sym} 1620 600 0 0 {name=l66 lab=gn}
 C {lab_pin.sym} 1660 570 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1660 600 0 1 {name=l68 lab=vdd}
-T {source, 115 uA quiescent (11.5x reference), keeps the buffer within 450 uA} 1580 500 0 0 0.25 0.25 {}
+T {source, 97 uA quiescent (9x reference), keeps the buffer within 450 uA} 1580 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l69 lab=xp}
 C {lab_pin.sym} 2000 630 0 0 {name=l70 lab=gp}
@@ -365,61 +365,81 @@ C {lab_pin.sym} 920 870 0 0 {name=l76 lab=gn}
 C {lab_pin.sym} 920 930 0 0 {name=l77 lab=ibias}
 C {lab_pin.sym} 900 900 0 0 {name=l78 lab=vss}
 T {dc bias of source gate, corner well below 3 mhz} 860 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 900 0 0 {name=C3 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 900 0 0 {name=C3 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 870 0 0 {name=l79 lab=outp}
 C {lab_pin.sym} 1280 930 0 0 {name=l80 lab=zp}
-T {miller 0.6 pF, sets gbw near 100 mhz with the 50 uA input gm} 1220 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 900 0 0 {name=C4 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {miller 0.72 pF, sets gbw near 120 mhz with the 60 uA input gm} 1220 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 900 0 0 {name=C4 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 870 0 0 {name=l81 lab=outn}
 C {lab_pin.sym} 1640 930 0 0 {name=l82 lab=zn}
-T {miller 0.6 pF, sets gbw near 100 mhz with the 50 uA input gm} 1580 800 0 0 0.25 0.25 {}
+T {miller 0.72 pF, sets gbw near 120 mhz with the 60 uA input gm} 1580 800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R3
 W=1.41
-L=1
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l83 lab=zp}
 C {lab_pin.sym} 2000 930 0 0 {name=l84 lab=xp}
 C {lab_pin.sym} 1980 900 0 0 {name=l85 lab=vss}
-T {nulling, moves the rhp zero} 1940 800 0 0 0.25 0.25 {}
+T {nulling, 1.4 kohm, moves the zero into the left half plane for phase margin} 1940 800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R4
 W=1.41
-L=1
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l86 lab=zn}
 C {lab_pin.sym} 200 1230 0 0 {name=l87 lab=xn}
 C {lab_pin.sym} 180 1200 0 0 {name=l88 lab=vss}
-T {nulling, moves the rhp zero} 140 1100 0 0 0.25 0.25 {}
+T {nulling, 1.4 kohm, moves the zero into the left half plane for phase margin} 140 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 560 1200 0 0 {name=R5
 W=1.41
-L=15
+L=24.39
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 560 1170 0 0 {name=l89 lab=sp}
 C {lab_pin.sym} 560 1230 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 540 1200 0 0 {name=l91 lab=vss}
-T {degenerates the fixed load share: 0.3 v at 80 uA cuts its noise current about threefold} 500 1100 0 0 0.25 0.25 {}
+T {degenerates the fixed share by 0.4 v, so its noise is close to that of the resistor alone} 500 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 920 1200 0 0 {name=R6
 W=1.41
-L=15
+L=24.39
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 920 1170 0 0 {name=l92 lab=sn}
 C {lab_pin.sym} 920 1230 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 900 1200 0 0 {name=l94 lab=vss}
-T {degenerates the fixed load share: 0.3 v at 80 uA cuts its noise current about threefold} 860 1100 0 0 0.25 0.25 {}
+T {degenerates the fixed share by 0.4 v, so its noise is close to that of the resistor alone} 860 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1280 1200 0 0 {name=R7
 W=1.41
-L=120
+L=378
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1280 1170 0 0 {name=l95 lab=sb}
 C {lab_pin.sym} 1280 1230 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 1260 1200 0 0 {name=l97 lab=vss}
-T {8x the load degeneration, so the nbias diode copies the loads at 1:8} 1220 1100 0 0 0.25 0.25 {}
+T {15.5x the load degeneration, so the nbias diode copies the fixed share} 1220 1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 1200 0 0 {name=R8
+W=1.41
+L=21.25
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1640 1170 0 0 {name=l98 lab=scp}
+C {lab_pin.sym} 1640 1230 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 1620 1200 0 0 {name=l100 lab=vss}
+T {degenerates the cmc share by 0.27 v, a quarter of the cmfb diode resistor} 1580 1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R9
+W=1.41
+L=21.25
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 1170 0 0 {name=l101 lab=scn}
+C {lab_pin.sym} 2000 1230 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 1980 1200 0 0 {name=l103 lab=vss}
+T {degenerates the cmc share by 0.27 v, a quarter of the cmfb diode resistor} 1940 1100 0 0 0.25 0.25 {}

@@ -49,13 +49,15 @@ vinh hyn hxn dc 0 ac 0.5 180
 iiph 0 hyp dc 0 ac 0
 iinh 0 hyn dc 0 ac 0 180
 
-* high-q lowpass section around the buffer
+* high-q lowpass section around the buffer, driven only in the transient
 vfl vddl vdd 0
 vcl vddcl vdd 0
 ibl ibfl 0 10u
 ibcl ibcl 0 10u
-rlap vcm lmp 2k
-rlan vcm lmn 2k
+vlsp lsp vcm dc 0 sin(0 0.05 3meg)
+vlsn lsn vcm dc 0 sin(0 -0.05 3meg)
+rlap lsp lmp 2k
+rlan lsn lmn 2k
 rlbp lmp lbp 2k
 rlbn lmn lbn 2k
 clbp lbp 0 6.4p
@@ -201,5 +203,35 @@ alter @vdif[acmag] = 1
 ac lin 3 2.9meg 3.1meg
 let cin_ff = imag(i(einp))/(0.5*2*pi*frequency)*(-1e15)
 meas ac cin_closed_ff find cin_ff at=3meg
+
+* input-referred noise of the buffer alone as a unity follower
+noise v(syp, syn) vdif lin 1 3meg 3meg
+let en_nv = inoise_spectrum*1e9
+print en_nv
+
+* follower error with one output down at 0.13 v, against the balanced point
+dc vdif 0 0.45 0.005
+let follow_mv = (v(syp)-v(syn)-v(vd))*1e3
+meas dc follow0_mv find follow_mv at=0
+meas dc follow_low_mv find follow_mv when v(syn)=0.13
+meas dc tail_low_v find v(xfds.taila) when v(syn)=0.13
+let swing_err_mv = follow_low_mv-follow0_mv
+let tail_low_vsd_v = v(vdd)[0]-tail_low_v
+print swing_err_mv tail_low_vsd_v
+
+* third harmonic of the high-q lowpass stand-in at about 370 mVpp differential
+option method=gear
+tran 2n 6u 2u 2n
+let lout = v(lyp)-v(lyn)
+linearize lout
+* drop the last sample so that the window holds exactly twelve periods
+let last = length(lout)-2
+let wave = lout[0,last]
+let arg1 = 2*pi*3e6*time[0,last]
+let fund = mean(wave*sin(arg1))^2+mean(wave*cos(arg1))^2
+let third = mean(wave*sin(3*arg1))^2+mean(wave*cos(3*arg1))^2
+let hd3_l_dbc = 10*log10(third/fund)
+let out_l_vpp = 4*sqrt(fund)
+print hd3_l_dbc out_l_vpp
 .endc
 .end
