@@ -127,7 +127,7 @@ C {lab_pin.sym} 2020 30 0 1 {name=l21 lab=xp}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 lab=taila}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=taila}
-T {short and near weak inversion at 60 uA for low noise; wider adds input capacitance that lowers the filter gain} 1940 -100 0 0 0.25 0.25 {}
+T {near weak inversion at 60 uA for low noise, width held down by the input capacitance} 1940 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M7
 L=0.3
 W=500
@@ -146,7 +146,7 @@ C {lab_pin.sym} 220 330 0 1 {name=l25 lab=xn}
 C {lab_pin.sym} 180 300 0 0 {name=l26 lab=fbp}
 C {lab_pin.sym} 220 270 0 1 {name=l27 lab=taila}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=taila}
-T {short and near weak inversion at 60 uA for low noise; wider adds input capacitance that lowers the filter gain} 140 200 0 0 0.25 0.25 {}
+T {near weak inversion at 60 uA for low noise, width held down by the input capacitance} 140 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 300 0 0 {name=M8
 L=0.3
 W=500
@@ -165,7 +165,7 @@ C {lab_pin.sym} 580 330 0 1 {name=l29 lab=xn}
 C {lab_pin.sym} 540 300 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 580 270 0 1 {name=l31 lab=tailb}
 C {lab_pin.sym} 580 300 0 1 {name=l32 lab=tailb}
-T {short and near weak inversion at 60 uA for low noise; wider adds input capacitance that lowers the filter gain} 500 200 0 0 0.25 0.25 {}
+T {near weak inversion at 60 uA for low noise, width held down by the input capacitance} 500 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 300 0 0 {name=M9
 L=0.3
 W=500
@@ -184,7 +184,7 @@ C {lab_pin.sym} 940 330 0 1 {name=l33 lab=xp}
 C {lab_pin.sym} 900 300 0 0 {name=l34 lab=fbn}
 C {lab_pin.sym} 940 270 0 1 {name=l35 lab=tailb}
 C {lab_pin.sym} 940 300 0 1 {name=l36 lab=tailb}
-T {short and near weak inversion at 60 uA for low noise; wider adds input capacitance that lowers the filter gain} 860 200 0 0 0.25 0.25 {}
+T {near weak inversion at 60 uA for low noise, width held down by the input capacitance} 860 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M10
 L=1
 W=62
@@ -241,7 +241,7 @@ C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=cmc}
 C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=scp}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
-T {cmc 50 uA share (4x the cmfb diode); enough range to pull xp down when the outputs start at ground} 1940 200 0 0 0.25 0.25 {}
+T {cmc 50 uA share (4x the cmfb diode), with range to pull xp down when the outputs start at ground} 1940 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13
 L=0.5
 W=32
@@ -260,7 +260,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l49 lab=xn}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 220 630 0 1 {name=l51 lab=scn}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
-T {cmc 50 uA share (4x the cmfb diode); enough range to pull xp down when the outputs start at ground} 140 500 0 0 0.25 0.25 {}
+T {cmc 50 uA share (4x the cmfb diode), with range to pull xp down when the outputs start at ground} 140 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=M14
 L=0.3
 W=40

@@ -73,9 +73,19 @@ vinl lyn lxn dc 0 ac 0.5 180
 iipl 0 lyp dc 0 ac 0
 iinl 0 lyn dc 0 ac 0 180
 
+* both outputs held at ground as at power-up, where the loads must still win over the tails
+ibg ibfg 0 10u
+ibcg ibcg 0 10u
+xfdg vcm vcm gyp gyn gyp gyn gcmc ibfg vdd 0 fdbuf
+xcmg gyp gyn vcm gcmc ibcg vdd 0 cmfb
+vgyp gyp 0 0
+vgyn gyn 0 0
+
 .control
 set num_threads=1
 op
+let held_xp_v = v(xfdg.xp)
+print held_xp_v
 let idd_fdbuf_ua = -i(vfs)*1e6
 let idd_cmfb_ua = -i(vcs)*1e6
 let out_cm_err_mv = ((v(syp)+v(syn))/2 - v(vcm))*1e3
@@ -210,7 +220,7 @@ let en_nv = inoise_spectrum*1e9
 print en_nv
 
 * follower error with one output down at 0.13 v, against the balanced point
-dc vdif 0 0.45 0.005
+dc vdif 0 0.6 0.005
 let follow_mv = (v(syp)-v(syn)-v(vd))*1e3
 meas dc follow0_mv find follow_mv at=0
 meas dc follow_low_mv find follow_mv when v(syn)=0.13
