@@ -9,7 +9,7 @@ BOLTZMANN_T = 1.380649e-23 * 300.15
 SOURCE_OHM = 1000.0
 LOAD_F = 2e-12
 UNIT_OHM = 4000.0
-BUFFER_NOISE = 10e-9
+BUFFER_NOISE = 7.4e-9
 
 # the capacitors are sized with ideal followers of one pole and no parasitics, as the plan's values were
 SIZING_GBW_HZ = 100e6
@@ -21,14 +21,14 @@ UNIT_END_F = 6.3e-15
 # estimated wire loads of the section nets, and the buffer's input
 WIRE_F = 20e-15
 OUTPUT_WIRE_F = 50e-15
-BUFFER_INPUT_F = 30e-15
+BUFFER_INPUT_F = 73e-15
 
 # fdbuf open loop at tt (gain from its inputs, output impedance of one side with the inputs held)
 DC_GAIN = 590.0
-UNITY_HZ = 189e6
-OUT_OHM = 235.0
-OUT_F = 118e-12
-OUT_DC_OHM = 6.5e3
+UNITY_HZ = 198e6
+OUT_OHM = 332.0
+OUT_F = 88e-12
+OUT_DC_OHM = 8.4e3
 NOISE_TARGET = 85e-9
 SWING_LIMIT = 0.650
 OUTPUT_SWING = 0.400
@@ -383,7 +383,7 @@ def main():
 
     total, referred = noise(values)
     print(f"\ninput-referred noise at 3 MHz, fdbuf model: {total * 1e9:.1f} nV/rtHz "
-          f"(target {NOISE_TARGET * 1e9:.0f}, buffers {BUFFER_NOISE * 1e9:.0f} nV/rtHz each)")
+          f"(target {NOISE_TARGET * 1e9:.0f}, buffers {BUFFER_NOISE * 1e9:.1f} nV/rtHz each)")
     for label, value in sorted(referred.items(), key=lambda item: -item[1]):
         print(f"  {label:26s} {value * 1e9:6.1f}")
 
