@@ -11,9 +11,6 @@ LOAD_F = 2e-12
 UNIT_OHM = 4000.0
 BUFFER_NOISE = 7.4e-9
 
-# the capacitors are sized with ideal followers of one pole and no parasitics, as the plan's values were
-SIZING_GBW_HZ = 100e6
-
 # rtune unit as an RC line at tt (mostly the FET channel to its gate), with a lumped junction at each end
 UNIT_LINE_F = 73e-15
 UNIT_END_F = 6.3e-15
@@ -41,7 +38,7 @@ SECTIONS = [("highpass", "hp", 3.3e6, 2.0), ("lowpass_low_q", "lp", 2.0e6, 0.5),
 
 # branch resistors as rtune units in series (first) and in parallel (second)
 UNITS = {
-    "highpass": {"r1": (1, 4), "r2": (4, 1)},
+    "highpass": {"r1": (1, 6), "r2": (4, 1)},
     "lowpass_low_q": {"r1": (1, 2), "r2": (1, 2)},
     "lowpass_high_q": {"r1": (1, 3), "r2": (2, 3)},
 }
@@ -78,10 +75,9 @@ def resistance(section, name):
 class Network:
     """Half circuit by modified nodal analysis, with unity-gain buffers of one pole."""
 
-    def __init__(self, sizing=False):
+    def __init__(self):
         self.nodes = {"0": None}
         self.parts = []
-        self.sizing = sizing
 
     def node(self, name):
         if name not in self.nodes:
@@ -95,9 +91,8 @@ class Network:
     def solve(self, s, inject=None):
         """Node voltages at s. Each buffer is an open-loop gain A(s) from (plus - out) behind its output impedance."""
         buffers = [part for part in self.parts if part[0] == "buffer"]
-        if not self.sizing:
-            for _, out, _, _, _ in buffers:
-                self.node(out + ".drive")
+        for _, out, _, _, _ in buffers:
+            self.node(out + ".drive")
         count = len(self.nodes) - 1
         size = count + 1 + len(buffers)
         matrix = np.zeros((size, size), complex)
@@ -118,25 +113,15 @@ class Network:
         matrix[source, count] += 1
         matrix[count, source] = 1
         rhs[count] = 0 if inject else 1
-        if self.sizing:
-            gain = 1 / (1 + s / (2 * np.pi * SIZING_GBW_HZ))
-        else:
-            gain = DC_GAIN / (1 + s * DC_GAIN / (2 * np.pi * UNITY_HZ))
-            output = 1 / (1 / (OUT_OHM + 1 / (s * OUT_F)) + 1 / OUT_DC_OHM)
+        gain = DC_GAIN / (1 + s * DC_GAIN / (2 * np.pi * UNITY_HZ))
+        output = 1 / (1 / (OUT_OHM + 1 / (s * OUT_F)) + 1 / OUT_DC_OHM)
         for index, (_, out, plus, _, _) in enumerate(buffers):
-            row = count + 1 + index
-            if self.sizing:
-                # an ideal follower of one pole
-                matrix[self.nodes[out], row] += 1
-                matrix[row, self.nodes[out]] = 1
-                matrix[row, self.nodes[plus]] -= gain
-            else:
-                drive = out + ".drive"
-                stamp(drive, out, 1 / output)
-                matrix[self.nodes[drive], row] += 1
-                matrix[row, self.nodes[drive]] = 1
-                matrix[row, self.nodes[plus]] -= gain
-                matrix[row, self.nodes[out]] += gain
+            row, drive = count + 1 + index, out + ".drive"
+            stamp(drive, out, 1 / output)
+            matrix[self.nodes[drive], row] += 1
+            matrix[row, self.nodes[drive]] = 1
+            matrix[row, self.nodes[plus]] -= gain
+            matrix[row, self.nodes[out]] += gain
             if inject and inject[0] == "buffer" and inject[1] == out:
                 rhs[row] = gain
         if inject and inject[0] == "current":
@@ -150,8 +135,8 @@ class Network:
         return solution[self.nodes[name]]
 
 
-def build(capacitors, sizing=False):
-    net = Network(sizing)
+def build(capacitors):
+    net = Network()
     net.add("r", "in", "n0", SOURCE_OHM / 2, "source")
 
     def branch(a, b, section, name):
@@ -159,8 +144,6 @@ def build(capacitors, sizing=False):
         series, parallel = UNITS[section][name]
         line = series * parallel * UNIT_LINE_F
         net.add("r", a, b, resistance(section, name), f"{section}.{name}")
-        if sizing:
-            return
         net.add("c", a, b, -line / 6)
         for end in (a, b):
             net.add("c", end, "0", line / 2 + parallel * UNIT_END_F)
@@ -179,18 +162,17 @@ def build(capacitors, sizing=False):
             branch(mid, plus, section, "r2")
             net.add("c", mid, out, c1)
             net.add("c", plus, "0", c2)
-        if not sizing:
-            net.add("c", mid, "0", WIRE_F)
-            net.add("c", plus, "0", WIRE_F + BUFFER_INPUT_F)
-            net.add("c", out, "0", OUTPUT_WIRE_F)
+        net.add("c", mid, "0", WIRE_F)
+        net.add("c", plus, "0", WIRE_F + BUFFER_INPUT_F)
+        net.add("c", out, "0", OUTPUT_WIRE_F)
         net.add("buffer", out, plus, 0, section)
         previous = out
     net.add("c", previous, "0", LOAD_F)
     return net
 
 
-def response(capacitors, freq, sizing=False):
-    net = build(capacitors, sizing)
+def response(capacitors, freq):
+    net = build(capacitors)
     return np.array([net.voltage(net.solve(2j * np.pi * f), SECTIONS[-1][0] + ".out") for f in freq])
 
 
@@ -215,14 +197,14 @@ def fit():
     start = starting_capacitors()
 
     def error(scale):
-        return 20 * np.log10(np.abs(response(start * scale, freq, sizing=True))) - target
+        return 20 * np.log10(np.abs(response(start * scale, freq))) - target
 
-    found = least_squares(error, np.ones(len(start)), bounds=(0.5, 2.0))
+    found = least_squares(error, np.ones(len(start)), bounds=(0.4, 2.5))
     return start * found.x
 
 
-def figures(capacitors, freq=np.geomspace(0.5e6, 12e6, 2000), sizing=False):
-    gain = 20 * np.log10(np.abs(response(capacitors, freq, sizing)))
+def figures(capacitors, freq=np.geomspace(0.5e6, 12e6, 2000)):
+    gain = 20 * np.log10(np.abs(response(capacitors, freq)))
     fc, bw, peak = edges(freq, gain)
     return {"fc_mhz": fc / 1e6, "bw_mhz": bw / 1e6, "peak_db": peak,
             "atten_1m_db": peak - np.interp(1e6, freq, gain), "atten_5m_db": peak - np.interp(5e6, freq, gain)}
@@ -233,8 +215,8 @@ def describe(found):
             f"1 MHz -{found['atten_1m_db']:.1f} dB, 5 MHz -{found['atten_5m_db']:.1f} dB")
 
 
-def noise(capacitors, freq=3e6, sizing=False):
-    net = build(capacitors, sizing)
+def noise(capacitors, freq=3e6):
+    net = build(capacitors)
     s = 2j * np.pi * freq
     out = SECTIONS[-1][0] + ".out"
     gain = abs(net.voltage(net.solve(s), out))
@@ -251,8 +233,8 @@ def noise(capacitors, freq=3e6, sizing=False):
     return np.sqrt(sum(value ** 2 for value in referred.values())), referred
 
 
-def swings(capacitors, sizing=False):
-    net = build(capacitors, sizing)
+def swings(capacitors):
+    net = build(capacitors)
     freq = np.linspace(1e6, 6e6, 101)
     solutions = [net.solve(2j * np.pi * f) for f in freq]
     out = SECTIONS[-1][0] + ".out"
@@ -357,7 +339,7 @@ def main():
           f"1 MHz {np.interp(1e6, freq, ideal_db) - peak:.1f} dB, 5 MHz {np.interp(5e6, freq, ideal_db) - peak:.1f} dB")
 
     capacitors = fit()
-    print(f"sized with the source, the load and {SIZING_GBW_HZ / 1e6:.0f} MHz followers: {describe(figures(capacitors, sizing=True))}")
+    print(f"fitted with the source, the load, the fdbuf model and the rtune parasitics: {describe(figures(capacitors))}")
 
     print("\nsection          f0 MHz  Q     r1 units  r2 units  r1 kohm  r2 kohm  c1 pF   c2 pF")
     for index, (section, _, f0, q) in enumerate(SECTIONS):
@@ -378,8 +360,7 @@ def main():
                for index, (_, count, side) in enumerate(drawn))
     print(f"cap_mim_m3_1 area {area * 1e-6:.3f} mm^2")
 
-    print(f"\ndrawn units, sizing model: {describe(figures(values, sizing=True))}")
-    print(f"drawn units, fdbuf model and rtune parasitics: {describe(figures(values))}")
+    print(f"\nwith the drawn units: {describe(figures(values))}")
 
     total, referred = noise(values)
     print(f"\ninput-referred noise at 3 MHz, fdbuf model: {total * 1e9:.1f} nV/rtHz "
