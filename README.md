@@ -13,11 +13,43 @@ Aarband is a trimmable sixth-order bandpass filter for the low-IF path of a Blue
 
 ![Trimmed response at typical](doc/plots/response.png)
 
+The plot is the trimmed response at tt from the schematic, written by `make` (the ac bench at code 17).
+
 ## Results
 
-The figures below come from the schematic (transistor netlists of the leaf cells with the hand-written SPICE above them), from the run `signoff run signoff/aarband.toml` at tt (1.8 V, 27 °C) unless the column says otherwise. Nothing is drawn or extracted yet. The worst corner is given where a row is missed.
+The figures below come from the schematic (transistor netlists of the leaf cells with the hand-written SPICE above them), from the run `signoff run signoff/aarband.toml` on this commit: tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| row | limit | unit | tt | worst of the five corners | status |
+|---|---|---|---|---|---|
+| centre_frequency | -3 to 3 | % | 0.28 | -6.3 (ss_hot) | missed at ss_hot, ff_cold |
+| untrimmed_centre_frequency | none | % | -1.7 | -23.3 to +30.6 over the corners | printed |
+| centre_frequency_mismatch | -3 to 3 | % | -0.91 to 1.0 over 30 samples | | met |
+| bandwidth | 0.8 to 1.3 | MHz | 1.04 | 0.96 (ff_cold) | met |
+| centre_gain | -2 to 1 | dB | 0.41 | 0.79 (ff_cold) | met |
+| attenuation_1mhz | ≥ 12 | dB | 21.8 | 20.3 (ss_hot) | met |
+| attenuation_5mhz | ≥ 12 | dB | 19.0 | 18.5 (ss_cold) | met |
+| attenuation_1mhz_stretch | ≥ 18 | dB | 21.8 | 20.3 (ss_hot) | stretch, met |
+| attenuation_5mhz_stretch | ≥ 18 | dB | 19.0 | 18.5 (ss_cold) | stretch, met |
+| input_noise | ≤ 100 | nV/√Hz | 110 | 131 (ss_hot) | missed at tt, ss_hot, ff_cold, ff_hot |
+| input_noise_stretch | ≤ 70 | nV/√Hz | 110 | 131 (ss_hot) | stretch, missed |
+| hd3 | ≤ -50 | dBc | -49.3 | -39.4 (ff_cold) | missed at tt, ss_cold, ff_cold |
+| phase_margin_highpass | ≥ 45 | ° | 99.2 | 96.1 (ff_cold) | met |
+| phase_margin_lowpass_low_q | ≥ 45 | ° | 91.1 | 84.5 (ss_cold) | met |
+| phase_margin_lowpass_high_q | ≥ 45 | ° | 69.0 | 63.6 (ff_cold) | met |
+| phase_margin_tuning_loop | ≥ 45 | ° | 85.8 | 83.1 (ff_cold) | met |
+| phase_margin_highpass_cm | ≥ 45 | ° | 76.2 | 71.8 (ff_cold) | met |
+| phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 74.1 | 67.8 (ff_cold) | met |
+| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 61.4 | 54.4 (ff_cold) | met |
+| supply_current | ≤ 2.4 | mA | 1.55 | tt only | met |
+| channel_gain | -2 to 1 | dB | 0.38 | tt only | met |
+| channel_rejection | ≥ 12 | dB | 19.0 | 18.5 (ss_cold) | met |
+| model_agreement | ≤ 2 | % | | | model not built |
+| centre_frequency_room_trim (project) | -3 to 3 | % | 0.28 | -6.3 (ss_hot) | missed at ss_cold, ss_hot, ff_hot |
+| tuning_overdrive (project) | ≥ 0.15 | V | 0.33 | 0.07 (ff_cold) | missed at ff_cold |
+| trim_prediction (project) | -0.5 to 0.5 | % | 0.01 | -6.3 (ss_hot) | missed at ss_hot, ff_cold |
+| phase_margin_bridge_middle (project) | ≥ 45 | ° | 94.4 | 90.2 (ff_hot) | met |
+
+The rows marked project are the project's own: the centre with the code found at 27 °C, the tuning FET's overdrive over the swing, the trim's prediction of the step, and the second servo of the tuning bridge. The synthesis model puts 0.199 mm² of cap_mim_m3_1 in the three networks.
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. Design failures and their fixes are in `doc/notes/`, and the review findings in `doc/design_review.rst`.
 

@@ -2,12 +2,12 @@
 
 ## Failure
 
-The first ac runs at the locked corners (schematic, `signoff sim` of the ac bench, first-cut rtune with a 3.2/2 µm FET) gave:
+The ac runs at the locked corners (schematic, `signoff run`, rtune with a 3.2/2 µm FET) give:
 
-| corner | code | vtune | least overdrive | trimmed centre |
-|---|---|---|---|---|
-| ss_hot | 29 | 1.62 V | 0.59 V | -6.2% |
-| ff_cold | 3 | 1.27 V | 0.06 V | -2.4% |
+| corner | untrimmed centre | trimmed centre | least overdrive |
+|---|---|---|---|
+| ss_hot | -23.3% | -6.3% | 0.60 V, with vtune at VDD |
+| ff_cold | +30.6% | -3.7% | 0.07 V |
 
 ## Cause
 

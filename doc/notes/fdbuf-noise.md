@@ -45,7 +45,7 @@ The whole filter was run at tt with `benches/noise.py`, `benches/ac.py` and `ben
 | phase margin, highpass / lowpass_low_q / lowpass_high_q (°) | 90 / 83 / 65 | 98 / 92 / 68 |
 | CM phase margin, same order (°) | 76 / 78 / 67 | 74 / 74 / 61 |
 
-At ss, -40 °C and 1.62 V the stability deck gives 97, 89 and 64° differential and 70, 69 and 56° common mode. With C3 and C4 at 6.01 µm a side the lowpass_high_q margin falls to 18°, so the planted fault still fails its row. The patch in `tests/faults/compensation_decade.patch` must carry the new values (19 µm to 6.01 µm) to apply.
+At ss, -40 °C and 1.62 V the stability deck gives 97, 89 and 64° differential and 70, 69 and 56° common mode. With C3 and C4 at 6.01 µm a side the lowpass_high_q margin falls to 18°, so the planted fault still fails its row.
 
 ## Input width against filter gain
 
@@ -69,7 +69,7 @@ The width was set at 500 µm. These attempts used the tuning cells from before t
 | 600 | 129 | 86 | 7.14 | 89 | -1.76 | 109.8 |
 | 800 | 148 | 65 | 6.55 | 126 | -2.20 | 107.4 |
 
-The buffer therefore stays above its 7 nV/√Hz target. A filter at 100 nV/√Hz needs either a synthesis that sizes the highpass with the real input capacitance (`model/synthesis.py` assumes 30 fF) or a lower noise gain in the sections.
+The buffer therefore stays above its 7 nV/√Hz target. `model/synthesis.py` now fits the capacitors with this input capacitance and the buffer's measured open loop, and the highpass R1 became one unit in six, which restores the centre gain (`doc/notes/noise.md`).
 
 ## Outputs held at ground
 
