@@ -12,8 +12,8 @@ UNIT_OHM = 4000.0
 BUFFER_NOISE = 7.4e-9
 
 # rtune unit as an RC line at tt (mostly the FET channel to its gate), with a lumped junction at each end
-UNIT_LINE_F = 73e-15
-UNIT_END_F = 6.3e-15
+UNIT_LINE_F = 60e-15
+UNIT_END_F = 5.9e-15
 
 # estimated wire loads of the section nets, and the buffer's input
 WIRE_F = 20e-15

@@ -20,7 +20,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
 T {ru 13.3 kohm, 30% of the unit at tt; wide for matching} 20 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1
 L=2
-W=3.2
+W=2.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -36,4 +36,4 @@ C {lab_pin.sym} 320 -30 0 0 {name=l4 lab=a}
 C {lab_pin.sym} 320 30 0 0 {name=l5 lab=b}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vtune}
 C {lab_pin.sym} 320 0 0 0 {name=l7 lab=vss}
-T {70% of the unit at 0.45 V overdrive (tt); L = 2 keeps the gate load on vtune near 50 fF} 340 -40 0 0 0.2 0.2 {}
+T {70% of the unit at tt; W set for about 0.55 V of overdrive at tt, which keeps hd3 low and costs range at ss_hot; L = 2 keeps the gate load small} 340 -40 0 0 0.2 0.2 {}

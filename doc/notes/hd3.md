@@ -2,7 +2,7 @@
 
 ## Failure
 
-At tt the trimmed filter gives -49.3 dBc of HD3 at 400 mVpp differential output (schematic, `signoff run`), against a row of -50 dBc, and -44.2 dBc at ss_cold and -39.4 dBc at ff_cold.
+With the first rtune FET (3.2/2 µm) the trimmed filter gave -49.3 dBc of HD3 at 400 mVpp differential output at tt (schematic, `signoff run`), against a row of -50 dBc, and -44.2 dBc at ss_cold and -39.4 dBc at ff_cold.
 
 ## Cause
 
@@ -10,4 +10,4 @@ With the three buffers replaced by ideal unity followers in a copy of the netlis
 
 ## Fix
 
-Not made yet. The overdrive after trim is the lever, and it is bound at the other end by the vtune headroom at ss_hot (`doc/notes/corner-tuning-range.md`), so the FET's share and size, the code range and the swing at the highpass nodes must be chosen together. The row stands in `signoff/pending`.
+The FET was narrowed to 2.6 µm, which raises its overdrive at tt from about 0.45 to 0.55 V. HD3 is now -54.1 dBc at tt, -55.7 at ff_hot and -60.5 at ss_hot, but still -49.2 at ss_cold and -42.4 at ff_cold (schematic, `signoff run`). The narrower FET costs tuning range at ss_hot (`doc/notes/corner-tuning-range.md`), so the cold corners stay open in `signoff/pending` with the overdrive row.
