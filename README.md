@@ -21,33 +21,33 @@ The figures below come from the schematic (transistor netlists of the leaf cells
 
 | row | limit | unit | tt | worst of the five corners | status |
 |---|---|---|---|---|---|
-| centre_frequency | -3 to 3 | % | 0.28 | -6.3 (ss_hot) | missed at ss_hot, ff_cold |
-| untrimmed_centre_frequency | none | % | -1.7 | -23.3 to +30.6 over the corners | printed |
-| centre_frequency_mismatch | -3 to 3 | % | -0.91 to 1.0 over 30 samples | | met |
-| bandwidth | 0.8 to 1.3 | MHz | 1.04 | 0.96 (ff_cold) | met |
-| centre_gain | -2 to 1 | dB | 0.41 | 0.79 (ff_cold) | met |
-| attenuation_1mhz | ≥ 12 | dB | 21.8 | 20.3 (ss_hot) | met |
-| attenuation_5mhz | ≥ 12 | dB | 19.0 | 18.5 (ss_cold) | met |
-| attenuation_1mhz_stretch | ≥ 18 | dB | 21.8 | 20.3 (ss_hot) | stretch, met |
-| attenuation_5mhz_stretch | ≥ 18 | dB | 19.0 | 18.5 (ss_cold) | stretch, met |
-| input_noise | ≤ 100 | nV/√Hz | 110 | 131 (ss_hot) | missed at tt, ss_hot, ff_cold, ff_hot |
-| input_noise_stretch | ≤ 70 | nV/√Hz | 110 | 131 (ss_hot) | stretch, missed |
-| hd3 | ≤ -50 | dBc | -49.3 | -39.4 (ff_cold) | missed at tt, ss_cold, ff_cold |
-| phase_margin_highpass | ≥ 45 | ° | 99.2 | 96.1 (ff_cold) | met |
-| phase_margin_lowpass_low_q | ≥ 45 | ° | 91.1 | 84.5 (ss_cold) | met |
-| phase_margin_lowpass_high_q | ≥ 45 | ° | 69.0 | 63.6 (ff_cold) | met |
-| phase_margin_tuning_loop | ≥ 45 | ° | 85.8 | 83.1 (ff_cold) | met |
-| phase_margin_highpass_cm | ≥ 45 | ° | 76.2 | 71.8 (ff_cold) | met |
-| phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 74.1 | 67.8 (ff_cold) | met |
-| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 61.4 | 54.4 (ff_cold) | met |
+| centre_frequency | -3 to 3 | % | 0.94 | -19.0 (ss_hot) | missed at ss_hot |
+| untrimmed_centre_frequency | none | % | -1.0 | -23.3 to +32.3 over the corners | printed |
+| centre_frequency_mismatch | -3 to 3 | % | -0.86 to 0.96 over 30 samples | | met |
+| bandwidth | 0.8 to 1.3 | MHz | 1.04 | 0.85 (ss_hot) | met |
+| centre_gain | -2 to 1 | dB | 0.30 | 0.70 (ff_cold) | met |
+| attenuation_1mhz | ≥ 12 | dB | 21.9 | 18.0 (ss_hot) | met |
+| attenuation_5mhz | ≥ 12 | dB | 18.8 | 18.8 (tt) | met |
+| attenuation_1mhz_stretch | ≥ 18 | dB | 21.9 | 18.0 (ss_hot) | stretch, missed at ss_hot |
+| attenuation_5mhz_stretch | ≥ 18 | dB | 18.8 | 18.8 (tt) | stretch, met |
+| input_noise | ≤ 100 | nV/√Hz | 111 | 180 (ss_hot) | missed at tt, ss_hot, ff_hot |
+| input_noise_stretch | ≤ 70 | nV/√Hz | 111 | 180 (ss_hot) | stretch, missed |
+| hd3 | ≤ -50 | dBc | -54.2 | -42.6 (ff_cold) | missed at ss_cold, ff_cold |
+| phase_margin_highpass | ≥ 45 | ° | 99.5 | 96.4 (ff_cold) | met |
+| phase_margin_lowpass_low_q | ≥ 45 | ° | 91.7 | 85.4 (ss_cold) | met |
+| phase_margin_lowpass_high_q | ≥ 45 | ° | 69.3 | 64.0 (ss_cold) | met |
+| phase_margin_tuning_loop | ≥ 45 | ° | 87.2 | 85.3 (ff_cold) | met |
+| phase_margin_highpass_cm | ≥ 45 | ° | 76.3 | 72.0 (ff_cold) | met |
+| phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 74.3 | 68.2 (ff_cold) | met |
+| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 61.5 | 54.6 (ff_cold) | met |
 | supply_current | ≤ 2.4 | mA | 1.55 | tt only | met |
-| channel_gain | -2 to 1 | dB | 0.38 | tt only | met |
-| channel_rejection | ≥ 12 | dB | 19.0 | 18.5 (ss_cold) | met |
+| channel_gain | -2 to 1 | dB | 0.23 | tt only | met |
+| channel_rejection | ≥ 12 | dB | 18.8 | 18.8 (tt) | met |
 | model_agreement | ≤ 2 | % | | | model not built |
-| centre_frequency_room_trim (project) | -3 to 3 | % | 0.28 | -6.3 (ss_hot) | missed at ss_cold, ss_hot, ff_hot |
-| tuning_overdrive (project) | ≥ 0.15 | V | 0.33 | 0.07 (ff_cold) | missed at ff_cold |
-| trim_prediction (project) | -0.5 to 0.5 | % | 0.01 | -6.3 (ss_hot) | missed at ss_hot, ff_cold |
-| phase_margin_bridge_middle (project) | ≥ 45 | ° | 94.4 | 90.2 (ff_hot) | met |
+| centre_frequency_room_trim (project) | -3 to 3 | % | 0.94 | -19.0 (ss_hot) | missed at ss_cold, ss_hot, ff_hot |
+| tuning_overdrive (project) | ≥ 0.15 | V | 0.45 | 0.13 (ff_cold) | missed at ff_cold |
+| trim_prediction (project) | -0.5 to 0.5 | % | -0.01 | -19.0 (ss_hot) | missed at ss_hot, ff_cold |
+| phase_margin_bridge_middle (project) | ≥ 45 | ° | 94.4 | 90.1 (ff_hot) | met |
 
 The rows marked project are the project's own: the centre with the code found at 27 °C, the tuning FET's overdrive over the swing, the trim's prediction of the step, and the second servo of the tuning bridge. The synthesis model puts 0.199 mm² of cap_mim_m3_1 in the three networks.
 

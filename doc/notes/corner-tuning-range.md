@@ -8,7 +8,7 @@ The trimmed centre misses at ss_hot, and at ff_cold the tuning FETs keep too lit
 |---|---|---|---|---|
 | 3.2 µm | -6.3% | -3.7% | 0.07 V | -49.3 dBc |
 | 2.8 µm | -14.7% | -2.0% | 0.11 V | -52.4 dBc |
-| 2.6 µm (kept) | -19.0% | -1.4% | 0.13 V | -54.1 dBc |
+| 2.6 µm (kept) | -19.0% | -1.5% | 0.13 V | -54.2 dBc |
 
 ## Cause
 

@@ -10,4 +10,4 @@ With the three buffers replaced by ideal unity followers in a copy of the netlis
 
 ## Fix
 
-The FET was narrowed to 2.6 µm, which raises its overdrive at tt from about 0.45 to 0.55 V. HD3 is now -54.1 dBc at tt, -55.7 at ff_hot and -60.5 at ss_hot, but still -49.2 at ss_cold and -42.4 at ff_cold (schematic, `signoff run`). The narrower FET costs tuning range at ss_hot (`doc/notes/corner-tuning-range.md`), so the cold corners stay open in `signoff/pending` with the overdrive row.
+The FET was narrowed to 2.6 µm, which raises its overdrive at tt from about 0.45 to 0.55 V. HD3 is now -54.2 dBc at tt, -55.9 at ff_hot and -60.1 at ss_hot, but still -49.4 at ss_cold and -42.6 at ff_cold (schematic, `signoff run`). The narrower FET costs tuning range at ss_hot (`doc/notes/corner-tuning-range.md`), so the cold corners stay open in `signoff/pending` with the overdrive row.

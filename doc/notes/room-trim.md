@@ -2,7 +2,7 @@
 
 ## Failure
 
-A part is trimmed once, at 27 °C. The ac bench finds that code with the corner's process, supply and passives and keeps it at the corner's temperature (`fc_room_trim_err_pct`). With the first rtune FET the centre then landed +3.5% high at ss_cold and -3.3% low at ff_hot, where the code found at the corner's own temperature landed within 1.4% (schematic, `signoff run`). With the present 2.6 µm FET it lands +2.0% at ss_cold and -4.2% at ff_hot.
+A part is trimmed once, at 27 °C. The ac bench finds that code with the corner's process, supply and passives and keeps it at the corner's temperature (`fc_room_trim_err_pct`). With the first rtune FET the centre then landed +3.5% high at ss_cold and -3.3% low at ff_hot, where the code found at the corner's own temperature landed within 1.4% (schematic, `signoff run`). With the present 2.6 µm FET it lands +4.0% at ss_cold and -4.3% at ff_hot.
 
 ## Cause
 
