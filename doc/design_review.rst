@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of Aarband was reviewed before any circuit existed, and a second reading of the plan added two cases about the trim. This table keeps each finding with the fix that the design carries and the row, bench or run that covers it. A finding whose cover is not built yet says so and stands in ``signoff/pending``.
+The findings of the design review of the Aarband plan were made by reading the plan against the specification before any circuit existed, and a second reading of the plan added two cases about the trim. This table keeps each finding with the fix that the design carries and the row, bench or run that covers it. A finding whose cover is not built yet says so and stands in ``signoff/pending``.
 
 Findings of the plan review
 ---------------------------
@@ -19,7 +19,7 @@ Findings of the plan review
      - Sallen-Key resistor noise reaches the section input with a gain near 2Q, which the first noise budget left out.
      - blocks input_noise
      - The impedance level comes from ``model/synthesis.py``, which sizes every R as rtune counts and every C as MIM units against an 85 nV/√Hz target with the buffers included, and prints the noise by contributor.
-     - ``input_noise`` row (noise bench, every corner) and the synthesis printout. The row is not met yet at tt; the figure and its cause are in ``signoff/pending`` and in ``doc/notes/noise.md``. The model's noise budget is not built yet.
+     - ``input_noise`` row (noise bench, every corner) and the synthesis printout. The row is not met yet at tt; the figure and its cause are in ``signoff/pending`` and in design note "Input noise above the row". The model's noise budget is not built yet.
    * - 2
      - The highpass resistor rules contradicted each other.
      - minor
@@ -79,9 +79,9 @@ Cases of the second reading
      - Covered by
    * - 1
      - A part is trimmed once at 27 °C, but the trimmed benches chose a new code at each corner's own temperature, so a drift of the trimmed centre over temperature could pass unseen.
-     - The ac bench also finds the code at 27 °C with the corner's process, supply and passives and keeps it at the corner's temperature. The case holds: that code lands +4.0% at ss_cold and -4.3% at ff_hot, where the code found at the corner's own temperature lands within 1.5% (schematic, ``signoff run``). The res_high_po temperature coefficient is what the servo leaves, and the temperature-compensated bridge reference is not built yet (``doc/notes/room-trim.md``).
+     - The ac bench also finds the code at 27 °C with the corner's process, supply and passives and keeps it at the corner's temperature. The case holds: that code lands +4.0% at ss_cold and -4.3% at ff_hot, where the code found at the corner's own temperature lands within 1.5% (schematic, ``signoff run``). The res_high_po temperature coefficient is what the servo leaves, and the temperature-compensated bridge reference is not built yet (design note "Drift after one trim at room temperature").
      - Project row ``centre_frequency_room_trim`` (±3%) at every corner, listed in ``signoff/pending``.
    * - 2
      - Finite buffer bandwidth makes the centre grow less than the conductance, so a step chosen from the ratio table alone lands high for fast passives and low for slow ones.
-     - The case holds: at ff_hot the trimmed centre landed 1.6% above the ratio-table prediction and at ss_cold 0.6% below it (schematic, ac bench). ``code_for`` now places the reading on the synthesis model's curve of centre frequency against a common conductance scale, with the 1 kΩ source, the 2 pF loads, the buffer's measured open loop and the rtune parasitics, and steps along that curve. The prediction error is now -0.01% at tt, +0.08% at ss_cold and +0.14% at ff_hot; ss_hot and ff_cold miss from the tuning range limit (``doc/notes/corner-tuning-range.md``).
+     - The case holds: at ff_hot the trimmed centre landed 1.6% above the ratio-table prediction and at ss_cold 0.6% below it (schematic, ac bench). ``code_for`` now places the reading on the synthesis model's curve of centre frequency against a common conductance scale, with the 1 kΩ source, the 2 pF loads, the buffer's measured open loop and the rtune parasitics, and steps along that curve. The prediction error is now -0.01% at tt, +0.08% at ss_cold and +0.14% at ff_hot; ss_hot and ff_cold miss from the tuning range limit (design note "Tuning range at the slow and fast corners").
      - Project row ``trim_prediction`` (trimmed centre within ±0.5% of the predicted one) at every corner, and unit tests of ``code_for`` with a bent curve.

@@ -17,7 +17,7 @@ The plot is the trimmed response at tt from the schematic, written by `make` (th
 
 ## Results
 
-The figures below come from the schematic (transistor netlists of the leaf cells with the hand-written SPICE above them), from the run `signoff run signoff/aarband.toml` on this commit: tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Nothing is drawn or extracted yet.
+The figures below come from the schematic (transistor netlists of the leaf cells with the SPICE above them, hand-written except the generated networks and tap string), from the run `signoff run signoff/aarband.toml` on this commit: tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Nothing is drawn or extracted yet.
 
 | row | limit | unit | tt | worst of the five corners | status |
 |---|---|---|---|---|---|

@@ -69,7 +69,7 @@ The width was set at 500 µm. These attempts used the tuning cells from before t
 | 600 | 129 | 86 | 7.14 | 89 | -1.76 | 109.8 |
 | 800 | 148 | 65 | 6.55 | 126 | -2.20 | 107.4 |
 
-The buffer therefore stays above its 7 nV/√Hz target. `model/synthesis.py` now fits the capacitors with this input capacitance and the buffer's measured open loop, and the highpass R1 became one unit in six, which restores the centre gain (`doc/notes/noise.md`).
+The buffer therefore stays above its 7 nV/√Hz target. `model/synthesis.py` now fits the capacitors with this input capacitance and the buffer's measured open loop, and the highpass R1 became one unit in six, which restores the centre gain (design note "Input noise above the row").
 
 ## Outputs held at ground
 
@@ -87,4 +87,4 @@ The share takes 0.27 V and about 40% of the load, which leaves it enough range. 
 
 ## Third harmonic
 
-The filter stays at -49.7 dBc at tt, short of the -53 dBc aim, and the buffer cannot reach it. With the rtune FETs replaced by fixed resistors of about their conductance at rest, the filter with either buffer gives -79 dBc at code 18, so the distortion comes from the tuning FETs (as `doc/notes/hd3.md` finds). The buffer changes it only through the section Q and the code that the trim picks. These diagnoses used the tuning cells from before their latest update. Behavioural one-pole followers of 100 and 400 MHz give -51.3 and -56.9 dBc at code 18, but after trim they land on codes 17 and 15 and read -49.9 and -50.7 dBc. A faster buffer lowers the Q, the trim then picks a lower code with less FET overdrive, and the two effects cancel.
+The filter stays at -49.7 dBc at tt, short of the -53 dBc aim, and the buffer cannot reach it. With the rtune FETs replaced by fixed resistors of about their conductance at rest, the filter with either buffer gives -79 dBc at code 18, so the distortion comes from the tuning FETs (as design note "Third harmonic at 400 mVpp" finds). The buffer changes it only through the section Q and the code that the trim picks. These diagnoses used the tuning cells from before their latest update. Behavioural one-pole followers of 100 and 400 MHz give -51.3 and -56.9 dBc at code 18, but after trim they land on codes 17 and 15 and read -49.9 and -50.7 dBc. A faster buffer lowers the Q, the trim then picks a lower code with less FET overdrive, and the two effects cancel.

@@ -10,4 +10,4 @@ A breakdown of the output noise by device (`.noise`, integrated over 2.95 to 3.0
 
 ## Fix
 
-The loads were made long and split into a fixed share and a smaller cmc share, both degenerated, and the buffer was then reworked for noise (`doc/notes/fdbuf-noise.md`), which brought it to 7.4 nV/√Hz. The synthesis now fits the capacitors with the buffer's measured open loop and input capacitance and with the rtune parasitics, and the highpass R1 is one unit in six, so that the highpass keeps its Q and the centre gain. The filter now reads 111 nV/√Hz at tt and 92 to 128 nV/√Hz over the corners that trim (schematic, `signoff run`), with ss_cold and ff_cold under the row. At ss_hot it reads 180 nV/√Hz because the centre sits 19% low there (`doc/notes/corner-tuning-range.md`). The synthesis model gives 113 nV/√Hz at tt, with the lowpass_high_q R2 (74) and buffer (62) as the largest parts, both brought to the output by that section's Sallen-Key gain. The four input devices of the differential difference amplifier bound the buffer near 7 nV/√Hz within its current, so the row needs a lower noise gain in the high-Q section (a lower Q with a wider passband) or lower resistances with more capacitor area than the 0.12 mm² that the section's core may take. The row stands in `signoff/pending`.
+The loads were made long and split into a fixed share and a smaller cmc share, both degenerated, and the buffer was then reworked for noise (design note "Buffer noise, input capacitance and distortion"), which brought it to 7.4 nV/√Hz. The synthesis now fits the capacitors with the buffer's measured open loop and input capacitance and with the rtune parasitics, and the highpass R1 is one unit in six, so that the highpass keeps its Q and the centre gain. The filter now reads 111 nV/√Hz at tt and 92 to 128 nV/√Hz over the corners that trim (schematic, `signoff run`), with ss_cold and ff_cold under the row. At ss_hot it reads 180 nV/√Hz because the centre sits 19% low there (design note "Tuning range at the slow and fast corners"). The synthesis model gives 113 nV/√Hz at tt, with the lowpass_high_q R2 (74) and buffer (62) as the largest parts, both brought to the output by that section's Sallen-Key gain. The four input devices of the differential difference amplifier bound the buffer near 7 nV/√Hz within its current, so the row needs a lower noise gain in the high-Q section (a lower Q with a wider passband) or lower resistances with more capacitor area than the 0.12 mm² that the section's core may take. The row stands in `signoff/pending`.

@@ -10,4 +10,4 @@ The buffers, the 1 kΩ source and the 2 pF loads do not scale with the tuned con
 
 ## Fix
 
-`model/synthesis.py` writes the centre frequency of the drawn sections against a common conductance scale into `aarband/centre_curve.py`. `code_for` places the reading at code 16 on that curve and steps along it by the string's ratios, so the part that does not scale stays out of the step. The curve comes from the same model that sizes the capacitors, with the buffer's measured open loop and output impedance and the rtune parasitics. The ac bench prints the trimmed centre against the prediction (`trim_prediction_err_pct`), held to ±0.5% by the project's `trim_prediction` row. With the present cells it reads -0.01% at tt, +0.08% at ss_cold and +0.14% at ff_hot (`signoff run`). At ss_hot and ff_cold the bridge itself misses (`doc/notes/corner-tuning-range.md`), so the row stands in `signoff/pending` for those corners.
+`model/synthesis.py` writes the centre frequency of the drawn sections against a common conductance scale into `aarband/centre_curve.py`. `code_for` places the reading at code 16 on that curve and steps along it by the string's ratios, so the part that does not scale stays out of the step. The curve comes from the same model that sizes the capacitors, with the buffer's measured open loop and output impedance and the rtune parasitics. The ac bench prints the trimmed centre against the prediction (`trim_prediction_err_pct`), held to ±0.5% by the project's `trim_prediction` row. With the present cells it reads -0.01% at tt, +0.08% at ss_cold and +0.14% at ff_hot (`signoff run`). At ss_hot and ff_cold the bridge itself misses (design note "Tuning range at the slow and fast corners"), so the row stands in `signoff/pending` for those corners.
