@@ -87,12 +87,12 @@ class Network:
     def add(self, kind, a, b, value, label=""):
         self.node(a), self.node(b)
         self.parts.append((kind, a, b, value, label))
+        if kind == "buffer":
+            self.node(a + ".drive")
 
     def solve(self, s, inject=None):
         """Node voltages at s. Each buffer is an open-loop gain A(s) from (plus - out) behind its output impedance."""
         buffers = [part for part in self.parts if part[0] == "buffer"]
-        for _, out, _, _, _ in buffers:
-            self.node(out + ".drive")
         count = len(self.nodes) - 1
         size = count + 1 + len(buffers)
         matrix = np.zeros((size, size), complex)
@@ -135,7 +135,8 @@ class Network:
         return solution[self.nodes[name]]
 
 
-def build(capacitors):
+def build(capacitors, scale=1.0):
+    """Half circuit of the cascade; scale multiplies every branch conductance."""
     net = Network()
     net.add("r", "in", "n0", SOURCE_OHM / 2, "source")
 
@@ -143,7 +144,7 @@ def build(capacitors):
         # an RC line: C/2 to ground at each end and -C/6 across gives Y11 = G + jwC/3 and Y12 = -G + jwC/6
         series, parallel = UNITS[section][name]
         line = series * parallel * UNIT_LINE_F
-        net.add("r", a, b, resistance(section, name), f"{section}.{name}")
+        net.add("r", a, b, resistance(section, name) / scale, f"{section}.{name}")
         net.add("c", a, b, -line / 6)
         for end in (a, b):
             net.add("c", end, "0", line / 2 + parallel * UNIT_END_F)
@@ -171,8 +172,8 @@ def build(capacitors):
     return net
 
 
-def response(capacitors, freq):
-    net = build(capacitors)
+def response(capacitors, freq, scale=1.0):
+    net = build(capacitors, scale)
     return np.array([net.voltage(net.solve(2j * np.pi * f), SECTIONS[-1][0] + ".out") for f in freq])
 
 
@@ -261,14 +262,11 @@ def quantised(capacitors):
 
 def centre_curve(capacitors, scales=np.geomspace(0.5, 2.0, 57)):
     """Centre frequency against a common scale of every branch conductance, with the fixed source, load and buffers."""
-    global UNIT_OHM
     freq = np.geomspace(0.5e6, 12e6, 1201)
-    nominal, curve = UNIT_OHM, []
+    curve = []
     for scale in scales:
-        UNIT_OHM = nominal / scale
-        fc, _, _ = edges(freq, 20 * np.log10(np.abs(response(capacitors, freq))))
+        fc, _, _ = edges(freq, 20 * np.log10(np.abs(response(capacitors, freq, scale))))
         curve.append((float(scale), fc / 1e6))
-    UNIT_OHM = nominal
     return curve
 
 

@@ -54,7 +54,6 @@ Xstring top bottom middle tap trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim
 .ends tuning_bridge
 
 .subckt tuning_servo upper tap vtune ibias vdd vss
-* both amplifiers share the ib_tune current through their bias diodes
 Xservo upper tap vtune ibias vdd vss tuneamp
 * filter: 2 pF beside about 6.5 pF of rtune gates
 XCF vtune vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
@@ -63,6 +62,7 @@ XCF vtune vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 
 .subckt tuning trim4 trim3 trim2 trim1 trim0 vcm vtune ibias vdd vss
 xbridge trim4 trim3 trim2 trim1 trim0 vtune upper tap middle drive vdd vss tuning_bridge
+* both amplifiers share the ib_tune current through their bias diodes
 * inputs crossed because the follower does not invert
 xmiddle vcm middle drive ibias vdd vss tuneamp
 xservo upper tap vtune ibias vdd vss tuning_servo

@@ -12,11 +12,7 @@ vdd vdd 0 {vdd}
 ibench vdd ibias 10u
 xbias ibias vcm vdd vdd vdd vdd vdd vdd ib_tune vdd 0 bias
 
-etrim4 trim4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
-etrim3 trim3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
-etrim2 trim2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
-etrim1 trim1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
-etrim0 trim0 0 vdd 0 {code - 2*floor(code/2)}
+.include ../trim_pins.sp
 
 * loop opened at vtune: servo output on x, bridge and filter gates on y
 xservo upper tap vx ib_tune vdd 0 tuning_servo

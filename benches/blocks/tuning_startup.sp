@@ -14,11 +14,7 @@ ibench vdd ibias pwl(0 0 10u 10u)
 rbench vdd ibias 20meg
 xbias ibias vcm vdd vdd vdd vdd vdd vdd ib_tune vdd 0 bias
 
-etrim4 trim4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
-etrim3 trim3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
-etrim2 trim2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
-etrim1 trim1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
-etrim0 trim0 0 vdd 0 {code - 2*floor(code/2)}
+.include ../trim_pins.sp
 
 vsense vdd vdd_tuning 0
 vbias ib_tune ib_tuning 0
