@@ -1,29 +1,25 @@
 """Trimmed AC response of the whole filter: the centre-frequency, passband and selectivity rows."""
 
-import os
-import re
-
 import filter
-from filter import figure, measure, trim
+from filter import SECTIONS, figure, measure, rest, trim
 
 TARGET_MHZ = 3.0
 OUTPUT_VPP = 0.4
-ROOM_C = 27.0
 
 
-def rest(log, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise RuntimeError(f"the ac run printed no {name}")
-    return float(found[-1])
+def common_modes(log):
+    return {section: rest(log, f"cm_{section}_mv") for section in SECTIONS}
 
 
 def main():
-    code, untrimmed = filter.trimmed()
+    code, reading = filter.trimmed()
+    freq, gain, log16 = filter.response("ac_code16", 16)
+    untrimmed = measure.bandpass(freq, gain)
     freq, gain, log = filter.response("ac_trimmed", code)
     trimmed = measure.bandpass(freq, gain)
 
     figure("code", code)
+    figure("trim_reading_mhz", reading["fc_mhz"])
     figure("fc_untrimmed_err_pct", 100 * (untrimmed["fc_mhz"] / TARGET_MHZ - 1))
     figure("fc_mhz", trimmed["fc_mhz"])
     figure("fc_err_pct", 100 * (trimmed["fc_mhz"] / TARGET_MHZ - 1))
@@ -33,20 +29,25 @@ def main():
     figure("gain_db", trimmed["gain_db"])
     figure("atten_1m_db", trimmed["atten_1m_db"])
     figure("atten_5m_db", trimmed["atten_5m_db"])
-    figure("vtune_v", rest(log, "vtune_rest"))
-    figure("vov_min_v", filter.overdrive(code, trimmed["fc_mhz"], OUTPUT_VPP))
 
-    # production trims once at room temperature, so the part is held to the row with that code
-    temp = float(os.environ.get("SIGNOFF_TEMP", ROOM_C))
-    if abs(temp - ROOM_C) > 0.5:
-        room_code, room = filter.trimmed(temp=ROOM_C)
-        figure("room_fc_untrimmed_mhz", room["fc_mhz"])
-        freq, gain, _ = filter.response("ac_room_code", room_code)
-        held = measure.bandpass(freq, gain)
-    else:
-        room_code, held = code, trimmed
-    figure("room_code", room_code)
-    figure("fc_room_trim_err_pct", 100 * (held["fc_mhz"] / TARGET_MHZ - 1))
+    # the code that a trim at the corner's own temperature and supply would give, a diagnostic only
+    figure("own_corner_code", trim.code_for(untrimmed["fc_mhz"], curve=trim.model_curve()))
+
+    # the servo must balance at the reading's code and at the code in use
+    figure("vtune_code16_v", rest(log16, "vtune_rest"))
+    figure("vtune_v", rest(log, "vtune_rest"))
+    figure("bridge_error_mv", rest(log16, "bridge_rest_mv"))
+    figure("bridge_error_mv", rest(log, "bridge_rest_mv"))
+
+    # each section's output common mode against vcm, and its move from the trim run at 27 C and 1.8 V
+    here, room = common_modes(log), common_modes(reading["log"])
+    for section in SECTIONS:
+        figure("cm_offset_mv", here[section])
+    for section in SECTIONS:
+        figure(f"cm_{section}_mv", here[section])
+        figure("cm_drift_mv", here[section] - room[section])
+
+    figure("vov_min_v", filter.overdrive(code, trimmed["fc_mhz"], OUTPUT_VPP))
 
 
 if __name__ == "__main__":

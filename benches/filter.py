@@ -42,6 +42,17 @@ def environment():
 
 
 STEADY = "vdd vdd 0 dc {vdd}\nibench vdd ibias dc 10u"
+ROOM_C = 27.0
+ROOM_V = 1.8
+
+
+def corner_temp():
+    """The corner's temperature; a run under signoff without one can't say which part it trims."""
+    if "SIGNOFF_HEADER" not in os.environ:
+        return ROOM_C
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise RuntimeError("signoff set no SIGNOFF_TEMP, so the bench can't tell the trim run from the corner's")
+    return float(os.environ["SIGNOFF_TEMP"])
 
 
 def deck(title, body, code, temp=None, supply=STEADY):
@@ -74,32 +85,47 @@ AC_BODY = """vsig sig 0 dc 0 ac 1
 op
 let vtune_rest = v(xdut.vtune)
 let vcm_rest = v(xdut.vcm)
-print vtune_rest vcm_rest
+let bridge_rest_mv = 1000 * (v(xdut.xtuning.upper) - v(xdut.xtuning.tap))
+let cm_highpass_mv = 1000 * ((v(xdut.hpp) + v(xdut.hpn)) / 2 - v(xdut.vcm))
+let cm_lowpass_low_q_mv = 1000 * ((v(xdut.lplp) + v(xdut.lpln)) / 2 - v(xdut.vcm))
+let cm_lowpass_high_q_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(xdut.vcm))
+print vtune_rest vcm_rest bridge_rest_mv cm_highpass_mv cm_lowpass_low_q_mv cm_lowpass_high_q_mv
 ac dec 200 100k 100meg
 let gain = vdb(outp, outn)
 wrdata {data} gain
 .endc
 """
+SECTIONS = ["highpass", "lowpass_low_q", "lowpass_high_q"]
 
 
-def response(name, code, temp=None):
+def rest(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise RuntimeError(f"the run printed no {name}")
+    return float(found[-1])
+
+
+def response(name, code, temp=None, supply=STEADY):
     """Frequency and differential gain in dB of the whole filter, and its printed operating point."""
     data = folder() / f"{name}.data"
-    log = simulate(name, deck(f"aarband ac at code {code}", AC_BODY.format(data=data), code, temp))
+    log = simulate(name, deck(f"aarband ac at code {code}", AC_BODY.format(data=data), code, temp, supply))
     freq, gain = measure.read_columns(data, 2)
     return freq, gain, log
 
 
-def trimmed(temp=None):
-    """The production trim: one measurement at code 16, then the code that the ratio table and the model's centre curve give."""
-    freq, gain, _ = response("ac_code16", 16, temp)
-    untrimmed = measure.bandpass(freq, gain)
-    return trim.code_for(untrimmed["fc_mhz"], curve=trim.model_curve()), untrimmed
+def trimmed():
+    """The production trim: one reading at code 16 at 27 C and 1.8 V on the corner's own process and
+    passives, then the code that the ratio table and the model's centre curve give. The part keeps that code."""
+    corner_temp()
+    freq, gain, log = response("trim_code16", 16, temp=ROOM_C, supply=STEADY.replace("{vdd}", str(ROOM_V)))
+    reading = measure.bandpass(freq, gain)
+    reading["log"] = log
+    return trim.code_for(reading["fc_mhz"], curve=trim.model_curve()), reading
 
 
 SWING_NODES = ["xdut.hpp", "xdut.hpn", "xdut.lplp", "xdut.lpln", "outp", "outn"] + [
-    f"xdut.{section}.{node}" for section in ("xhp", "xlpl", "xlph") for node in ("bufp", "bufn", "xnet.ap", "xnet.an")]
-PROBE_FET = "m.xdut.xhp.xnet.xr2p_0_0.{fet}.msky130_fd_pr__nfet_01v8"
+    f"xdut.xcore.{section}.{node}" for section in ("xhp", "xlpl", "xlph") for node in ("bufp", "bufn", "xnet.ap", "xnet.an")]
+PROBE_FET = "m.xdut.xcore.xhp.xnet.xr2p_0_0.{fet}.msky130_fd_pr__nfet_01v8"
 
 OVERDRIVE_BODY = """vsig sig 0 dc 0 ac 1
 .control

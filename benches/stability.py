@@ -1,23 +1,154 @@
-"""Phase margin of every loop from the loop gains that benches/stability.sp wrote."""
+"""Loop gain of every feedback loop of the trimmed filter, opened by double injection on the filter's own netlists.
 
-import os
-import sys
-from pathlib import Path
+Each buffer's differential and common-mode loops are judged at the code in use and at codes 0 and 31,
+and the two tuning loops at code 16 and at the code in use, where the bridge balances.
+"""
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import filter
+from filter import ROOT, figure, header, measure, rest
 
-from aarband import measure  # noqa: E402
+BUFFER_CODES = (0, 31)
+TUNING_CODE = 16
+SWEEP = "dec 20 10k 1g"
+TUNING_SWEEP = "dec 20 10 100meg"
 
-LOOPS = ["highpass", "lowpass_low_q", "lowpass_high_q", "highpass_cm", "lowpass_low_q_cm", "lowpass_high_q_cm", "tuning", "bridge_middle"]
+# section, its drive nets (x) and the nets that they drive (y)
+SECTIONS = {"highpass": ("hp", "hx", "hy"), "lowpass_low_q": ("lpl", "lx", "ly"), "lowpass_high_q": ("lph", "qx", "out")}
+
+NETLIST = """* aarband stability at code {code}
+{header}
+.include "{root}/spice/aarband.spice"
+.param code={code}
+.include "{root}/benches/source.sp"
+vdd vdd 0 dc {{vdd}}
+ibench vdd ibias dc 10u
+vsig sig 0 dc 0
+
+* every buffer loop opened between its drive (x) and the net that it drives (y), with a 0 V source and a current into y
+xdut inp inn hxp hxn hyp hyn lxp lxn lyp lyn qxp qxn outp outn vtune vcm ib_tune ibias vdd 0 aarband_core
+cloadp outp 0 2p
+cloadn outn 0 2p
+{openings}
+
+* the tuning cell in its three parts, opened at vtune and at the bridge follower's gate
+xbridge trim4 trim3 trim2 trim1 trim0 vtune upper tap middle drive vdd 0 tuning_bridge
+xmiddle vcm middle dx ib_tune vdd 0 tuneamp
+vmn drive dx dc 0 ac 0
+imn 0 drive dc 0 ac 0
+xservo upper tap vtx ib_tune vdd 0 tuning_servo
+vtn vtune vtx dc 0 ac 0
+itn 0 vtune dc 0 ac 0
+
+.control
+op
+let vtune_rest = v(vtune)
+let bridge_rest_mv = 1000 * (v(upper) - v(tap))
+print vtune_rest bridge_rest_mv
+{analyses}
+.endc
+.end
+"""
+
+OPENING = """v{name}p {y}p {x}p dc 0 ac 0
+v{name}n {y}n {x}n dc 0 ac 0
+i{name}p 0 {y}p dc 0 ac 0
+i{name}n 0 {y}n dc 0 ac 0"""
+
+# differential then common mode: voltage injection gives Tv, current injection Ti
+BUFFER_LOOPS = """alter v{name}p acmag = 0.5
+alter v{name}n acmag = 0.5
+alter v{name}n acphase = 180
+ac {sweep}
+let tv = -(v({x}p) - v({x}n)) / (v({y}p) - v({y}n))
+wrdata {tag}_tv.data tv
+alter v{name}p acmag = 0
+alter v{name}n acmag = 0
+alter i{name}p acmag = 1
+alter i{name}n acmag = 1
+alter i{name}n acphase = 180
+ac {sweep}
+let ti = (i(v{name}p) - i(v{name}n)) / (2 - i(v{name}p) + i(v{name}n))
+wrdata {tag}_ti.data ti
+alter i{name}n acphase = 0
+ac {sweep}
+let ti = (i(v{name}p) + i(v{name}n)) / (2 - i(v{name}p) - i(v{name}n))
+wrdata {tag}_cm_ti.data ti
+alter i{name}p acmag = 0
+alter i{name}n acmag = 0
+alter v{name}p acmag = 0.5
+alter v{name}n acmag = 0.5
+alter v{name}n acphase = 0
+ac {sweep}
+let tv = -(v({x}p) + v({x}n)) / (v({y}p) + v({y}n))
+wrdata {tag}_cm_tv.data tv
+alter v{name}p acmag = 0
+alter v{name}n acmag = 0
+"""
+
+SINGLE_LOOP = """alter v{name} acmag = 1
+ac {sweep}
+let tv = -v({x}) / v({y})
+wrdata {tag}_tv.data tv
+alter v{name} acmag = 0
+alter i{name} acmag = 1
+ac {sweep}
+let ti = i(v{name}) / (1 - i(v{name}))
+wrdata {tag}_ti.data ti
+alter i{name} acmag = 0
+"""
+
+TUNING_LOOPS = {"tuning": ("tn", "vtx", "vtune"), "bridge_middle": ("mn", "dx", "drive")}
+
+
+def run(code, buffers, tuning):
+    openings = "\n".join(OPENING.format(name=name, x=x, y=y) for name, x, y in SECTIONS.values())
+    analyses = []
+    if buffers:
+        for section, (name, x, y) in SECTIONS.items():
+            analyses.append(BUFFER_LOOPS.format(name=name, x=x, y=y, sweep=SWEEP, tag=f"{section}_code{code}"))
+    if tuning:
+        for loop, (name, x, y) in TUNING_LOOPS.items():
+            analyses.append(SINGLE_LOOP.format(name=name, x=x, y=y, sweep=TUNING_SWEEP, tag=f"{loop}_code{code}"))
+    text = NETLIST.format(code=code, header=header(), root=ROOT, openings=openings, analyses="\n".join(analyses))
+    return filter.simulate(f"stability_code{code}", text)
+
+
+def margin(tag):
+    freq, tv_real, tv_imag = measure.read_columns(filter.folder() / f"{tag}_tv.data", 3)
+    check, ti_real, ti_imag = measure.read_columns(filter.folder() / f"{tag}_ti.data", 3)
+    if freq.size != check.size or abs(freq / check - 1).max() > 1e-9:
+        raise RuntimeError(f"{tag}: the two injections were swept at different frequencies")
+    return measure.phase_margin(freq, measure.middlebrook(tv_real + 1j * tv_imag, ti_real + 1j * ti_imag))
+
+
+def report(loop, code, tag):
+    # a loop with no crossover prints no figure, so its row fails at this corner while the others are judged
+    try:
+        degrees, crossover = margin(tag)
+    except ValueError as error:
+        print(f"{loop} at code {code} has no phase margin: {error}")
+        return
+    figure(f"{loop}_deg", degrees)
+    figure(f"{loop}_code{code}_deg", degrees)
+    figure(f"{loop}_code{code}_crossover_hz", crossover)
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for loop in LOOPS:
-        freq, real, imag = measure.read_columns(folder / f"{loop}.data", 3)
-        margin, crossover = measure.phase_margin(freq, real + 1j * imag)
-        print(f"{loop}_deg = {margin:.4g}")
-        print(f"{loop}_crossover_hz = {crossover:.4g}")
+    code, _ = filter.trimmed()
+    figure("code", code)
+    for run_code in sorted({code, TUNING_CODE, *BUFFER_CODES}):
+        buffers = run_code in (code, *BUFFER_CODES)
+        tuning = run_code in (code, TUNING_CODE)
+        log = run(run_code, buffers, tuning)
+        figure(f"vtune_code{run_code}_v", rest(log, "vtune_rest"))
+        figure(f"bridge_error_code{run_code}_mv", rest(log, "bridge_rest_mv"))
+        if buffers:
+            for section in SECTIONS:
+                report(section, run_code, f"{section}_code{run_code}")
+                report(f"{section}_cm", run_code, f"{section}_code{run_code}_cm")
+        if tuning:
+            for loop in TUNING_LOOPS:
+                report(loop, run_code, f"{loop}_code{run_code}")
 
 
 if __name__ == "__main__":

@@ -3,15 +3,21 @@
 .include lowpass_high_q.spice
 .include tuning.spice
 
-.subckt aarband inp inn outp outn trim4 trim3 trim2 trim1 trim0 ibias vdd vss
+* the sections with each buffer's drive apart from the net that it drives, and vtune from outside,
+* so that the stability bench opens every loop on the same netlist that the filter runs
+.subckt aarband_core inp inn hpdp hpdn hpp hpn lpldp lpldn lplp lpln lphdp lphdn outp outn vtune vcm ib_tune ibias vdd vss
 xbias ibias vcm ib_hp ib_lpl ib_lph ib_cm_hp ib_cm_lpl ib_cm_lph ib_tune vdd vss bias
-xtuning trim4 trim3 trim2 trim1 trim0 vcm vtune ib_tune vdd vss tuning
 
-xhp inp inn hpp hpn vtune vcm ib_hp ib_cm_hp vdd vss highpass
-xlpl hpp hpn lplp lpln vtune vcm ib_lpl ib_cm_lpl vdd vss lowpass_low_q
-xlph lplp lpln outp outn vtune vcm ib_lph ib_cm_lph vdd vss lowpass_high_q
+xhp inp inn hpdp hpdn hpp hpn vtune vcm ib_hp ib_cm_hp vdd vss highpass
+xlpl hpp hpn lpldp lpldn lplp lpln vtune vcm ib_lpl ib_cm_lpl vdd vss lowpass_low_q
+xlph lplp lpln lphdp lphdn outp outn vtune vcm ib_lph ib_cm_lph vdd vss lowpass_high_q
 
 * estimated wire loads of the shared nets
 cwire_vtune vtune vss 200f
 cwire_vcm vcm vss 100f
+.ends aarband_core
+
+.subckt aarband inp inn outp outn trim4 trim3 trim2 trim1 trim0 ibias vdd vss
+xcore inp inn hpp hpn hpp hpn lplp lpln lplp lpln outp outn outp outn vtune vcm ib_tune ibias vdd vss aarband_core
+xtuning trim4 trim3 trim2 trim1 trim0 vcm vtune ib_tune vdd vss tuning
 .ends aarband
