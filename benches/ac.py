@@ -39,8 +39,9 @@ def main():
     figure("bridge_error_mv", rest(log16, "bridge_rest_mv"))
     figure("bridge_error_mv", rest(log, "bridge_rest_mv"))
 
-    # each section's output common mode against vcm, and its move from the trim run at 27 C and 1.8 V
-    here, room = common_modes(log), common_modes(reading["log"])
+    # each section's output common mode against vcm, and its move from 27 C at the corner's own supply
+    here = common_modes(log)
+    room = common_modes(filter.operating_point("op_room", code, filter.ROOM_C))
     for section in SECTIONS:
         figure("cm_offset_mv", here[section])
     for section in SECTIONS:

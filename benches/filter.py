@@ -113,6 +113,12 @@ def response(name, code, temp=None, supply=STEADY):
     return freq, gain, log
 
 
+def operating_point(name, code, temp=None):
+    """The printed operating point of the AC deck alone, without the sweep."""
+    body = AC_BODY.split("ac dec")[0] + ".endc\n"
+    return simulate(name, deck(f"aarband operating point at code {code}", body, code, temp))
+
+
 def trimmed():
     """The production trim: one reading at code 16 at 27 C and 1.8 V on the corner's own process and
     passives, then the code that the ratio table and the model's centre curve give. The part keeps that code."""

@@ -50,9 +50,9 @@ C {lab_pin.sym} 580 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
 T {tail, 3x reference, 15 uA a side keeps the cmc node fast} 500 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 0 0 0 {name=M3
-L=0.3
-W=12
-nf=3
+L=0.5
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,11 @@ C {lab_pin.sym} 940 30 0 1 {name=l9 lab=cmc}
 C {lab_pin.sym} 900 0 0 0 {name=l10 lab=sense}
 C {lab_pin.sym} 940 -30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 940 0 0 1 {name=l12 lab=tail}
-T {12/0.3 sets the cm loop gain, wider costs cm phase margin} 860 -100 0 0 0.25 0.25 {}
+T {8/0.5 raises vsg so the pair stays saturated at ss, 85 c, 1.62 v} 860 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4
-L=0.3
-W=12
-nf=3
+L=0.5
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1300 30 0 1 {name=l13 lab=ref}
 C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=vcm}
 C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=tail}
-T {12/0.3 sets the cm loop gain, wider costs cm phase margin} 1220 -100 0 0 0.25 0.25 {}
+T {8/0.5 raises vsg so the pair stays saturated at ss, 85 c, 1.62 v} 1220 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=M5
 L=0.5
 W=8
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1660 -30 0 1 {name=l17 lab=cmc}
 C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=cmc}
 C {lab_pin.sym} 1660 30 0 1 {name=l19 lab=sc}
 C {lab_pin.sym} 1660 0 0 1 {name=l20 lab=vss}
-T {mirror master for the buffer's cmc share at 1:4, degenerated like it by r3} 1580 -100 0 0 0.25 0.25 {}
+T {mirror master for the buffer's whole load, 1:4 fast and 1:10.25 at dc, degenerated like it by r3} 1580 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M6
 L=0.5
 W=8
@@ -162,7 +162,7 @@ mult=1}
 C {lab_pin.sym} 2000 270 0 0 {name=l35 lab=sc}
 C {lab_pin.sym} 2000 330 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1980 300 0 0 {name=l37 lab=vss}
-T {0.27 v at 13 uA, four times the share resistor in the buffer} 1940 200 0 0 0.25 0.25 {}
+T {0.27 v at 13 uA, like the load resistors in the buffer over their widths} 1940 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=R4
 W=1.41
 L=85

@@ -33,44 +33,6 @@ C {lab_pin.sym} 180 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
 T {reference diode, unit 4/0.35} 140 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M2
-L=0.35
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 580 30 0 1 {name=l5 lab=nbias}
-C {lab_pin.sym} 540 0 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} 580 -30 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
-T {1:2 of the reference, 5 uA into the nbias diode} 500 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=M3
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 940 -30 0 1 {name=l9 lab=nbias}
-C {lab_pin.sym} 900 0 0 0 {name=l10 lab=nbias}
-C {lab_pin.sym} 940 30 0 1 {name=l11 lab=sb}
-C {lab_pin.sym} 940 0 0 1 {name=l12 lab=vss}
-T {nbias diode, 5 uA through r7 (0.4 v), so the fixed loads copy it at 15.5:1} 860 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4
 L=0.35
 W=104
@@ -186,9 +148,9 @@ C {lab_pin.sym} 940 270 0 1 {name=l35 lab=tailb}
 C {lab_pin.sym} 940 300 0 1 {name=l36 lab=tailb}
 T {near weak inversion at 60 uA for low noise, width held down by the input capacitance} 860 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M10
-L=1
-W=62
-nf=31
+L=0.5
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -200,14 +162,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1300 270 0 1 {name=l37 lab=xp}
-C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=nbias}
+C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=cmc_filtered}
 C {lab_pin.sym} 1300 330 0 1 {name=l39 lab=sp}
 C {lab_pin.sym} 1300 300 0 1 {name=l40 lab=vss}
-T {fixed 70 uA share of the load (15.5x the nbias diode), wide enough for 0.1 v vdsat above its 0.4 v degeneration} 1220 200 0 0 0.25 0.25 {}
+T {fixed share at the cm crossover, 6.25x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1220 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=M11
-L=1
-W=62
-nf=31
+L=0.5
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,10 +181,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1660 270 0 1 {name=l41 lab=xn}
-C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=nbias}
+C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=cmc_filtered}
 C {lab_pin.sym} 1660 330 0 1 {name=l43 lab=sn}
 C {lab_pin.sym} 1660 300 0 1 {name=l44 lab=vss}
-T {fixed 70 uA share of the load (15.5x the nbias diode), wide enough for 0.1 v vdsat above its 0.4 v degeneration} 1580 200 0 0 0.25 0.25 {}
+T {fixed share at the cm crossover, 6.25x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1580 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M12
 L=0.5
 W=32
@@ -241,7 +203,7 @@ C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=cmc}
 C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=scp}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
-T {cmc 50 uA share (4x the cmfb diode), with range to pull xp down when the outputs start at ground} 1940 200 0 0 0.25 0.25 {}
+T {fast cmc share, 4x the cmfb diode, sets the cm loop gain; with the fixed share the load is 10.25x the diode at dc} 1940 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13
 L=0.5
 W=32
@@ -260,7 +222,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l49 lab=xn}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 220 630 0 1 {name=l51 lab=scn}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
-T {cmc 50 uA share (4x the cmfb diode), with range to pull xp down when the outputs start at ground} 140 500 0 0 0.25 0.25 {}
+T {fast cmc share, 4x the cmfb diode, sets the cm loop gain; with the fixed share the load is 10.25x the diode at dc} 140 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=M14
 L=0.3
 W=40
@@ -395,34 +357,24 @@ C {lab_pin.sym} 180 1200 0 0 {name=l88 lab=vss}
 T {nulling, 1.4 kohm, moves the zero into the left half plane for phase margin} 140 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 560 1200 0 0 {name=R5
 W=1.41
-L=24.39
+L=15.25
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 560 1170 0 0 {name=l89 lab=sp}
 C {lab_pin.sym} 560 1230 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 540 1200 0 0 {name=l91 lab=vss}
-T {degenerates the fixed share by 0.4 v, so its noise is close to that of the resistor alone} 500 1100 0 0 0.25 0.25 {}
+T {the cmfb diode resistor over 6.25, lengthened for its own head, so with r8 it is the whole-load value} 500 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 920 1200 0 0 {name=R6
 W=1.41
-L=24.39
+L=15.25
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 920 1170 0 0 {name=l92 lab=sn}
 C {lab_pin.sym} 920 1230 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 900 1200 0 0 {name=l94 lab=vss}
-T {degenerates the fixed share by 0.4 v, so its noise is close to that of the resistor alone} 860 1100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 1200 0 0 {name=R7
-W=1.41
-L=378
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1280 1170 0 0 {name=l95 lab=sb}
-C {lab_pin.sym} 1280 1230 0 0 {name=l96 lab=vss}
-C {lab_pin.sym} 1260 1200 0 0 {name=l97 lab=vss}
-T {15.5x the load degeneration, so the nbias diode copies the fixed share} 1220 1100 0 0 0.25 0.25 {}
+T {the cmfb diode resistor over 6.25, lengthened for its own head, so with r8 it is the whole-load value} 860 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1640 1200 0 0 {name=R8
 W=1.41
 L=21.25
@@ -432,7 +384,7 @@ mult=1}
 C {lab_pin.sym} 1640 1170 0 0 {name=l98 lab=scp}
 C {lab_pin.sym} 1640 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l100 lab=vss}
-T {degenerates the cmc share by 0.27 v, a quarter of the cmfb diode resistor} 1580 1100 0 0 0.25 0.25 {}
+T {the cmfb diode resistor over 4 like the widths} 1580 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R9
 W=1.41
 L=21.25
@@ -442,4 +394,19 @@ mult=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=l101 lab=scn}
 C {lab_pin.sym} 2000 1230 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1980 1200 0 0 {name=l103 lab=vss}
-T {degenerates the cmc share by 0.27 v, a quarter of the cmfb diode resistor} 1940 1100 0 0 0.25 0.25 {}
+T {the cmfb diode resistor over 4 like the widths} 1940 1100 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1280 1200 0 0 {name=R7
+W=0.35
+L=500
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1280 1170 0 0 {name=l95 lab=cmc}
+C {lab_pin.sym} 1280 1230 0 0 {name=l96 lab=cmc_filtered}
+C {lab_pin.sym} 1260 1200 0 0 {name=l97 lab=vss}
+T {with c5 a 0.3 mhz low pass, so the fixed share follows cmc at dc and holds still at the cm crossover} 1220 1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1500 0 0 {name=C5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l104 lab=cmc_filtered}
+C {lab_pin.sym} 2000 1530 0 0 {name=l105 lab=vss}
+T {1 pF, bottom plate on vss} 1940 1400 0 0 0.25 0.25 {}
