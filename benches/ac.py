@@ -4,7 +4,6 @@ import filter
 from filter import SECTIONS, figure, measure, rest, trim
 
 TARGET_MHZ = 3.0
-OUTPUT_VPP = 0.4
 
 
 def common_modes(log):
@@ -36,6 +35,8 @@ def main():
     # the servo must balance at the reading's code and at the code in use
     figure("vtune_code16_v", rest(log16, "vtune_rest"))
     figure("vtune_v", rest(log, "vtune_rest"))
+    for run in (log16, log):
+        figure("vtune_headroom_v", filter.supply() - rest(run, "vtune_rest"))
     figure("bridge_error_mv", rest(log16, "bridge_rest_mv"))
     figure("bridge_error_mv", rest(log, "bridge_rest_mv"))
 
@@ -47,8 +48,6 @@ def main():
     for section in SECTIONS:
         figure(f"cm_{section}_mv", here[section])
         figure("cm_drift_mv", here[section] - room[section])
-
-    figure("vov_min_v", filter.overdrive(code, trimmed["fc_mhz"], OUTPUT_VPP))
 
 
 if __name__ == "__main__":

@@ -55,6 +55,10 @@ def corner_temp():
     return float(os.environ["SIGNOFF_TEMP"])
 
 
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", ROOM_V)) if "SIGNOFF_HEADER" in os.environ else ROOM_V
+
+
 def deck(title, body, code, temp=None, supply=STEADY):
     lines = [f"* {title}", header()]
     if temp is not None:
@@ -127,30 +131,3 @@ def trimmed():
     reading = measure.bandpass(freq, gain)
     reading["log"] = log
     return trim.code_for(reading["fc_mhz"], curve=trim.model_curve()), reading
-
-
-SWING_NODES = ["xdut.hpp", "xdut.hpn", "xdut.lplp", "xdut.lpln", "outp", "outn"] + [
-    f"xdut.xcore.{section}.{node}" for section in ("xhp", "xlpl", "xlph") for node in ("bufp", "bufn", "xnet.ap", "xnet.an")]
-PROBE_FET = "m.xdut.xcore.xhp.xnet.xr2p_0_0.{fet}.msky130_fd_pr__nfet_01v8"
-
-OVERDRIVE_BODY = """vsig sig 0 dc 0 ac 1
-.control
-op
-let vov_rest = @{fet}[vgs] - @{fet}[vth]
-print vov_rest
-ac lin 1 {freq} {freq}
-let out = mag(v(outp, outn))
-print out
-{prints}
-.endc
-"""
-
-
-def overdrive(code, fc_mhz, output_vpp, fet="xm1"):
-    """The least triode overdrive of the tuning FETs over the swing: the rest value less the largest node amplitude."""
-    prints = "\n".join(f"let swing{index} = mag(v({node}))\nprint swing{index}" for index, node in enumerate(SWING_NODES))
-    body = OVERDRIVE_BODY.format(fet=PROBE_FET.format(fet=fet), freq=fc_mhz * 1e6, prints=prints)
-    log = simulate("overdrive", deck(f"aarband overdrive at code {code}", body, code))
-    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
-    largest = max(values[f"swing{index}"] for index in range(len(SWING_NODES)))
-    return values["vov_rest"] - largest / values["out"] * output_vpp / 2

@@ -70,9 +70,9 @@ def corner_lines(process, passives, temp, vdd, code):
     return "\n".join(lines)
 
 
-def bench_cell(options):
+def bench_cell(options, text=None):
     """The netlisted cell with any sizing overrides and the MIM bottom plates to vss."""
-    text = CELL.read_text()
+    text = CELL.read_text() if text is None else text
     if options.wfet is not None:
         text = re.sub(r"(XM1 .*?) W=[0-9.]+", rf"\1 W={options.wfet:g}", text)
     if options.lfet is not None:
@@ -86,7 +86,7 @@ def bench_cell(options):
     extra = []
     for line in text.splitlines():
         match = re.match(r"(XC\d+) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 W=([0-9.]+) L=([0-9.]+)",
-                         line)
+                         line, re.I)
         if not match:
             continue
         name, top, bottom, width, length = match.groups()
