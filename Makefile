@@ -20,9 +20,13 @@ build/xschem/%.spice: xschem/%.sch
 
 .NOTPARALLEL: $(NETLISTS)
 
-generated:
-	@mkdir -p build/generated
-	$(PYTHON) model/synthesis.py build/generated > build/generated/synthesis.txt
+# the synthesis fits its buffer model to the open-loop deck, run with the start-up file of the benches
+generated: $(NETLISTS)
+	@mkdir -p build/generated/init
+	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/generated/init/.spiceinit
+	rm -f build/generated/fdbuf_open.data
+	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/fdbuf_open.sp > fdbuf_open.log 2>&1 || { cat fdbuf_open.log; exit 1; }
+	$(PYTHON) model/synthesis.py build/generated/fdbuf_open.data build/generated > build/generated/synthesis.txt || { cat build/generated/synthesis.txt; exit 1; }
 	$(PYTHON) -m aarband.tapstring build/generated/tuning_string.spice
 
 filter: netlists

@@ -3,6 +3,7 @@ import numbers
 from pathlib import Path
 
 import numpy as np
+from scipy.special import spence
 
 EDGE_DB = 3.0
 ATTENUATION_HZ = {"atten_1m_db": 1e6, "atten_5m_db": 5e6}
@@ -10,6 +11,12 @@ POINTS_PER_PERIOD = 256
 
 # relative slack, so that a record of exactly n periods still counts n after rounding
 PERIOD_SLACK = 1e-9
+
+# a return ratio with its inversion included starts in the right half plane
+START_PHASE_DEG = 90.0
+
+# lead over the minimum-phase value that the estimate from a finite sweep may show at crossover
+CAUSAL_SLACK_DEG = 10.0
 
 
 def positive_number(value, name):
@@ -138,28 +145,62 @@ def coherent_spectrum(time, values, window_s, points):
     return 2.0 * np.abs(np.fft.rfft(samples)) / points
 
 
-def harmonic_dbc(time_s, signal, f0_hz, harmonic=3, periods=None):
-    """Level of a harmonic below the fundamental (dBc, negative) from an unwindowed
-    FFT of the last whole periods of f0 (all that fit unless periods is given)."""
+def tone_spectrum(time_s, signal, f0_hz, periods):
+    """Spectrum of the last whole periods of f0 (all that fit unless periods is given),
+    with the fundamental at bin periods."""
     time, values = paired(time_s, signal, "time", "signal")
     f0 = positive_number(f0_hz, "fundamental")
-    harmonic = whole_number(harmonic, "harmonic", 2)
-    if harmonic >= POINTS_PER_PERIOD // 2:
-        raise ValueError(f"harmonic {harmonic} lies beyond the resampled band")
-
     available = math.floor((time[-1] - time[0]) * f0 * (1 + PERIOD_SLACK))
     if available < 2:
         raise ValueError(f"record holds {available} whole periods, at least 2 are needed")
     periods = available if periods is None else whole_number(periods, "periods", 2)
     if periods > available:
         raise ValueError(f"record holds {available} whole periods, {periods} were asked for")
+    return coherent_spectrum(time, values, periods / f0, periods * POINTS_PER_PERIOD), periods
 
-    spectrum = coherent_spectrum(time, values, periods / f0, periods * POINTS_PER_PERIOD)
+
+def harmonic_dbc(time_s, signal, f0_hz, harmonic=3, periods=None):
+    """Level of a harmonic below the fundamental (dBc, negative) from an unwindowed
+    FFT of the last whole periods of f0 (all that fit unless periods is given)."""
+    harmonic = whole_number(harmonic, "harmonic", 2)
+    if harmonic >= POINTS_PER_PERIOD // 2:
+        raise ValueError(f"harmonic {harmonic} lies beyond the resampled band")
+    spectrum, periods = tone_spectrum(time_s, signal, f0_hz, periods)
     fundamental = spectrum[periods]
     if fundamental == 0:
         raise ValueError("no fundamental in the record")
     with np.errstate(divide="ignore"):
         return float(20 * np.log10(spectrum[harmonic * periods] / fundamental))
+
+
+def fundamental_amplitude(time_s, signal, f0_hz, periods=None):
+    """Peak amplitude of the fundamental from an unwindowed FFT of the last whole
+    periods of f0 (all that fit unless periods is given)."""
+    spectrum, periods = tone_spectrum(time_s, signal, f0_hz, periods)
+    amplitude = float(spectrum[periods])
+    if amplitude == 0:
+        raise ValueError("no fundamental in the record")
+    return amplitude
+
+
+def next_input(inputs, outputs, target):
+    """Input amplitude for the next run towards the target output: in proportion after
+    one run, then by the secant through the last two runs, which follows a compressing
+    response faster. A secant that does not rise falls back to the proportion."""
+    inputs = vector(inputs, "inputs")
+    outputs = vector(outputs, "outputs")
+    target = positive_number(target, "target")
+    if inputs.size != outputs.size:
+        raise ValueError("inputs and outputs differ in length")
+    if np.any(inputs <= 0) or np.any(outputs <= 0):
+        raise ValueError("input and output amplitudes must be positive")
+    proportional = inputs[-1] * target / outputs[-1]
+    if inputs.size < 2 or inputs[-1] == inputs[-2]:
+        return float(proportional)
+    slope = (outputs[-1] - outputs[-2]) / (inputs[-1] - inputs[-2])
+    if slope <= 0:
+        return float(proportional)
+    return float(inputs[-1] + (target - outputs[-1]) / slope)
 
 
 def tone_level_db(time_s, signal, f_hz, window_s):
@@ -189,19 +230,46 @@ def middlebrook(tv, ti):
     return (voltage * current - 1) / denominator
 
 
+def kernel_area(u):
+    """Integral of ln coth(|t|/2) from 0 to u, odd in u and pi^2/4 at infinity."""
+    ratio = np.exp(-np.abs(u))
+    tail = 2 * (spence(1 - ratio) - spence(1 - ratio * ratio) / 4)
+    return np.sign(u) * (math.pi ** 2 / 4 - tail)
+
+
+def minimum_phase_deg(freq, magnitude, at_hz):
+    """Phase at at_hz of the minimum-phase loop with this magnitude, from Bode's gain-phase
+    integral over the sweep with the end slopes carried on beyond it."""
+    u = np.log(freq / at_hz)
+    slope = np.diff(np.log(magnitude)) / np.diff(u)
+    area = kernel_area(u)
+    edge = math.pi ** 2 / 4
+    total = slope[0] * (area[0] + edge) + np.sum(slope * np.diff(area)) + slope[-1] * (edge - area[-1])
+    return math.degrees(total / math.pi)
+
+
 def phase_margin(freq_hz, loop_gain):
     """Phase margin in degrees and crossover frequency in Hz at the first fall of |T| through 1.
 
     T is the return ratio with the loop's own inversion included, so the closed
     loop goes as 1/(1+T) and a stable loop has T near 0 degrees at low frequency.
+    The margin is the angle between T and -1 at crossover, with the phase followed
+    continuously from the first point.
     """
     freq, loop = paired(freq_hz, loop_gain, "frequency", "loop gain", complex)
     if freq[0] <= 0:
         raise ValueError("frequency must be positive")
-    with np.errstate(divide="ignore"):
-        magnitude_db = 20 * np.log10(np.abs(loop))
+    magnitude = np.abs(loop)
+    if np.any(magnitude == 0):
+        raise ValueError("|T| vanishes in the sweep")
+    magnitude_db = 20 * np.log10(magnitude)
     if magnitude_db[0] < 0:
         raise ValueError("|T| starts below 1")
+
+    start_deg = math.degrees(np.angle(loop[0]))
+    if abs(start_deg) >= START_PHASE_DEG:
+        raise ValueError(f"T starts at {start_deg:.0f} deg instead of near 0 deg, so the loop is inverted "
+                         f"or the sweep starts above its second pole")
 
     falls = np.flatnonzero((magnitude_db[:-1] >= 0) & (magnitude_db[1:] < 0))
     if falls.size == 0:
@@ -211,6 +279,11 @@ def phase_margin(freq_hz, loop_gain):
     log_freq = np.log(freq)
     crossover = log_crossing(log_freq, magnitude_db, index, 0.0)
     phase_deg = np.degrees(np.unwrap(np.angle(loop)))
-    margin = 180.0 + float(np.interp(math.log(crossover), log_freq[index:index + 2],
-                                     phase_deg[index:index + 2]))
-    return margin, crossover
+    phase = float(np.interp(math.log(crossover), log_freq[index:index + 2], phase_deg[index:index + 2]))
+
+    # a causal loop without right-half-plane poles lags its minimum-phase value, so a lead points to conjugated data
+    lead = phase - minimum_phase_deg(freq, magnitude, crossover)
+    if lead > CAUSAL_SLACK_DEG:
+        raise ValueError(f"T leads the minimum-phase value by {lead:.0f} deg at crossover, which no causal loop "
+                         f"does (conjugated phase?)")
+    return 180.0 - abs(phase), crossover

@@ -1,9 +1,15 @@
 """Section targets, component values and the noise and swing estimate of the Aarband cascade."""
 
 import sys
+from collections import namedtuple
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from aarband import measure  # noqa: E402
 
 BOLTZMANN_T = 1.380649e-23 * 300.15
 SOURCE_OHM = 1000.0
@@ -20,12 +26,15 @@ WIRE_F = 20e-15
 OUTPUT_WIRE_F = 50e-15
 BUFFER_INPUT_F = 73e-15
 
-# fdbuf open loop at tt (gain from its inputs, output impedance of one side with the inputs held)
-DC_GAIN = 590.0
-UNITY_HZ = 198e6
-OUT_OHM = 332.0
-OUT_F = 88e-12
-OUT_DC_OHM = 8.4e3
+# fdbuf open loop from benches/blocks/fdbuf_open.sp: a one-pole gain from its inputs, and the output
+# impedance of one side with the inputs held as (r + 1/sc) in parallel with a DC resistance
+Buffer = namedtuple("Buffer", "dc_gain unity_hz out_ohm out_f out_dc_ohm")
+FIT_LOW_HZ = 100.0
+FIT_HIGH_HZ = 30e6
+
+# largest misfit of either model in the band, in nepers of magnitude or radians of phase
+FIT_LIMIT = 0.5
+
 NOISE_TARGET = 85e-9
 SWING_LIMIT = 0.650
 OUTPUT_SWING = 0.400
@@ -33,6 +42,13 @@ OUTPUT_SWING = 0.400
 MIM_DENSITY = 2e-15
 MIM_DW = 0.15
 MIM_UNIT_F = 1e-12
+
+# met3 bottom plate of a cap_mim_m3_1 to substrate, per square um and per um of edge, as Magic extracts it
+PLATE_AREA_F = 12.4e-18
+PLATE_EDGE_F = 41e-18
+
+# rms misfit in dB that the capacitor fit trades for one neper of departure from the textbook values
+PULL_DB = 0.15
 
 SECTIONS = [("highpass", "hp", 3.3e6, 2.0), ("lowpass_low_q", "lp", 2.0e6, 0.5), ("lowpass_high_q", "lp", 3.1e6, 2.0)]
 
@@ -67,15 +83,88 @@ def edges(freq, gain_db):
     return np.sqrt(low * high), high - low, peak
 
 
+# where each section's bottom plates sit: the node, by its role, and the share of the half circuit's
+# capacitor whose plates land there on each side (the floating c2/2 has half its units facing each way)
+PLATES = {"hp": (("in", 1.0), ("a", 1.0)), "lp": (("out", 1.0), ("b", 0.25))}
+PLATE_NODES = {"in": "in{side}", "a": "a{side}", "b": "buf{side}", "out": "out{side}"}
+
+
+def unit_capacitance(side):
+    return MIM_DENSITY * (side + MIM_DW) ** 2
+
+
+def plate_capacitance(side):
+    return PLATE_AREA_F * side ** 2 + 4 * PLATE_EDGE_F * side
+
+
+def plate_ratio(side=np.sqrt(MIM_UNIT_F / MIM_DENSITY) - MIM_DW):
+    """Bottom-plate capacitance of a unit against its own value, by default for a unit of MIM_UNIT_F."""
+    return plate_capacitance(side) / unit_capacitance(side)
+
+
 def resistance(section, name):
     series, parallel = UNITS[section][name]
     return UNIT_OHM * series / parallel
 
 
+def open_loop(path):
+    """Frequency, gain and output impedance of one side from the deck's wrdata file."""
+    freq, gain_real, gain_imag, scale, out_real, out_imag = measure.read_columns(path, 6)
+    if not np.array_equal(freq, scale):
+        raise ValueError(f"{path}: the two vectors have different frequency scales")
+    measure.axis(freq, "open-loop frequency")
+    if freq[0] > FIT_LOW_HZ or freq[-1] < FIT_HIGH_HZ:
+        raise ValueError(f"{path}: the sweep {freq[0]:g} to {freq[-1]:g} Hz misses the fit band "
+                         f"{FIT_LOW_HZ:g} to {FIT_HIGH_HZ:g} Hz")
+    if np.flatnonzero((freq >= FIT_LOW_HZ) & (freq <= FIT_HIGH_HZ)).size < 20:
+        raise ValueError(f"{path}: too few points in the fit band")
+    return freq, gain_real + 1j * gain_imag, out_real + 1j * out_imag
+
+
+def one_pole(buffer, s):
+    return buffer.dc_gain / (1 + s * buffer.dc_gain / (2 * np.pi * buffer.unity_hz))
+
+
+def output_impedance(buffer, s):
+    return 1 / (1 / (buffer.out_ohm + 1 / (s * buffer.out_f)) + 1 / buffer.out_dc_ohm)
+
+
+def fit_buffer(freq, gain, impedance):
+    """The one-pole gain and the output impedance fitted in log terms over the band."""
+    band = (freq >= FIT_LOW_HZ) & (freq <= FIT_HIGH_HZ)
+    freq, gain, impedance = freq[band], gain[band], impedance[band]
+    if np.any(gain == 0) or np.any(impedance == 0):
+        raise ValueError("the open loop holds a zero gain or impedance")
+    s = 2j * np.pi * freq
+
+    def misfit(model, measured):
+        ratio = np.log(model / measured)
+        return np.concatenate((ratio.real, ratio.imag))
+
+    def gain_misfit(x):
+        dc_gain, unity_hz = np.exp(x)
+        return misfit(one_pole(Buffer(dc_gain, unity_hz, 1.0, 1.0, 1.0), s), gain)
+
+    def impedance_misfit(x):
+        out_ohm, out_f, out_dc_ohm = np.exp(x)
+        return misfit(output_impedance(Buffer(1.0, 1.0, out_ohm, out_f, out_dc_ohm), s), impedance)
+
+    start = [abs(gain[0]), abs(gain[-1]) * freq[-1]]
+    found_gain = least_squares(gain_misfit, np.log(start))
+    start = [abs(impedance[-1]), 1 / (2 * np.pi * np.sqrt(freq[0] * freq[-1]) * abs(impedance[0])), abs(impedance[0])]
+    found_impedance = least_squares(impedance_misfit, np.log(start))
+    for name, found in (("gain", found_gain), ("output impedance", found_impedance)):
+        worst = float(np.max(np.abs(found.fun)))
+        if not found.success or worst > FIT_LIMIT:
+            raise ValueError(f"the fdbuf {name} model misses the deck by {worst:.2f} in the fit band")
+    return Buffer(*np.exp(found_gain.x), *np.exp(found_impedance.x))
+
+
 class Network:
     """Half circuit by modified nodal analysis, with unity-gain buffers of one pole."""
 
-    def __init__(self):
+    def __init__(self, buffer):
+        self.buffer = buffer
         self.nodes = {"0": None}
         self.parts = []
 
@@ -113,8 +202,8 @@ class Network:
         matrix[source, count] += 1
         matrix[count, source] = 1
         rhs[count] = 0 if inject else 1
-        gain = DC_GAIN / (1 + s * DC_GAIN / (2 * np.pi * UNITY_HZ))
-        output = 1 / (1 / (OUT_OHM + 1 / (s * OUT_F)) + 1 / OUT_DC_OHM)
+        gain = one_pole(self.buffer, s)
+        output = output_impedance(self.buffer, s)
         for index, (_, out, plus, _, _) in enumerate(buffers):
             row, drive = count + 1 + index, out + ".drive"
             stamp(drive, out, 1 / output)
@@ -135,9 +224,11 @@ class Network:
         return solution[self.nodes[name]]
 
 
-def build(capacitors, scale=1.0):
-    """Half circuit of the cascade; scale multiplies every branch conductance."""
-    net = Network()
+def build(capacitors, buffer, scale=1.0, ratios=None):
+    """Half circuit of the cascade; scale multiplies every branch conductance, and ratios gives each
+    section's bottom-plate capacitance against its units (the default unit's ratio if None)."""
+    ratios = [plate_ratio()] * len(SECTIONS) if ratios is None else ratios
+    net = Network(buffer)
     net.add("r", "in", "n0", SOURCE_OHM / 2, "source")
 
     def branch(a, b, section, name):
@@ -166,14 +257,18 @@ def build(capacitors, scale=1.0):
         net.add("c", mid, "0", WIRE_F)
         net.add("c", plus, "0", WIRE_F + BUFFER_INPUT_F)
         net.add("c", out, "0", OUTPUT_WIRE_F)
+
+        roles = {"in": previous, "a": mid, "b": plus, "out": out}
+        for value, (role, share) in zip((c1, c2), PLATES[kind]):
+            net.add("c", roles[role], "0", ratios[index] * share * value)
         net.add("buffer", out, plus, 0, section)
         previous = out
     net.add("c", previous, "0", LOAD_F)
     return net
 
 
-def response(capacitors, freq, scale=1.0):
-    net = build(capacitors, scale)
+def response(capacitors, freq, buffer, scale=1.0, ratios=None):
+    net = build(capacitors, buffer, scale, ratios)
     return np.array([net.voltage(net.solve(2j * np.pi * f), SECTIONS[-1][0] + ".out") for f in freq])
 
 
@@ -192,20 +287,25 @@ def starting_capacitors():
     return np.array(values)
 
 
-def fit():
+def fit(buffer):
     freq = np.logspace(np.log10(0.5e6), np.log10(10e6), 160)
     target = 20 * np.log10(np.abs(ideal(freq)))
     start = starting_capacitors()
 
+    # the sections can trade f0 and Q among themselves along a flat valley of the cascade's error, so a
+    # weak pull towards the textbook values keeps the fit from jumping along it when the buffer changes
+    pull = PULL_DB * np.sqrt(freq.size)
+
     def error(scale):
-        return 20 * np.log10(np.abs(response(start * scale, freq))) - target
+        misfit = 20 * np.log10(np.abs(response(start * scale, freq, buffer))) - target
+        return np.concatenate((misfit, pull * np.log(scale)))
 
     found = least_squares(error, np.ones(len(start)), bounds=(0.4, 2.5))
     return start * found.x
 
 
-def figures(capacitors, freq=np.geomspace(0.5e6, 12e6, 2000)):
-    gain = 20 * np.log10(np.abs(response(capacitors, freq)))
+def figures(capacitors, buffer, ratios=None, freq=np.geomspace(0.5e6, 12e6, 2000)):
+    gain = 20 * np.log10(np.abs(response(capacitors, freq, buffer, ratios=ratios)))
     fc, bw, peak = edges(freq, gain)
     return {"fc_mhz": fc / 1e6, "bw_mhz": bw / 1e6, "peak_db": peak,
             "atten_1m_db": peak - np.interp(1e6, freq, gain), "atten_5m_db": peak - np.interp(5e6, freq, gain)}
@@ -216,8 +316,8 @@ def describe(found):
             f"1 MHz -{found['atten_1m_db']:.1f} dB, 5 MHz -{found['atten_5m_db']:.1f} dB")
 
 
-def noise(capacitors, freq=3e6):
-    net = build(capacitors)
+def noise(capacitors, buffer, ratios=None, freq=3e6):
+    net = build(capacitors, buffer, ratios=ratios)
     s = 2j * np.pi * freq
     out = SECTIONS[-1][0] + ".out"
     gain = abs(net.voltage(net.solve(s), out))
@@ -234,8 +334,8 @@ def noise(capacitors, freq=3e6):
     return np.sqrt(sum(value ** 2 for value in referred.values())), referred
 
 
-def swings(capacitors):
-    net = build(capacitors)
+def swings(capacitors, buffer, ratios=None):
+    net = build(capacitors, buffer, ratios=ratios)
     freq = np.linspace(1e6, 6e6, 101)
     solutions = [net.solve(2j * np.pi * f) for f in freq]
     out = SECTIONS[-1][0] + ".out"
@@ -245,27 +345,40 @@ def swings(capacitors):
 
 
 def quantised(capacitors):
-    """Each section's two capacitors as counts of one square unit, sized so that the smaller one is whole."""
+    """Each section's two capacitors as counts of one square unit, sized so that the smaller one is whole.
+    A floating capacitor gets an even count, half for each anti-parallel half."""
     drawn = []
     for index in range(0, len(capacitors), 2):
         floating = SECTIONS[index // 2][1] == "lp"
-        first, second = capacitors[index], capacitors[index + 1] / (2 if floating else 1)
-        count = max(1, round(min(first, second) / MIM_UNIT_F))
-        unit = min(first, second) / count
-        side = round(np.sqrt(unit / MIM_DENSITY) - MIM_DW, 2)
-        unit = MIM_DENSITY * (side + MIM_DW) ** 2
-        for value, scale in ((first, 1), (second, 2 if floating else 1)):
-            number = round(value / unit)
+        values = (capacitors[index], capacitors[index + 1] / (2 if floating else 1))
+        steps = (1, 2 if floating else 1)
+        smaller = int(values[1] < values[0])
+        step = steps[smaller]
+        count = max(step, step * round(values[smaller] / MIM_UNIT_F / step))
+        side = round(np.sqrt(values[smaller] / count / MIM_DENSITY) - MIM_DW, 2)
+        unit = unit_capacitance(side)
+        for value, step, scale in zip(values, steps, (1, 2 if floating else 1)):
+            number = max(step, step * round(value / unit / step))
             drawn.append((number * unit * scale, number, side))
     return drawn
 
 
-def centre_curve(capacitors, scales=np.geomspace(0.5, 2.0, 57)):
+def plates(drawn):
+    """Bottom-plate units and capacitance on each node of one side, by section and node role."""
+    found = []
+    for index, (section, kind, _, _) in enumerate(SECTIONS):
+        for (_, count, side), (role, _) in zip(drawn[2 * index:2 * index + 2], PLATES[kind]):
+            units = count // 2 if role == "b" else count
+            found.append((section, role, units, units * plate_capacitance(side)))
+    return found
+
+
+def centre_curve(capacitors, buffer, ratios=None, scales=np.geomspace(0.5, 2.0, 57)):
     """Centre frequency against a common scale of every branch conductance, with the fixed source, load and buffers."""
     freq = np.geomspace(0.5e6, 12e6, 1201)
     curve = []
     for scale in scales:
-        fc, _, _ = edges(freq, 20 * np.log10(np.abs(response(capacitors, freq, scale))))
+        fc, _, _ = edges(freq, 20 * np.log10(np.abs(response(capacitors, freq, buffer, scale, ratios))))
         curve.append((float(scale), fc / 1e6))
     return curve
 
@@ -296,8 +409,8 @@ def branch(name, a, b, units):
     return lines
 
 
-def capacitor(name, a, b, count, side):
-    return [f"xc{name}_{index} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}" for index in range(count)]
+def capacitor(name, top, bottom, count, side):
+    return [f"xc{name}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}" for index in range(count)]
 
 
 def write_networks(drawn, folder):
@@ -307,13 +420,15 @@ def write_networks(drawn, folder):
         name = NETWORK[section]
         lines = [f"* {name}: written by model/synthesis.py from the section table, do not edit",
                  f"* {section}, f0 {f0 / 1e6:.2f} MHz, Q {q:.2f}",
+                 "* cap_mim_m3_1 bottom plates (second terminal) face the driven side, and a floating capacitor is",
+                 "* split into two anti-parallel halves",
                  "* cwire elements are estimated wire loads of the inner nodes, used until the section is drawn",
                  f".subckt {name} inp inn bufp bufn outp outn vtune vcm vss"]
         for side in "pn":
             into, mid, plus, out = f"in{side}", f"a{side}", f"buf{side}", f"out{side}"
             if kind == "hp":
-                lines += capacitor(f"1{side}", into, mid, count1, side1)
-                lines += capacitor(f"2{side}", mid, plus, count2, side2)
+                lines += capacitor(f"1{side}", mid, into, count1, side1)
+                lines += capacitor(f"2{side}", plus, mid, count2, side2)
                 lines += branch(f"r1{side}", mid, out, units["r1"])
                 lines += branch(f"r2{side}", plus, "vcm", units["r2"])
             else:
@@ -323,21 +438,32 @@ def write_networks(drawn, folder):
             lines.append(f"cwire_a{side} {mid} vss 20f")
             lines.append(f"cwire_b{side} {plus} vss 20f")
         if kind == "lp":
-            lines += capacitor("2", "bufp", "bufn", count2, side2)
+            lines += capacitor("2p", "bufn", "bufp", count2 // 2, side2)
+            lines += capacitor("2n", "bufp", "bufn", count2 // 2, side2)
         lines += [f".ends {name}", ""]
         with open(f"{folder}/{name}.spice", "w") as handle:
             handle.write("\n".join(lines))
 
 
 def main():
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: synthesis.py FDBUF_OPEN_DATA [OUTPUT_FOLDER]")
+    try:
+        buffer = fit_buffer(*open_loop(sys.argv[1]))
+    except ValueError as error:
+        sys.exit(f"fdbuf open loop: {error}")
+    print(f"fdbuf open loop fitted from {sys.argv[1]}, {FIT_LOW_HZ:g} Hz to {FIT_HIGH_HZ / 1e6:g} MHz: "
+          f"gain {buffer.dc_gain:.0f} with unity at {buffer.unity_hz / 1e6:.0f} MHz, output {buffer.out_ohm:.0f} ohm "
+          f"+ {buffer.out_f * 1e12:.1f} pF in parallel with {buffer.out_dc_ohm / 1e3:.1f} kohm")
+
     freq = np.geomspace(0.1e6, 100e6, 3001)
     ideal_db = 20 * np.log10(np.abs(ideal(freq)))
     fc, bw, peak = edges(freq, ideal_db)
     print(f"ideal cascade: fc = {fc / 1e6:.3f} MHz, bw = {bw / 1e6:.3f} MHz, peak = {peak:+.2f} dB, "
           f"1 MHz {np.interp(1e6, freq, ideal_db) - peak:.1f} dB, 5 MHz {np.interp(5e6, freq, ideal_db) - peak:.1f} dB")
 
-    capacitors = fit()
-    print(f"fitted with the source, the load, the fdbuf model and the rtune parasitics: {describe(figures(capacitors))}")
+    capacitors = fit(buffer)
+    print(f"fitted with the source, the load, the fdbuf model and the rtune parasitics: {describe(figures(capacitors, buffer))}")
 
     print("\nsection          f0 MHz  Q     r1 units  r2 units  r1 kohm  r2 kohm  c1 pF   c2 pF")
     for index, (section, _, f0, q) in enumerate(SECTIONS):
@@ -358,22 +484,28 @@ def main():
                for index, (_, count, side) in enumerate(drawn))
     print(f"cap_mim_m3_1 area {area * 1e-6:.3f} mm^2")
 
-    print(f"\nwith the drawn units: {describe(figures(values))}")
+    ratios = [plate_ratio(side) for _, _, side in drawn[::2]]
+    print("\ncap_mim_m3_1 bottom plates to substrate on each side, held in the model and left to the extraction")
+    for section, role, units, value in plates(drawn):
+        note = ", a buffer input, balanced by the anti-parallel halves of the floating c2" if role == "b" else ""
+        print(f"  {section:16s} {PLATE_NODES[role].format(side='p'):5s} {units:4d} units  {value * 1e15:6.0f} fF{note}")
 
-    total, referred = noise(values)
+    print(f"\nwith the drawn units: {describe(figures(values, buffer, ratios))}")
+
+    total, referred = noise(values, buffer, ratios)
     print(f"\ninput-referred noise at 3 MHz, fdbuf model: {total * 1e9:.1f} nV/rtHz "
           f"(target {NOISE_TARGET * 1e9:.0f}, buffers {BUFFER_NOISE * 1e9:.1f} nV/rtHz each)")
     for label, value in sorted(referred.items(), key=lambda item: -item[1]):
         print(f"  {label:26s} {value * 1e9:6.1f}")
 
-    levels = swings(values)
+    levels = swings(values, buffer, ratios)
     print(f"\nlargest differential swing at {OUTPUT_SWING * 1e3:.0f} mVpp output, 1 to 6 MHz, fdbuf model:")
     for name, value in sorted(levels.items(), key=lambda item: -item[1])[:4]:
         print(f"  {name:22s} {value * 1e3:6.0f} mVpp (limit {SWING_LIMIT * 1e3:.0f})")
 
-    if len(sys.argv) > 1:
-        write_networks(drawn, sys.argv[1])
-        write_curve(centre_curve(values), sys.argv[1])
+    if len(sys.argv) > 2:
+        write_networks(drawn, sys.argv[2])
+        write_curve(centre_curve(values, buffer, ratios), sys.argv[2])
     return 0
 
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from aarband import measure
 
@@ -232,6 +233,67 @@ def test_harmonics_reject_bad_record(arguments):
         measure.harmonic_dbc(**arguments)
 
 
+@pytest.mark.parametrize("amplitude", [0.2, 0.37])
+def test_fundamental_of_known_sine(amplitude):
+    time = record(10.37)
+    signal = amplitude * distorted(time, -40.0, -45.0)
+    assert measure.fundamental_amplitude(time, signal, F0) == pytest.approx(amplitude, rel=1e-4)
+    assert measure.fundamental_amplitude(time, signal, F0, periods=4) == pytest.approx(amplitude, rel=1e-4)
+
+
+def test_fundamental_uses_the_last_periods():
+    time = record(12.2)
+    signal = 0.2 * distorted(time, -80.0, -60.0)
+    settling = time < time[0] + 4 / F0
+    signal[settling] *= 3
+    assert measure.fundamental_amplitude(time, signal, F0, periods=8) == pytest.approx(0.2, rel=1e-4)
+    assert measure.fundamental_amplitude(time, signal, F0) > 0.21
+
+
+@pytest.mark.parametrize("arguments", [arguments for arguments in garbled_records() if "harmonic" not in arguments])
+def test_fundamental_rejects_bad_record(arguments):
+    with pytest.raises(ValueError):
+        measure.fundamental_amplitude(**arguments)
+
+
+# input amplitude steps
+
+def compressing(amplitude):
+    return 0.6 * amplitude - 0.4 * amplitude ** 2
+
+
+def test_next_input_in_proportion_after_one_run():
+    assert measure.next_input([0.5], [0.2], 0.4) == pytest.approx(1.0, rel=1e-12)
+    assert measure.next_input([0.5], [0.8], 0.4) == pytest.approx(0.25, rel=1e-12)
+
+
+def test_next_input_follows_compression():
+    inputs = [0.4]
+    for _ in range(4):
+        inputs.append(measure.next_input(inputs, [compressing(x) for x in inputs], 0.2))
+    assert compressing(inputs[-1]) == pytest.approx(0.2, rel=1e-4)
+    assert compressing(inputs[2]) == pytest.approx(0.2, rel=0.02)
+
+
+@pytest.mark.parametrize("outputs", [[0.30, 0.25], [0.30, 0.30]])
+def test_next_input_falls_back_when_the_output_does_not_rise(outputs):
+    assert measure.next_input([0.5, 0.6], outputs, 0.4) == pytest.approx(0.6 * 0.4 / outputs[-1], rel=1e-12)
+
+
+@pytest.mark.parametrize("inputs, outputs, target", [
+    ([], [], 0.4),
+    ([0.5, 0.6], [0.3], 0.4),
+    ([0.5], [0.0], 0.4),
+    ([-0.5], [0.3], 0.4),
+    ([0.5], [np.nan], 0.4),
+    ([0.5], [0.3], 0.0),
+    (["x"], [0.3], 0.4),
+])
+def test_next_input_rejects_bad_runs(inputs, outputs, target):
+    with pytest.raises(ValueError):
+        measure.next_input(inputs, outputs, target)
+
+
 # two tones
 
 def two_tone(time, channel, interferer):
@@ -332,19 +394,116 @@ def test_phase_margin_of_three_pole_loop(gain):
     assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.05)
 
 
-@pytest.mark.parametrize("offset, slope, first, second", [
-    (-100.0, -20.0, 48.0, 15.0),
-    (-170.0, 20.0, 42.0, 75.0),
+@pytest.mark.parametrize("phase_knots, first, second", [
+    ((-10.0, -132.0, -165.0, -200.0), 48.0, 15.0),
+    ((-10.0, -138.0, -105.0, -150.0), 42.0, 75.0),
 ])
-def test_phase_margin_at_first_crossing(offset, slope, first, second):
+def test_phase_margin_at_first_crossing(phase_knots, first, second):
     decades = np.arange(300, 701) / 100
     magnitude_db = np.interp(decades, [3, 5, 5.5, 6, 7], [40, -10, 10, 10, -30])
-    phase_deg = offset + slope * (decades - 3)
+    phase_deg = np.interp(decades, [3, 4.6, 6.25, 7], phase_knots)
     loop = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase_deg))
     margin, crossover = measure.phase_margin(10 ** decades, loop)
     assert crossover == pytest.approx(10 ** 4.6, rel=1e-9)
     assert margin == pytest.approx(first, abs=1e-6)
     assert margin != pytest.approx(second, abs=1.0)
+
+
+def lead_lag(freq, gain, zero, *corners):
+    return poles(freq, gain, *corners) * (1 + 1j * freq / zero)
+
+
+def crossing(loop, low, high):
+    return brentq(lambda f: abs(loop(np.array([f]))[0]) - 1, low, high, xtol=1e-6, rtol=1e-13)
+
+
+def test_phase_margin_of_loop_with_zero():
+    freq = np.logspace(1, 9, 801)
+
+    def loop(f):
+        return lead_lag(f, 1000.0, 3e6, 1e3, 1e6, 30e6)
+
+    margin, crossover = measure.phase_margin(freq, loop(freq))
+    expected = crossing(loop, 1e5, 1e8)
+    phase = (math.atan(expected / 3e6)
+             - sum(math.atan(expected / corner) for corner in (1e3, 1e6, 30e6)))
+    assert crossover == pytest.approx(expected, rel=1e-3)
+    assert margin == pytest.approx(180 + math.degrees(phase), abs=0.05)
+
+
+@pytest.mark.parametrize("delay_s", [1e-9, 100e-9])
+def test_phase_margin_of_delayed_loop(delay_s):
+    freq = np.logspace(1, 9, 801)
+    loop = poles(freq, 1000.0, 1e3, 1e6) * np.exp(-2j * math.pi * freq * delay_s)
+    margin, crossover = measure.phase_margin(freq, loop)
+    expected = two_pole_crossover(1000.0, 1e3, 1e6)
+    lag = math.degrees(math.atan(expected / 1e3) + math.atan(expected / 1e6) + 2 * math.pi * expected * delay_s)
+    assert crossover == pytest.approx(expected, rel=1e-3)
+    assert margin == pytest.approx(180 - lag, abs=0.05)
+
+
+def known_loops():
+    freq = np.logspace(1, 9, 801)
+    slow = np.logspace(3, 9, 601)
+    return [(freq, poles(freq, 1000.0, 1e3, 1e6)),
+            (slow, poles(slow, 27.0, 1e6, 1e6, 1e6)),
+            (freq, lead_lag(freq, 1000.0, 3e6, 1e3, 1e6, 30e6))]
+
+
+@pytest.mark.parametrize("freq, loop", known_loops())
+def test_phase_margin_rejects_inverted_loop(freq, loop):
+    with pytest.raises(ValueError, match="starts at"):
+        measure.phase_margin(freq, -loop)
+
+
+@pytest.mark.parametrize("freq, loop", known_loops())
+def test_phase_margin_rejects_conjugate_loop(freq, loop):
+    with pytest.raises(ValueError, match="causal"):
+        measure.phase_margin(freq, np.conj(loop))
+    with pytest.raises(ValueError):
+        measure.phase_margin(freq, -np.conj(loop))
+
+
+def test_phase_margin_rejects_sweep_above_two_poles():
+    freq = np.logspace(5, 9, 401)
+    with pytest.raises(ValueError, match="starts at"):
+        measure.phase_margin(freq, poles(freq, 1e6, 1e3, 1e4))
+
+
+# loop opened in ngspice
+
+def ngspice_loop():
+    freq, tv_real, tv_imag, scale, ti_real, ti_imag = measure.read_columns(CASES / "two_pole_loop.txt", 6)
+    assert np.array_equal(freq, scale)
+    return freq, tv_real + 1j * tv_imag, ti_real + 1j * ti_imag
+
+
+def test_phase_margin_of_ngspice_double_injection():
+    freq, tv, ti = ngspice_loop()
+    margin, crossover = measure.phase_margin(freq, measure.middlebrook(tv, ti))
+    expected = two_pole_crossover(1000.0, 1e3, 1e6)
+    assert crossover == pytest.approx(expected, rel=1e-4)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(expected / 1e3) + math.atan(expected / 1e6)),
+                                   abs=0.01)
+
+
+def test_ngspice_injections_differ_from_loop():
+    freq, tv, ti = ngspice_loop()
+    loop = measure.middlebrook(tv, ti)
+    assert tv[0] == pytest.approx(1.25 * loop[0] + 0.25, rel=1e-7)
+    assert ti[0] == pytest.approx(5 * loop[0] + 4, rel=1e-7)
+    assert measure.phase_margin(freq, tv)[0] > 55.0
+    with pytest.raises(ValueError):
+        measure.phase_margin(freq, ti)
+
+
+def test_ngspice_loop_rejected_inverted_or_conjugated():
+    freq, tv, ti = ngspice_loop()
+    loop = measure.middlebrook(tv, ti)
+    with pytest.raises(ValueError, match="starts at"):
+        measure.phase_margin(freq, -loop)
+    with pytest.raises(ValueError, match="causal"):
+        measure.phase_margin(freq, np.conj(loop))
 
 
 def garbled_loops():
