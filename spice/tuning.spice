@@ -55,7 +55,7 @@ Xstring top bottom middle tap trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim
 
 .subckt tuning_servo upper tap vtune ibias vdd vss
 Xservo upper tap vtune ibias vdd vss tuneamp
-* filter: 2 pF beside about 6.5 pF of rtune gates
+* filter: 2 pF beside some 19 pF of unit coupling behind 17 kohm of feeds
 XCF vtune vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 
 .ends tuning_servo

@@ -20,7 +20,55 @@ vinj vy vx dc 0 ac 1
 iinj 0 vx dc 0 ac 0
 xbridge trim4 trim3 trim2 trim1 trim0 vy upper tap middle drive vdd 0 tuning_bridge
 xmiddle vcm middle drive ib_tune vdd 0 tuneamp
-cgates vy 0 7p
+* the filter's 46 rtune units on vtune, their terminals on a copy of vcm
+erest rest 0 vcm 0 1
+xunit0 rest rest vy 0 rtune
+xunit1 rest rest vy 0 rtune
+xunit2 rest rest vy 0 rtune
+xunit3 rest rest vy 0 rtune
+xunit4 rest rest vy 0 rtune
+xunit5 rest rest vy 0 rtune
+xunit6 rest rest vy 0 rtune
+xunit7 rest rest vy 0 rtune
+xunit8 rest rest vy 0 rtune
+xunit9 rest rest vy 0 rtune
+xunit10 rest rest vy 0 rtune
+xunit11 rest rest vy 0 rtune
+xunit12 rest rest vy 0 rtune
+xunit13 rest rest vy 0 rtune
+xunit14 rest rest vy 0 rtune
+xunit15 rest rest vy 0 rtune
+xunit16 rest rest vy 0 rtune
+xunit17 rest rest vy 0 rtune
+xunit18 rest rest vy 0 rtune
+xunit19 rest rest vy 0 rtune
+xunit20 rest rest vy 0 rtune
+xunit21 rest rest vy 0 rtune
+xunit22 rest rest vy 0 rtune
+xunit23 rest rest vy 0 rtune
+xunit24 rest rest vy 0 rtune
+xunit25 rest rest vy 0 rtune
+xunit26 rest rest vy 0 rtune
+xunit27 rest rest vy 0 rtune
+xunit28 rest rest vy 0 rtune
+xunit29 rest rest vy 0 rtune
+xunit30 rest rest vy 0 rtune
+xunit31 rest rest vy 0 rtune
+xunit32 rest rest vy 0 rtune
+xunit33 rest rest vy 0 rtune
+xunit34 rest rest vy 0 rtune
+xunit35 rest rest vy 0 rtune
+xunit36 rest rest vy 0 rtune
+xunit37 rest rest vy 0 rtune
+xunit38 rest rest vy 0 rtune
+xunit39 rest rest vy 0 rtune
+xunit40 rest rest vy 0 rtune
+xunit41 rest rest vy 0 rtune
+xunit42 rest rest vy 0 rtune
+xunit43 rest rest vy 0 rtune
+xunit44 rest rest vy 0 rtune
+xunit45 rest rest vy 0 rtune
+cwire vy 0 200f
 
 .control
 set num_threads=1

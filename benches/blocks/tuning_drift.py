@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Run benches/blocks/tuning_drift.sp at three process and passive corners and tabulate the drift."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "blocks" / "tuning_drift.sp"
+WORK = ROOT / "build" / "work-tuning" / "drift"
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+ROOM = (27.0, 1.8)
+
+# name: process, passives
+CORNERS = {
+    "tt": ("tt", "nom"),
+    "ss_high": ("ss", "high"),
+    "ff_low": ("ff", "low"),
+}
+
+COLUMNS = ("code", "vdd", "temp", "g_rest_us", "g_replica_us", "vtune", "headroom", "span",
+           "s_mv_pct", "error_mv", "middle_mv")
+
+
+def corner_lines(process, passives):
+    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
+              "low": "res_low__cap_low"}[passives]
+    lines = [
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
+        f".include {COMBINED}/continuous/parameters_res_{passives}.spice",
+        f".include {COMBINED}/continuous/parameters_cap_{passives}.spice",
+    ]
+    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {COMBINED}/continuous/models_{name}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{process}.spice",
+        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/{rescap}.spice",
+        f".include {COMBINED}/rescap/{rescap}__lin.spice",
+    ]
+    return "\n".join(lines)
+
+
+def run_corner(name, options):
+    process, passives = CORNERS[name]
+    folder = WORK / options.tag / name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    deck = DECK.read_text()
+    deck = re.sub(r"^\.lib .*$", lambda _: corner_lines(process, passives), deck, count=1, flags=re.M)
+    deck = re.sub(r"(\.include\s+)(\.\./\S+)",
+                  lambda match: match.group(1) + str((DECK.parent / match.group(2)).resolve()), deck)
+    if options.tuning:
+        deck = deck.replace(str(ROOT / "spice" / "tuning.spice"), str(Path(options.tuning).resolve()))
+    if options.codes:
+        deck = re.sub(r"^foreach code .*$", "foreach code " + " ".join(map(str, options.codes)),
+                      deck, count=1, flags=re.M)
+    (folder / "tuning_drift.sp").write_text(deck)
+
+    init = WORK / "init"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "tuning_drift.sp"], cwd=folder, capture_output=True,
+                            text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
+    log = result.stdout + result.stderr
+    (folder / "tuning_drift.log").write_text(log)
+
+    rows = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["drift"] and len(fields) == len(COLUMNS) + 1:
+            rows.append(dict(zip(COLUMNS, map(float, fields[1:]))))
+    if result.returncode != 0 or not rows or re.search(r"^\s*error\b|no convergence", log, re.I | re.M):
+        raise RuntimeError(f"tuning_drift {name}: simulation failed, see {folder / 'tuning_drift.log'}")
+    return name, rows
+
+
+def drift_tables(name, rows):
+    codes = sorted({int(row["code"]) for row in rows})
+    temps = sorted({row["temp"] for row in rows})
+    supplies = sorted({row["vdd"] for row in rows})
+    lookup = {(int(row["code"]), row["vdd"], row["temp"]): row for row in rows}
+
+    print(f"\n{name}: unit conductance at rest against its value at 27 C and 1.8 V (%)")
+    print("| code | V | " + " | ".join(f"{temp:g} C" for temp in temps) + " | span (V) | S (mV/%) | least headroom (V) | worst error (mV) |")
+    print("|---" * (len(temps) + 6) + "|")
+    summary = {}
+    for code in codes:
+        room = lookup[(code, ROOM[1], ROOM[0])]["g_rest_us"]
+        for vdd in supplies:
+            cells = [100 * (lookup[(code, vdd, temp)]["g_rest_us"] / room - 1) for temp in temps]
+            chosen = [lookup[(code, vdd, temp)] for temp in temps]
+            print(f"| {code} | {vdd:g} | " + " | ".join(f"{cell:+.2f}" for cell in cells)
+                  + f" | {lookup[(code, vdd, ROOM[0])]['span']:.3f}"
+                  + f" | {lookup[(code, vdd, ROOM[0])]['s_mv_pct']:.3f}"
+                  + f" | {min(row['headroom'] for row in chosen):.3f}"
+                  + f" | {max(chosen, key=lambda row: abs(row['error_mv']))['error_mv']:+.3f} |")
+        temperature = [100 * (lookup[(code, ROOM[1], temp)]["g_rest_us"] / room - 1) for temp in temps]
+        supply = [100 * (lookup[(code, vdd, temp)]["g_rest_us"] / lookup[(code, ROOM[1], temp)]["g_rest_us"] - 1)
+                  for vdd in supplies for temp in temps]
+        summary[code] = (min(temperature), max(temperature), min(supply), max(supply),
+                         lookup[(code, ROOM[1], ROOM[0])]["s_mv_pct"])
+    print(f"\n{name}: summary at each code")
+    print("| code | temperature drift at 1.8 V (%) | supply drift at each temperature (%) | S at 27 C, 1.8 V (mV/%) |")
+    print("|---|---|---|---|")
+    for code, (low, high, supply_low, supply_high, sensitivity) in summary.items():
+        print(f"| {code} | {low:+.2f} to {high:+.2f} | {supply_low:+.2f} to {supply_high:+.2f} | {sensitivity:.3f} |")
+    return summary
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corner names")
+    parser.add_argument("--codes", type=int, nargs="*", help="codes in place of the deck's 2 16 29")
+    parser.add_argument("--tuning", help="another tuning netlist in place of spice/tuning.spice")
+    parser.add_argument("--tag", default="schematic", help="run folder under build/work-tuning/drift")
+    options = parser.parse_args()
+
+    names = options.corners.split(",")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda name: run_corner(name, options), names))
+    for name, rows in results:
+        drift_tables(name, rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+tuning cell drift over temperature and supply at fixed codes
+
+.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.temp 27
+.param vdd=1.8 code=16
+.include ../../build/xschem/tuneamp.spice
+.include ../../build/xschem/bias.spice
+.include ../../build/xschem/rtune.spice
+.include ../../spice/tuning.spice
+
+vdd vdd 0 {vdd}
+ibench vdd ibias 10u
+xbias ibias vcm vdd vdd vdd vdd vdd vdd ib_tune vdd 0 bias
+
+.include ../trim_pins.sp
+
+xtuning trim4 trim3 trim2 trim1 trim0 vcm vtune ib_tune vdd 0 tuning
+
+* unit at rest, as the filter's units sit: both terminals 1 mV apart about vcm
+erest_a rest_a 0 vcm 0 1
+erest_b rest_b 0 vcm 0 1
+vrest_a rest_a probe_a -0.5m
+vrest_b probe_b rest_b -0.5m
+xrest probe_a probe_b vtune 0 rtune
+
+* copy of the replica at the replica's own terminal voltages
+ecopy_a copy_a 0 xtuning.upper 0 1
+ecopy_b copy_b 0 xtuning.xbridge.lower 0 1
+vcopy copy_a copy_top 0
+xcopy copy_top copy_b vtune 0 rtune
+
+.control
+set num_threads=1
+foreach code 2 16 29
+  alterparam code=$code
+  reset
+  foreach supply 1.62 1.8 1.98
+    alter vdd dc=$supply
+    foreach celsius -40 0 27 60 85
+      option temp=$celsius
+      op
+      let g_rest_us = 1e9*i(vrest_a)
+      let v_rep = v(xtuning.upper) - v(xtuning.xbridge.lower)
+      let g_rep_us = 1e6*i(vcopy)/v_rep
+      let span = v(xtuning.xbridge.top) - v(xtuning.xbridge.bottom)
+      let arm_top = (v(xtuning.xbridge.top) - v(xtuning.upper))/i(vcopy)
+      let arm_bottom = (v(xtuning.xbridge.lower) - v(xtuning.xbridge.bottom))/i(vcopy)
+      let arm = (arm_top + arm_bottom)/2
+      let r_rep = v_rep/i(vcopy)
+      let s_mv_pct = 10*span*arm*r_rep/((2*arm + r_rep)*(2*arm + r_rep))
+      let error_mv = 1e3*(v(xtuning.upper) - v(xtuning.tap))
+      let middle_mv = 1e3*(v(xtuning.middle) - v(vcm))
+      let headroom = v(vdd) - v(vtune)
+      echo drift $code $supply $celsius $&g_rest_us $&g_rep_us $&v(vtune) $&headroom $&span $&s_mv_pct $&error_mv $&middle_mv
+    end
+  end
+end
+.endc
+.end
