@@ -51,8 +51,8 @@ C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
 T {tail, 3x reference, 15 uA a side keeps the cmc node fast} 500 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 0 0 0 {name=M3
 L=0.5
-W=8
-nf=2
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,11 @@ C {lab_pin.sym} 940 30 0 1 {name=l9 lab=cmc}
 C {lab_pin.sym} 900 0 0 0 {name=l10 lab=sense}
 C {lab_pin.sym} 940 -30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 940 0 0 1 {name=l12 lab=tail}
-T {8/0.5 raises vsg so the pair stays saturated at ss, 85 c, 1.62 v} 860 -100 0 0 0.25 0.25 {}
+T {16/0.5, long enough to stay saturated at ss, 85 c, 1.62 v and short of vsg so the tail stays saturated at ss, -40 c} 860 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4
 L=0.5
-W=8
-nf=2
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1300 30 0 1 {name=l13 lab=ref}
 C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=vcm}
 C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=tail}
-T {8/0.5 raises vsg so the pair stays saturated at ss, 85 c, 1.62 v} 1220 -100 0 0 0.25 0.25 {}
+T {16/0.5, long enough to stay saturated at ss, 85 c, 1.62 v and short of vsg so the tail stays saturated at ss, -40 c} 1220 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=M5
 L=0.5
 W=8

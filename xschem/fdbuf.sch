@@ -357,7 +357,7 @@ C {lab_pin.sym} 180 1200 0 0 {name=l88 lab=vss}
 T {nulling, 1.4 kohm, moves the zero into the left half plane for phase margin} 140 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 560 1200 0 0 {name=R5
 W=1.41
-L=15.25
+L=15.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 540 1200 0 0 {name=l91 lab=vss}
 T {the cmfb diode resistor over 6.25, lengthened for its own head, so with r8 it is the whole-load value} 500 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 920 1200 0 0 {name=R6
 W=1.41
-L=15.25
+L=15.6
 model=res_high_po
 spiceprefix=X
 mult=1}
