@@ -50,3 +50,5 @@ plots: filter
 
 clean:
 	rm -rf build
+
+include benches/crossings.mk
