@@ -1,5 +1,6 @@
 """Section targets, component values and the noise and swing estimate of the Aarband cascade."""
 
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -17,9 +18,8 @@ LOAD_F = 2e-12
 UNIT_OHM = 4000.0
 BUFFER_NOISE = 7.4e-9
 
-# rtune unit as an RC line at tt (mostly the FET channel to its gate), with a lumped junction at each end
-UNIT_LINE_F = 60e-15
-UNIT_END_F = 5.9e-15
+# rtune unit admittance at 3 MHz, read from the unit deck: capacitance across the unit and to ground at each end
+UNIT_FIGURES = ("unit_ohm", "across_f", "end_f")
 
 # estimated wire loads of the section nets, and the buffer's input
 WIRE_F = 20e-15
@@ -224,21 +224,45 @@ class Network:
         return solution[self.nodes[name]]
 
 
-def build(capacitors, buffer, scale=1.0, ratios=None):
+Blocks = namedtuple("Blocks", "buffer unit")
+Unit = namedtuple("Unit", UNIT_FIGURES)
+
+
+def read_unit(path):
+    """The unit's resistance and capacitances from the figures that the unit deck printed."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from None
+    values = {}
+    for name in UNIT_FIGURES:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} lines give {name}, expected one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise ValueError(f"{path}: {name} is not a number: {found[0]!r}") from None
+    if not (values["unit_ohm"] > 0 and values["end_f"] > 0 and np.isfinite(list(values.values())).all()):
+        raise ValueError(f"{path}: unit figures out of range: {values}")
+    return Unit(**values)
+
+
+def build(capacitors, blocks, scale=1.0, ratios=None):
     """Half circuit of the cascade; scale multiplies every branch conductance, and ratios gives each
     section's bottom-plate capacitance against its units (the default unit's ratio if None)."""
     ratios = [plate_ratio()] * len(SECTIONS) if ratios is None else ratios
-    net = Network(buffer)
+    net = Network(blocks.buffer)
+    unit = blocks.unit
     net.add("r", "in", "n0", SOURCE_OHM / 2, "source")
 
     def branch(a, b, section, name):
-        # an RC line: C/2 to ground at each end and -C/6 across gives Y11 = G + jwC/3 and Y12 = -G + jwC/6
+        # a string of series units, its inner nodes' capacitance shared between the two ends
         series, parallel = UNITS[section][name]
-        line = series * parallel * UNIT_LINE_F
         net.add("r", a, b, resistance(section, name) / scale, f"{section}.{name}")
-        net.add("c", a, b, -line / 6)
+        net.add("c", a, b, parallel * unit.across_f / series)
         for end in (a, b):
-            net.add("c", end, "0", line / 2 + parallel * UNIT_END_F)
+            net.add("c", end, "0", series * parallel * unit.end_f)
 
     previous = "n0"
     for index, (section, kind, _, _) in enumerate(SECTIONS):
@@ -267,8 +291,8 @@ def build(capacitors, buffer, scale=1.0, ratios=None):
     return net
 
 
-def response(capacitors, freq, buffer, scale=1.0, ratios=None):
-    net = build(capacitors, buffer, scale, ratios)
+def response(capacitors, freq, blocks, scale=1.0, ratios=None):
+    net = build(capacitors, blocks, scale, ratios)
     return np.array([net.voltage(net.solve(2j * np.pi * f), SECTIONS[-1][0] + ".out") for f in freq])
 
 
@@ -287,7 +311,7 @@ def starting_capacitors():
     return np.array(values)
 
 
-def fit(buffer):
+def fit(blocks):
     freq = np.logspace(np.log10(0.5e6), np.log10(10e6), 160)
     target = 20 * np.log10(np.abs(ideal(freq)))
     start = starting_capacitors()
@@ -297,15 +321,15 @@ def fit(buffer):
     pull = PULL_DB * np.sqrt(freq.size)
 
     def error(scale):
-        misfit = 20 * np.log10(np.abs(response(start * scale, freq, buffer))) - target
+        misfit = 20 * np.log10(np.abs(response(start * scale, freq, blocks))) - target
         return np.concatenate((misfit, pull * np.log(scale)))
 
     found = least_squares(error, np.ones(len(start)), bounds=(0.4, 2.5))
     return start * found.x
 
 
-def figures(capacitors, buffer, ratios=None, freq=np.geomspace(0.5e6, 12e6, 2000)):
-    gain = 20 * np.log10(np.abs(response(capacitors, freq, buffer, ratios=ratios)))
+def figures(capacitors, blocks, ratios=None, freq=np.geomspace(0.5e6, 12e6, 2000)):
+    gain = 20 * np.log10(np.abs(response(capacitors, freq, blocks, ratios=ratios)))
     fc, bw, peak = edges(freq, gain)
     return {"fc_mhz": fc / 1e6, "bw_mhz": bw / 1e6, "peak_db": peak,
             "atten_1m_db": peak - np.interp(1e6, freq, gain), "atten_5m_db": peak - np.interp(5e6, freq, gain)}
@@ -316,8 +340,8 @@ def describe(found):
             f"1 MHz -{found['atten_1m_db']:.1f} dB, 5 MHz -{found['atten_5m_db']:.1f} dB")
 
 
-def noise(capacitors, buffer, ratios=None, freq=3e6):
-    net = build(capacitors, buffer, ratios=ratios)
+def noise(capacitors, blocks, ratios=None, freq=3e6):
+    net = build(capacitors, blocks, ratios=ratios)
     s = 2j * np.pi * freq
     out = SECTIONS[-1][0] + ".out"
     gain = abs(net.voltage(net.solve(s), out))
@@ -334,8 +358,8 @@ def noise(capacitors, buffer, ratios=None, freq=3e6):
     return np.sqrt(sum(value ** 2 for value in referred.values())), referred
 
 
-def swings(capacitors, buffer, ratios=None):
-    net = build(capacitors, buffer, ratios=ratios)
+def swings(capacitors, blocks, ratios=None):
+    net = build(capacitors, blocks, ratios=ratios)
     freq = np.linspace(1e6, 6e6, 101)
     solutions = [net.solve(2j * np.pi * f) for f in freq]
     out = SECTIONS[-1][0] + ".out"
@@ -373,12 +397,12 @@ def plates(drawn):
     return found
 
 
-def centre_curve(capacitors, buffer, ratios=None, scales=np.geomspace(0.5, 2.0, 57)):
+def centre_curve(capacitors, blocks, ratios=None, scales=np.geomspace(0.5, 2.0, 57)):
     """Centre frequency against a common scale of every branch conductance, with the fixed source, load and buffers."""
     freq = np.geomspace(0.5e6, 12e6, 1201)
     curve = []
     for scale in scales:
-        fc, _, _ = edges(freq, 20 * np.log10(np.abs(response(capacitors, freq, buffer, scale, ratios))))
+        fc, _, _ = edges(freq, 20 * np.log10(np.abs(response(capacitors, freq, blocks, scale, ratios))))
         curve.append((float(scale), fc / 1e6))
     return curve
 
@@ -446,15 +470,22 @@ def write_networks(drawn, folder):
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        sys.exit("usage: synthesis.py FDBUF_OPEN_DATA [OUTPUT_FOLDER]")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: synthesis.py FDBUF_OPEN_DATA RTUNE_AC_LOG [OUTPUT_FOLDER]")
     try:
         buffer = fit_buffer(*open_loop(sys.argv[1]))
     except ValueError as error:
         sys.exit(f"fdbuf open loop: {error}")
+    try:
+        unit = read_unit(sys.argv[2])
+    except ValueError as error:
+        sys.exit(f"rtune unit: {error}")
+    blocks = Blocks(buffer, unit)
     print(f"fdbuf open loop fitted from {sys.argv[1]}, {FIT_LOW_HZ:g} Hz to {FIT_HIGH_HZ / 1e6:g} MHz: "
           f"gain {buffer.dc_gain:.0f} with unity at {buffer.unity_hz / 1e6:.0f} MHz, output {buffer.out_ohm:.0f} ohm "
           f"+ {buffer.out_f * 1e12:.1f} pF in parallel with {buffer.out_dc_ohm / 1e3:.1f} kohm")
+    print(f"rtune unit at 3 MHz from {sys.argv[2]}: {unit.unit_ohm:.0f} ohm, {unit.across_f * 1e15:.1f} fF across, "
+          f"{unit.end_f * 1e15:.1f} fF at each end")
 
     freq = np.geomspace(0.1e6, 100e6, 3001)
     ideal_db = 20 * np.log10(np.abs(ideal(freq)))
@@ -462,8 +493,8 @@ def main():
     print(f"ideal cascade: fc = {fc / 1e6:.3f} MHz, bw = {bw / 1e6:.3f} MHz, peak = {peak:+.2f} dB, "
           f"1 MHz {np.interp(1e6, freq, ideal_db) - peak:.1f} dB, 5 MHz {np.interp(5e6, freq, ideal_db) - peak:.1f} dB")
 
-    capacitors = fit(buffer)
-    print(f"fitted with the source, the load, the fdbuf model and the rtune parasitics: {describe(figures(capacitors, buffer))}")
+    capacitors = fit(blocks)
+    print(f"fitted with the source, the load, the fdbuf model and the rtune parasitics: {describe(figures(capacitors, blocks))}")
 
     print("\nsection          f0 MHz  Q     r1 units  r2 units  r1 kohm  r2 kohm  c1 pF   c2 pF")
     for index, (section, _, f0, q) in enumerate(SECTIONS):
@@ -490,22 +521,22 @@ def main():
         note = ", a buffer input, balanced by the anti-parallel halves of the floating c2" if role == "b" else ""
         print(f"  {section:16s} {PLATE_NODES[role].format(side='p'):5s} {units:4d} units  {value * 1e15:6.0f} fF{note}")
 
-    print(f"\nwith the drawn units: {describe(figures(values, buffer, ratios))}")
+    print(f"\nwith the drawn units: {describe(figures(values, blocks, ratios))}")
 
-    total, referred = noise(values, buffer, ratios)
+    total, referred = noise(values, blocks, ratios)
     print(f"\ninput-referred noise at 3 MHz, fdbuf model: {total * 1e9:.1f} nV/rtHz "
           f"(target {NOISE_TARGET * 1e9:.0f}, buffers {BUFFER_NOISE * 1e9:.1f} nV/rtHz each)")
     for label, value in sorted(referred.items(), key=lambda item: -item[1]):
         print(f"  {label:26s} {value * 1e9:6.1f}")
 
-    levels = swings(values, buffer, ratios)
+    levels = swings(values, blocks, ratios)
     print(f"\nlargest differential swing at {OUTPUT_SWING * 1e3:.0f} mVpp output, 1 to 6 MHz, fdbuf model:")
     for name, value in sorted(levels.items(), key=lambda item: -item[1])[:4]:
         print(f"  {name:22s} {value * 1e3:6.0f} mVpp (limit {SWING_LIMIT * 1e3:.0f})")
 
-    if len(sys.argv) > 2:
-        write_networks(drawn, sys.argv[2])
-        write_curve(centre_curve(values, buffer, ratios), sys.argv[2])
+    if len(sys.argv) > 3:
+        write_networks(drawn, sys.argv[3])
+        write_curve(centre_curve(values, blocks, ratios), sys.argv[3])
     return 0
 
 
