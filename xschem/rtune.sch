@@ -36,7 +36,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l4 lab=a}
 C {lab_pin.sym} 320 30 0 0 {name=l5 lab=b}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 320 0 0 0 {name=l7 lab=vss}
-T {W sets the range: vtune 1.49 V at code 29 at ss, 85 C, 1.62 V, high passives; L = 2 keeps the gate load small} 340 -40 0 0 0.2 0.2 {}
+T {W sets the range: vtune 1.49 V at code 29 at ss, 85 C, 1.62 V, high passives; L = 2 gives 8 um2 of gate for threshold matching between replica and signal units and a long channel whose square law the replica relies on, at some 70 fF of gate} 340 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l8 lab=a}
 C {lab_pin.sym} 600 30 0 0 {name=l9 lab=gate}
