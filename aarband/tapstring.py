@@ -1,18 +1,21 @@
-"""Geometry of the tuning string and the netlist of its tap tree.
+"""Geometry of the tuning string, its ratio table and the netlist of its tap tree.
 
 The replica branch runs from the top of the bridge through an arm of
 ARM_PARALLEL units Ru in parallel, the replica rtune and a second such arm
 to the bottom.  The string of STRING_UNITS identical units spans the same
-two nodes.  With the tap n units above the bottom, f = n / N and
-a = R_A / Ru, balance gives k = (1 - f) / (a (f - 1/2)).
+two nodes, and the code picks the tap CODE_ZERO_TAP - code units above the
+bottom.  The bridge is fed by a current sink at the bottom.  The servo cell
+drives a small ptat current into the upper servo input, which reaches the
+replica arm through a resistor, so the servo balances that input, not the
+arm itself, against the tap.  ratio(code) is the replica's conductance in
+units of 1/Ru at that balance, at 27 C.
 """
 
 import sys
-from fractions import Fraction
 
-STRING_UNITS = 380
-CODE_ZERO_TAP = 296
-ARM_PARALLEL = 6
+STRING_UNITS = 400
+CODE_ZERO_TAP = 295
+ARM_PARALLEL = 4
 CODES = 32
 BITS = 5
 
@@ -21,6 +24,12 @@ STRING_L = 2.0
 PASS_W = 1.0
 PASS_L = 0.5
 
+# one string unit against Ru, from the kit's res_high_po model at 27 C
+STRING_UNIT = 0.02787
+# ptat reference at 27 C, its current against the sink's and the resistor that it crosses against Ru
+REFERENCE_CURRENT = 0.0129
+REFERENCE_RESISTOR = 0.409
+
 
 def tap_position(code):
     if not 0 <= code < CODES:
@@ -28,17 +37,36 @@ def tap_position(code):
     return CODE_ZERO_TAP - code
 
 
-def arm_ratio():
-    return Fraction(2, ARM_PARALLEL)
+def balance_error(conductance, fraction):
+    """Upper servo input less the tap, per unit of sink current times Ru."""
+    # currents in units of the sink current
+    replica = 1 / conductance
+    arm = 1 / ARM_PARALLEL
+    string = STRING_UNITS * STRING_UNIT
+    current = REFERENCE_CURRENT
+
+    top_arm = (string * (1 - current) - current * (replica + arm)) / (string + 2 * arm + replica)
+    top = string * (1 - top_arm - current)
+    upper = (top_arm + current) * (replica + arm) + current * REFERENCE_RESISTOR
+    return upper - fraction * top
 
 
 def ratio(code):
-    fraction = Fraction(tap_position(code), STRING_UNITS)
-    return (1 - fraction) / (arm_ratio() * (fraction - Fraction(1, 2)))
+    fraction = tap_position(code) / STRING_UNITS
+
+    # the error falls as the replica conducts more
+    low, high = 0.5, 20.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if balance_error(middle, fraction) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def ratio_table():
-    return tuple(float(ratio(code)) for code in range(CODES))
+    return tuple(ratio(code) for code in range(CODES))
 
 
 def _fet(name, drain, gate, source):

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "crossings"
 CONFIG = ROOT / "signoff" / "aarband.toml"
-LEAVES = ["fdbuf", "cmfb", "bias", "rtune", "tuneamp"]
+LEAVES = ["fdbuf", "cmfb", "bias", "rtune", "tuneamp", "tuneservo"]
 BENCHES = {"ac": "benches/ac.py", "unit": "benches/unit.py", "stability": "benches/stability.py"}
 SEED = 1
 WORKERS = 2

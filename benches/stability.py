@@ -31,11 +31,11 @@ cloadn outn 0 2p
 {openings}
 
 * the tuning cell in its three parts, opened at vtune and at the bridge follower's gate
-xbridge trim4 trim3 trim2 trim1 trim0 vtune upper tap middle drive vdd 0 tuning_bridge
+xbridge trim4 trim3 trim2 trim1 trim0 vtune upper tap middle drive bottom vdd 0 tuning_bridge
 xmiddle vcm middle dx ib_tune vdd 0 tuneamp
 vmn drive dx dc 0 ac 0
 imn 0 drive dc 0 ac 0
-xservo upper tap vtx ib_tune vdd 0 tuning_servo
+xservo upper tap vtx bottom ib_tune vdd 0 tuning_servo
 vtn vtune vtx dc 0 ac 0
 itn 0 vtune dc 0 ac 0
 

@@ -163,7 +163,7 @@ T {output load 4 uA in weak inversion so out reaches vdd - 0.1 V; sets the vtune
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 600 30 0 0 {name=l34 lab=zero}
-T {miller cap 2.45 pF: the replica's gate pole near 470 kHz sits in the vtune loop, which crosses at 40 to 210 kHz} 620 -40 0 0 0.2 0.2 {}
+T {miller cap 2.45 pF; the middle loop, the only one this amplifier closes, crosses at 1.0 to 1.5 MHz with 100 to 110 deg} 620 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R1
 W=0.35
 L=60

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "blocks" / "tuning_drift.sp"
-WORK = ROOT / "build" / "work-tuning" / "drift"
+WORK = ROOT / "build" / "work-reference" / "drift"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 ROOM = (27.0, 1.8)
@@ -24,7 +24,7 @@ CORNERS = {
 }
 
 COLUMNS = ("code", "vdd", "temp", "g_rest_us", "g_replica_us", "vtune", "headroom", "span",
-           "s_mv_pct", "error_mv", "middle_mv")
+           "s_mv_pct", "error_mv", "middle_mv", "shift_mv")
 
 
 def corner_lines(process, passives):
@@ -58,6 +58,8 @@ def run_corner(name, options):
                   lambda match: match.group(1) + str((DECK.parent / match.group(2)).resolve()), deck)
     if options.tuning:
         deck = deck.replace(str(ROOT / "spice" / "tuning.spice"), str(Path(options.tuning).resolve()))
+    if options.servo:
+        deck = deck.replace(str(ROOT / "build" / "xschem" / "tuneservo.spice"), str(Path(options.servo).resolve()))
     if options.codes:
         deck = re.sub(r"^foreach code .*$", "foreach code " + " ".join(map(str, options.codes)),
                       deck, count=1, flags=re.M)
@@ -119,7 +121,8 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corner names")
     parser.add_argument("--codes", type=int, nargs="*", help="codes in place of the deck's 2 16 29")
     parser.add_argument("--tuning", help="another tuning netlist in place of spice/tuning.spice")
-    parser.add_argument("--tag", default="schematic", help="run folder under build/work-tuning/drift")
+    parser.add_argument("--servo", help="another tuneservo netlist in place of the netlisted leaf")
+    parser.add_argument("--tag", default="schematic", help="run folder under build/work-reference/drift")
     options = parser.parse_args()
 
     names = options.corners.split(",")

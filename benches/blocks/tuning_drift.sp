@@ -4,6 +4,7 @@ tuning cell drift over temperature and supply at fixed codes
 .temp 27
 .param vdd=1.8 code=16
 .include ../../build/xschem/tuneamp.spice
+.include ../../build/xschem/tuneservo.spice
 .include ../../build/xschem/bias.spice
 .include ../../build/xschem/rtune.spice
 .include ../../spice/tuning.spice
@@ -24,7 +25,7 @@ vrest_b probe_b rest_b -0.5m
 xrest probe_a probe_b vtune 0 rtune
 
 * copy of the replica at the replica's own terminal voltages
-ecopy_a copy_a 0 xtuning.upper 0 1
+ecopy_a copy_a 0 xtuning.xbridge.arm 0 1
 ecopy_b copy_b 0 xtuning.xbridge.lower 0 1
 vcopy copy_a copy_top 0
 xcopy copy_top copy_b vtune 0 rtune
@@ -40,18 +41,19 @@ foreach code 2 16 29
       option temp=$celsius
       op
       let g_rest_us = 1e9*i(vrest_a)
-      let v_rep = v(xtuning.upper) - v(xtuning.xbridge.lower)
+      let v_rep = v(xtuning.xbridge.arm) - v(xtuning.xbridge.lower)
       let g_rep_us = 1e6*i(vcopy)/v_rep
-      let span = v(xtuning.xbridge.top) - v(xtuning.xbridge.bottom)
-      let arm_top = (v(xtuning.xbridge.top) - v(xtuning.upper))/i(vcopy)
-      let arm_bottom = (v(xtuning.xbridge.lower) - v(xtuning.xbridge.bottom))/i(vcopy)
+      let span = v(xtuning.xbridge.top) - v(xtuning.bottom)
+      let arm_top = (v(xtuning.xbridge.top) - v(xtuning.xbridge.arm))/i(vcopy)
+      let arm_bottom = (v(xtuning.xbridge.lower) - v(xtuning.bottom))/i(vcopy)
       let arm = (arm_top + arm_bottom)/2
       let r_rep = v_rep/i(vcopy)
       let s_mv_pct = 10*span*arm*r_rep/((2*arm + r_rep)*(2*arm + r_rep))
       let error_mv = 1e3*(v(xtuning.upper) - v(xtuning.tap))
       let middle_mv = 1e3*(v(xtuning.middle) - v(vcm))
+      let shift_mv = 1e3*(v(xtuning.upper) - v(xtuning.xbridge.arm))
       let headroom = v(vdd) - v(vtune)
-      echo drift $code $supply $celsius $&g_rest_us $&g_rep_us $&v(vtune) $&headroom $&span $&s_mv_pct $&error_mv $&middle_mv
+      echo drift $code $supply $celsius $&g_rest_us $&g_rep_us $&v(vtune) $&headroom $&span $&s_mv_pct $&error_mv $&middle_mv $&shift_mv
     end
   end
 end

@@ -4,6 +4,7 @@ tuning loop gain at vtune by double injection
 .temp 27
 .param vdd=1.8 code=16
 .include ../../build/xschem/tuneamp.spice
+.include ../../build/xschem/tuneservo.spice
 .include ../../build/xschem/bias.spice
 .include ../../build/xschem/rtune.spice
 .include ../../spice/tuning.spice
@@ -15,10 +16,10 @@ xbias ibias vcm vdd vdd vdd vdd vdd vdd ib_tune vdd 0 bias
 .include ../trim_pins.sp
 
 * loop opened at vtune: servo output on x, bridge and filter gates on y
-xservo upper tap vx ib_tune vdd 0 tuning_servo
+xservo upper tap vx bottom ib_tune vdd 0 tuning_servo
 vinj vy vx dc 0 ac 1
 iinj 0 vx dc 0 ac 0
-xbridge trim4 trim3 trim2 trim1 trim0 vy upper tap middle drive vdd 0 tuning_bridge
+xbridge trim4 trim3 trim2 trim1 trim0 vy upper tap middle drive bottom vdd 0 tuning_bridge
 xmiddle vcm middle drive ib_tune vdd 0 tuneamp
 * the filter's 46 rtune units on vtune, their terminals on a copy of vcm
 erest rest 0 vcm 0 1

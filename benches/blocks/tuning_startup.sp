@@ -4,6 +4,7 @@ tuning start-up from the supply ramp
 .temp 27
 .param vdd=1.8 code=16
 .include ../../build/xschem/tuneamp.spice
+.include ../../build/xschem/tuneservo.spice
 .include ../../build/xschem/bias.spice
 .include ../../build/xschem/rtune.spice
 .include ../../spice/tuning.spice
