@@ -1,4 +1,4 @@
-"""Harmonics of one bootstrapped rtune unit at the highpass output swing, at the corner and at the code of the 27 C trim."""
+"""Harmonics of one bootstrapped rtune unit at the highpass output swing, at the corner and at the vtune of the filter trimmed at 27 C."""
 
 import importlib.util
 import math
@@ -28,6 +28,7 @@ def cell_text():
 
 def main():
     code, _ = filter.trimmed()
+    vtune_filter = filter.rest(filter.operating_point("op_code", code), "vtune_rest")
     folder = filter.folder()
     (folder / "rtune_bench.spice").write_text(unit.bench_cell(OPTIONS, cell_text()) + "\n")
 
@@ -39,6 +40,11 @@ def main():
         deck = re.sub(r"^\.lib .*$", lambda _: f'.include "{os.environ["SIGNOFF_HEADER"]}"', deck, count=1, flags=re.M)
     else:
         deck = re.sub(r"^(\.param vdd=.*)code=\d+", rf"\1code={code}", deck, count=1, flags=re.M)
+    # the unit sits at the vtune that the filter's own servo sets, not at the deck's ideal replica
+    solve = "meas dc vtune_set when error=0"
+    if solve not in deck:
+        raise RuntimeError("the unit deck no longer solves vtune where this bench expects")
+    deck = deck.replace(solve, f"let vtune_set = {vtune_filter:.6f}")
     log = filter.simulate("rtune_unit", deck)
 
     vtune = unit.printed(log, "vtune_set")

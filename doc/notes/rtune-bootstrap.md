@@ -21,7 +21,7 @@ A 10 µm square was preferred to a larger one because every unit carries it. The
 
 The drive is that of a highpass R1 unit, which sits between the a node and the section output. The output terminal carries vcm + 159 mV sin(ωt) at 3 MHz and the a terminal carries the output times (1 - jx), with x = 1/(ωC2R2) = 0.27 for C2 = 12.19 pF and R2 = 16 kΩ, so the a terminal moves by 165 mV, 15° behind the output. Both terminals are driven by ideal sources, so the figures are those of the unit alone. vcm is 0.18 × VDD.
 
-vtune is set where a replica unit, held at vcm ± v/2 with v = 0.38 V × 3/(3 + ratio), conducts ratio(code) times a lone Ru at the same voltage, which is the balance condition of the tuning bridge without the servo's offset. The codes are those that the trim finds at 27 °C: 16 with typical passives, 27 with high and 2 with low. The follow ratio h is the gate voltage over the terminals' mean from an AC analysis at 3 MHz. The harmonics come from the current into the a terminal, read over ten whole periods after twenty periods of settling (coherent FFT, 512 points a period). HD2 of one unit is common mode in the balanced filter and does not reach the output directly, but it is printed because it mixes back into HD3 (see below).
+vtune is set where a replica unit, held at vcm ± v/2 with v = 0.38 V × 3/(3 + ratio), conducts ratio(code) times a lone Ru at the same voltage, which is the balance condition of the tuning bridge without the servo's offset. The codes are those that the trim finds at 27 °C: 16 with typical passives, 27 with high and 2 with low. This replica solve models the bridge as it was before its temperature reference (arms of Ru/6, a 0.38 V span), so the block testbench's figures belong to that bridge. The signoff bench `unit` runs the same deck at each corner with vtune taken from the whole filter's own servo at the code of the 27 °C trim. The follow ratio h is the gate voltage over the terminals' mean from an AC analysis at 3 MHz. The harmonics come from the current into the a terminal, read over ten whole periods after twenty periods of settling (coherent FFT, 512 points a period). HD2 of one unit is common mode in the balanced filter and does not reach the output directly, but it is printed because it mixes back into HD3 (see below).
 
 ## Results
 
