@@ -24,11 +24,13 @@ build/xschem/%.spice: xschem/%.sch
 generated: $(NETLISTS)
 	@mkdir -p build/generated/init
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/generated/init/.spiceinit
-	rm -f build/generated/fdbuf_open.data build/generated/rtune_ac.log
+	rm -f build/generated/fdbuf_open.data build/generated/rtune_ac.log build/generated/tuning_codes.log
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/fdbuf_open.sp > fdbuf_open.log 2>&1 || { cat fdbuf_open.log; exit 1; }
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/rtune_ac.sp > rtune_ac.log 2>&1 || { cat rtune_ac.log; exit 1; }
 	$(PYTHON) model/synthesis.py build/generated/fdbuf_open.data build/generated/rtune_ac.log build/generated > build/generated/synthesis.txt || { cat build/generated/synthesis.txt; exit 1; }
 	$(PYTHON) -m aarband.tapstring build/generated/tuning_string.spice
+	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/tuning_codes.sp > tuning_codes.log 2>&1 || { cat tuning_codes.log; exit 1; }
+	$(PYTHON) -m aarband.rest_table build/generated/tuning_codes.log build/generated/rest_ratios.py
 
 filter: netlists
 	$(PYTHON) benches/ac.py

@@ -22,8 +22,8 @@ def positive_number(value, name):
 
 def checked_table(table=None):
     if table is None:
-        from aarband.tapstring import ratio_table
-        table = ratio_table()
+        from aarband.rest_ratios import RATIOS
+        table = RATIOS
 
     try:
         ratios = tuple(positive_number(k, "ratio") for k in table)

@@ -139,12 +139,12 @@ def test_bad_target_fails(target):
 
 @pytest.fixture
 def stub_tapstring(monkeypatch):
-    module = types.ModuleType("aarband.tapstring")
-    module.ratio_table = lambda: uneven_table()
-    monkeypatch.setitem(sys.modules, "aarband.tapstring", module)
+    module = types.ModuleType("aarband.rest_ratios")
+    module.RATIOS = uneven_table()
+    monkeypatch.setitem(sys.modules, "aarband.rest_ratios", module)
 
 
-def test_default_table_comes_from_tapstring(stub_tapstring):
+def test_default_table_comes_from_the_units_at_rest(stub_tapstring):
     table = uneven_table()
     fc = 3.0 * table[16] / table[27]
     assert trim.code_for(fc) == 27
