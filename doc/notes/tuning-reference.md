@@ -153,3 +153,7 @@ The trim prediction misses at ff follow the gap between the units at rest and th
 | Code 2 at ss, -40 °C read -1.05% with arms of Ru/6 (run `drift/s8`) | the span falls with temperature, so the replica voltage rises at the cold end, and at code 2 that voltage lowers the units at rest against the replica's chord | arms of Ru/4, which put 18% less voltage on the replica at the same S, -0.52% |
 | Code 29 at tt and ff clips at 85 °C and 1.62 V | the reference asks 3% more conductance at 85 °C than before, and the FET reaches VDD | none needed, because those parts use codes 16 and 2 |
 | Centre row at ff, 85 °C reads -3.08% | the gap between the units at rest and the replica at code 2 (-1.7%) and the filter's drift outside the tuning cell (-0.8%) | open (see "Results") |
+
+## Trim table from the units at rest
+
+The servo holds the replica at the string's ratio with a few hundred millivolts across it, while the filter's units sit at rest. At low codes the overdrive is small and the two part: at tt a unit at rest conducts 3.0% less than the ratio at code 0, 2.5% less at code 2 and 0.8% more at code 31, against code 16 (`benches/blocks/tuning_codes.sp`, schematic). With the ratio table the trim then stepped too far at the fast corners, and the trimmed centre read -3.08% at ff_hot. `make generated` now runs that deck and `aarband/rest_table.py` writes the units' own conductance at every code as the trim's table. The trimmed centre then reads +0.51% at tt, +0.71% at ss_cold, -2.14% at ss_hot, +0.66% at ff_cold and -1.01% at ff_hot (schematic, `signoff run`). The gap itself moves with process (about -1.9% at ff and -2.9% at ss at code 2), which the one table at tt leaves as -0.70% of step error at ff_cold and +0.51% at ff_hot, listed against the project's trim_prediction row.
