@@ -149,8 +149,8 @@ C {lab_pin.sym} 940 300 0 1 {name=l36 lab=tailb}
 T {near weak inversion at 60 uA for low noise, width held down by the input capacitance} 860 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M10
 L=0.5
-W=50
-nf=10
+W=66
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,11 +165,11 @@ C {lab_pin.sym} 1300 270 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=cmc_filtered}
 C {lab_pin.sym} 1300 330 0 1 {name=l39 lab=sp}
 C {lab_pin.sym} 1300 300 0 1 {name=l40 lab=vss}
-T {fixed share at the cm crossover, 6.25x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1220 200 0 0 0.25 0.25 {}
+T {fixed share at the cm crossover, 8.25x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1220 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=M11
 L=0.5
-W=50
-nf=10
+W=66
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,11 +184,11 @@ C {lab_pin.sym} 1660 270 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=cmc_filtered}
 C {lab_pin.sym} 1660 330 0 1 {name=l43 lab=sn}
 C {lab_pin.sym} 1660 300 0 1 {name=l44 lab=vss}
-T {fixed share at the cm crossover, 6.25x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1580 200 0 0 0.25 0.25 {}
+T {fixed share at the cm crossover, 8.25x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1580 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M12
 L=0.5
-W=32
-nf=8
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -203,11 +203,11 @@ C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=cmc}
 C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=scp}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
-T {fast cmc share, 4x the cmfb diode, sets the cm loop gain; with the fixed share the load is 10.25x the diode at dc} 1940 200 0 0 0.25 0.25 {}
+T {fast cmc share, 2x the cmfb diode, sets the cm loop gain; with the fixed share the load is 10.25x the diode at dc} 1940 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13
 L=0.5
-W=32
-nf=8
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,7 +222,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l49 lab=xn}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 220 630 0 1 {name=l51 lab=scn}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
-T {fast cmc share, 4x the cmfb diode, sets the cm loop gain; with the fixed share the load is 10.25x the diode at dc} 140 500 0 0 0.25 0.25 {}
+T {fast cmc share, 2x the cmfb diode, sets the cm loop gain; with the fixed share the load is 10.25x the diode at dc} 140 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=M14
 L=0.3
 W=40
@@ -357,27 +357,27 @@ C {lab_pin.sym} 180 1200 0 0 {name=l88 lab=vss}
 T {nulling, 1.4 kohm, moves the zero into the left half plane for phase margin} 140 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 560 1200 0 0 {name=R5
 W=1.41
-L=15.6
+L=11.1
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 560 1170 0 0 {name=l89 lab=sp}
 C {lab_pin.sym} 560 1230 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 540 1200 0 0 {name=l91 lab=vss}
-T {the cmfb diode resistor over 6.25, lengthened for its own head, so with r8 it is the whole-load value} 500 1100 0 0 0.25 0.25 {}
+T {set so that with r8 in parallel, heads included, it is the whole-load value} 500 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 920 1200 0 0 {name=R6
 W=1.41
-L=15.6
+L=11.1
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 920 1170 0 0 {name=l92 lab=sn}
 C {lab_pin.sym} 920 1230 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 900 1200 0 0 {name=l94 lab=vss}
-T {the cmfb diode resistor over 6.25, lengthened for its own head, so with r8 it is the whole-load value} 860 1100 0 0 0.25 0.25 {}
+T {set so that with r8 in parallel, heads included, it is the whole-load value} 860 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1640 1200 0 0 {name=R8
 W=1.41
-L=21.25
+L=42.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 1620 1200 0 0 {name=l100 lab=vss}
 T {the cmfb diode resistor over 4 like the widths} 1580 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R9
 W=1.41
-L=21.25
+L=42.5
 model=res_high_po
 spiceprefix=X
 mult=1}
