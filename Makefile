@@ -34,7 +34,7 @@ filter: netlists
 	$(PYTHON) benches/ac.py
 	$(PYTHON) benches/plot.py build/run/ac_trimmed.data build/plots
 
-check: netlists test pending signoff
+check: netlists layout test pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -43,7 +43,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
 
 plots: filter
@@ -53,3 +53,4 @@ clean:
 	rm -rf build
 
 include benches/crossings.mk
+include layout/Makefile.inc

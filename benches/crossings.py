@@ -196,6 +196,7 @@ def prepare(name):
     point.mkdir(parents=True, exist_ok=True)
     (point / "header.spice").write_text(header_text(combined(), process, passives, temp, vdd))
     netlists = {leaf: ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in LEAVES}
+    netlists["lowpass_high_q"] = ROOT / "build" / "layout" / "lowpass_high_q.spice"
     (point / "cells.spice").write_text(cells_text(netlists))
 
 

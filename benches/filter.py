@@ -29,6 +29,7 @@ def header():
         return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
     pdk = os.environ["PDK_ROOT"]
     leaves = "".join(f'.include "{ROOT}/build/xschem/{leaf}.spice"\n' for leaf in LEAVES)
+    leaves += f'.include "{ROOT}/spice/lowpass_high_q.spice"\n'
     return f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt\n.temp 27\n.param vdd=1.8\n{leaves}'
 
 

@@ -4,6 +4,8 @@ Each buffer's differential and common-mode loops are judged at the code in use a
 and the two tuning loops at code 16 and at the code in use, where the bridge balances.
 """
 
+import argparse
+
 import filter
 from filter import ROOT, figure, header, measure, rest
 
@@ -100,11 +102,12 @@ alter i{name} acmag = 0
 TUNING_LOOPS = {"tuning": ("tn", "vtx", "vtune"), "bridge_middle": ("mn", "dx", "drive")}
 
 
-def run(code, buffers, tuning):
+def run(code, buffers, tuning, judged=tuple(SECTIONS)):
     openings = "\n".join(OPENING.format(name=name, x=x, y=y) for name, x, y in SECTIONS.values())
     analyses = []
     if buffers:
-        for section, (name, x, y) in SECTIONS.items():
+        for section in judged:
+            name, x, y = SECTIONS[section]
             analyses.append(BUFFER_LOOPS.format(name=name, x=x, y=y, sweep=SWEEP, tag=f"{section}_code{code}"))
     if tuning:
         for loop, (name, x, y) in TUNING_LOOPS.items():
@@ -134,18 +137,26 @@ def report(loop, code, tag):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--section", choices=list(SECTIONS), help="judge this section's two loops alone, "
+                        "as buffer_deg and cmfb_deg, without the tuning loops")
+    args = parser.parse_args()
+
     code, _ = filter.trimmed()
     figure("code", code)
-    for run_code in sorted({code, TUNING_CODE, *BUFFER_CODES}):
+    judged = (args.section,) if args.section else tuple(SECTIONS)
+    codes = {code, *BUFFER_CODES} if args.section else {code, TUNING_CODE, *BUFFER_CODES}
+    for run_code in sorted(codes):
         buffers = run_code in (code, *BUFFER_CODES)
-        tuning = run_code in (code, TUNING_CODE)
-        log = run(run_code, buffers, tuning)
+        tuning = not args.section and run_code in (code, TUNING_CODE)
+        log = run(run_code, buffers, tuning, judged)
         figure(f"vtune_code{run_code}_v", rest(log, "vtune_rest"))
         figure(f"bridge_error_code{run_code}_mv", rest(log, "bridge_rest_mv"))
         if buffers:
-            for section in SECTIONS:
-                report(section, run_code, f"{section}_code{run_code}")
-                report(f"{section}_cm", run_code, f"{section}_code{run_code}_cm")
+            for section in judged:
+                names = ("buffer", "cmfb") if args.section else (section, f"{section}_cm")
+                report(names[0], run_code, f"{section}_code{run_code}")
+                report(names[1], run_code, f"{section}_code{run_code}_cm")
         if tuning:
             for loop in TUNING_LOOPS:
                 report(loop, run_code, f"{loop}_code{run_code}")

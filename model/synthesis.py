@@ -420,6 +420,8 @@ def write_curve(curve, folder):
         handle.write("\n".join(lines))
 
 
+# a drawn section takes its wiring from the extracted layout, and LVS refuses estimated loads
+DRAWN = {"lowpass_high_q"}
 NETWORK = {"highpass": "hp_network", "lowpass_low_q": "lpl_network", "lowpass_high_q": "lph_network"}
 
 
@@ -446,8 +448,9 @@ def write_networks(drawn, folder):
                  f"* {section}, f0 {f0 / 1e6:.2f} MHz, Q {q:.2f}",
                  "* cap_mim_m3_1 bottom plates (second terminal) face the driven side, and a floating capacitor is",
                  "* split into two anti-parallel halves",
-                 "* cwire elements are estimated wire loads of the inner nodes, used until the section is drawn",
                  f".subckt {name} inp inn bufp bufn outp outn vtune vcm vss"]
+        if section not in DRAWN:
+            lines.insert(-1, "* cwire elements are estimated wire loads of the inner nodes, used until the section is drawn")
         for side in "pn":
             into, mid, plus, out = f"in{side}", f"a{side}", f"buf{side}", f"out{side}"
             if kind == "hp":
@@ -459,8 +462,9 @@ def write_networks(drawn, folder):
                 lines += branch(f"r1{side}", into, mid, units["r1"])
                 lines += branch(f"r2{side}", mid, plus, units["r2"])
                 lines += capacitor(f"1{side}", mid, out, count1, side1)
-            lines.append(f"cwire_a{side} {mid} vss 20f")
-            lines.append(f"cwire_b{side} {plus} vss 20f")
+            if section not in DRAWN:
+                lines.append(f"cwire_a{side} {mid} vss 20f")
+                lines.append(f"cwire_b{side} {plus} vss 20f")
         if kind == "lp":
             lines += capacitor("2p", "bufn", "bufp", count2 // 2, side2)
             lines += capacitor("2n", "bufp", "bufn", count2 // 2, side2)

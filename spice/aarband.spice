@@ -1,7 +1,8 @@
 .include highpass.spice
 .include lowpass_low_q.spice
-.include lowpass_high_q.spice
 .include tuning.spice
+
+* lowpass_high_q is drawn: signoff supplies it as a cell, extracted or schematic, and plain runs include it
 
 * the sections with each buffer's drive apart from the net that it drives, and vtune from outside,
 * so that the stability bench opens every loop on the same netlist that the filter runs

@@ -2,7 +2,6 @@
 * lowpass_high_q, f0 3.10 MHz, Q 2.00
 * cap_mim_m3_1 bottom plates (second terminal) face the driven side, and a floating capacitor is
 * split into two anti-parallel halves
-* cwire elements are estimated wire loads of the inner nodes, used until the section is drawn
 .subckt lph_network inp inn bufp bufn outp outn vtune vcm vss
 xr1p_0_0 inp ap vtune vss rtune
 xr1p_1_0 inp ap vtune vss rtune
@@ -156,8 +155,6 @@ xc1p_139 ap outp sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
 xc1p_140 ap outp sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
 xc1p_141 ap outp sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
 xc1p_142 ap outp sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
-cwire_ap ap vss 20f
-cwire_bp bufp vss 20f
 xr1n_0_0 inn an vtune vss rtune
 xr1n_1_0 inn an vtune vss rtune
 xr1n_2_0 inn an vtune vss rtune
@@ -310,8 +307,6 @@ xc1n_139 an outn sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
 xc1n_140 an outn sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
 xc1n_141 an outn sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
 xc1n_142 an outn sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
-cwire_an an vss 20f
-cwire_bn bufn vss 20f
 xc2p_0 bufn bufp sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
 xc2n_0 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
 .ends lph_network
