@@ -3,7 +3,6 @@ import numbers
 from pathlib import Path
 
 import numpy as np
-from scipy.special import spence
 
 EDGE_DB = 3.0
 ATTENUATION_HZ = {"atten_1m_db": 1e6, "atten_5m_db": 5e6}
@@ -230,24 +229,6 @@ def middlebrook(tv, ti):
     return (voltage * current - 1) / denominator
 
 
-def kernel_area(u):
-    """Integral of ln coth(|t|/2) from 0 to u, odd in u and pi^2/4 at infinity."""
-    ratio = np.exp(-np.abs(u))
-    tail = 2 * (spence(1 - ratio) - spence(1 - ratio * ratio) / 4)
-    return np.sign(u) * (math.pi ** 2 / 4 - tail)
-
-
-def minimum_phase_deg(freq, magnitude, at_hz):
-    """Phase at at_hz of the minimum-phase loop with this magnitude, from Bode's gain-phase
-    integral over the sweep with the end slopes carried on beyond it."""
-    u = np.log(freq / at_hz)
-    slope = np.diff(np.log(magnitude)) / np.diff(u)
-    area = kernel_area(u)
-    edge = math.pi ** 2 / 4
-    total = slope[0] * (area[0] + edge) + np.sum(slope * np.diff(area)) + slope[-1] * (edge - area[-1])
-    return math.degrees(total / math.pi)
-
-
 def phase_margin(freq_hz, loop_gain):
     """Phase margin in degrees and crossover frequency in Hz at the first fall of |T| through 1.
 
@@ -281,9 +262,9 @@ def phase_margin(freq_hz, loop_gain):
     phase_deg = np.degrees(np.unwrap(np.angle(loop)))
     phase = float(np.interp(math.log(crossover), log_freq[index:index + 2], phase_deg[index:index + 2]))
 
-    # a causal loop without right-half-plane poles lags its minimum-phase value, so a lead points to conjugated data
-    lead = phase - minimum_phase_deg(freq, magnitude, crossover)
+    # a causal loop whose gain falls through 1 lags there, so a phase that has risen points to conjugated data
+    lead = phase - phase_deg[0]
     if lead > CAUSAL_SLACK_DEG:
-        raise ValueError(f"T leads the minimum-phase value by {lead:.0f} deg at crossover, which no causal loop "
-                         f"does (conjugated phase?)")
+        raise ValueError(f"T leads its low-frequency phase by {lead:.0f} deg at crossover, which no causal loop "
+                         f"with a falling gain does (conjugated phase?)")
     return 180.0 - abs(phase), crossover

@@ -23,12 +23,25 @@ def folder():
     return path
 
 
+def schematics():
+    """Every cell of the filter that is not hand-written SPICE, by its schematic netlist."""
+    netlists = {leaf: ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in LEAVES}
+    netlists["lowpass_high_q"] = ROOT / "spice" / "lowpass_high_q.spice"
+    return netlists
+
+
 def header():
-    """The corner's models and parameters: signoff's header, or the typical corner for a plain run."""
+    """The corner's models and parameters: signoff's header, or the typical corner for a plain run.
+
+    A configuration that judges one drawn block lists only the drawn cells, so the cells around it
+    that signoff does not supply come from their schematic netlists, as in the filter."""
     if "SIGNOFF_HEADER" in os.environ:
-        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+        supplied = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        around = "".join(f'.include "{path}"\n' for cell, path in schematics().items()
+                         if not re.search(rf"^\.subckt\s+{cell}\s", supplied, re.M | re.I))
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n{around}'
     pdk = os.environ["PDK_ROOT"]
-    leaves = "".join(f'.include "{ROOT}/build/xschem/{leaf}.spice"\n' for leaf in LEAVES)
+    leaves = "".join(f'.include "{path}"\n' for path in schematics().values())
     return f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt\n.temp 27\n.param vdd=1.8\n{leaves}'
 
 

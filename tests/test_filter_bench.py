@@ -52,3 +52,24 @@ def test_a_fallback_operating_point_is_an_error():
     assert filter.ERRORS.search("Note: Transient op started\n")
     assert filter.ERRORS.search("Error: no such vector xyz")
     assert not filter.ERRORS.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_cells_that_signoff_does_not_supply_come_from_their_schematics(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt fdbuf inp inn\n.ends\n.SUBCKT lowpass_high_q inp inn\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    text = filter.header()
+    assert f'.include "{netlist}"' in text
+    assert "xschem/fdbuf.spice" not in text
+    assert "spice/lowpass_high_q.spice" not in text
+    for cell in ("cmfb", "bias", "rtune", "tuneamp", "tuneservo"):
+        assert f"xschem/{cell}.spice" in text
+
+
+def test_a_netlist_with_every_cell_adds_nothing(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in filter.schematics()))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert filter.header().count(".include") == 2

@@ -528,3 +528,21 @@ def garbled_loops():
 def test_phase_margin_rejects_bad_loop(freq, loop):
     with pytest.raises(ValueError):
         measure.phase_margin(freq, loop)
+
+
+def test_notched_loop_of_the_filter_is_measured():
+    # the lowpass_low_q common-mode loop of the stability bench, whose notch near 100 MHz once read as a lead
+    cases = Path(__file__).resolve().parent / "cases"
+    freq, tv_real, tv_imag = measure.read_columns(cases / "notched_cm_loop_tv.txt", 3)
+    _, ti_real, ti_imag = measure.read_columns(cases / "notched_cm_loop_ti.txt", 3)
+    loop = measure.middlebrook(tv_real + 1j * tv_imag, ti_real + 1j * ti_imag)
+    margin, crossover = measure.phase_margin(freq, loop)
+
+    magnitude_db = 20 * np.log10(np.abs(loop))
+    index = np.flatnonzero((magnitude_db[:-1] >= 0) & (magnitude_db[1:] < 0))[0]
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    assert freq[index] <= crossover <= freq[index + 1]
+    assert 180 - abs(phase[index + 1]) <= margin <= 180 - abs(phase[index])
+    assert 45 < margin < 120
+    with pytest.raises(ValueError, match="causal"):
+        measure.phase_margin(freq, np.conj(loop))
