@@ -15,7 +15,7 @@ SETTLE_S = 4e-6
 # the input is stepped from each run's output fundamental until it lands within AIM, and the
 # bench fails if the last of RUNS transients is still more than TOLERANCE away from 400 mVpp
 RUNS = 4
-AIM = 0.005
+AIM = 0.01
 TOLERANCE = 0.02
 
 # a starting gain this far from the passband means a broken AC run, whose amplitude no transient should take

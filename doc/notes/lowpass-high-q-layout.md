@@ -17,7 +17,7 @@ Every port is labelled on metal in the top cell. Resistors are drawn as single p
 
 The first draw split every res_high_po longer than 27 µm into pieces joined by metal, each piece with its own heads. The cmfb's 85 µm diode resistor became four 21.25 µm pieces, exactly four of the buffer's cmc-share resistor, while the schematic, on which the output common mode was centred, has one head. With the section extracted the filter's lowpass_high_q output common mode moved from +1.3 to +6.6 mV at tt (ac bench through `signoff sim`). Drawing those resistors as single pieces (`res_segment` 90 µm, 60 µm in the unit) brought it back to +1.2 mV.
 
-Extracted, the section's common-mode loop fails. In the whole filter at tt its phase margin is -54° (schematic 75°) and at ff_cold -65° (schematic 72°), stability bench through `signoff sim`. The extracted netlist puts 423 fF of wiring on cmc, of which 166 fF to vss and 107 fF to outp and outn, because cmc runs from the cmfb to the buffer's load devices under the C1 array, whose bottom plates are the outputs. That adds a pole near 9 MHz to the common-mode loop and feeds the output common mode straight into cmc. The fix is in the floorplan: the cmfb beside the buffer's load devices, so that cmc is short and not under the array. The row stands in `signoff/pending` until it is done.
+Extracted, the section's common-mode loop fails. In the whole filter at tt its phase margin is -54° (schematic 75°) and at ff_cold -65° (schematic 72°), stability bench through `signoff sim`. The extracted netlist puts 423 fF of wiring on cmc, of which 166 fF to vss and 107 fF to outp and outn, because cmc runs from the cmfb to the buffer's load devices under the C1 array, whose bottom plates are the outputs. That adds a pole near 9 MHz to the common-mode loop and feeds the output common mode straight into cmc. The direct path has the wrong sign: a rise of the outputs lifts cmc through the coupling, the load devices then draw more, the first stage falls and the output stage pushes the outputs further up, while the loop through the cmfb pulls them down. Into the cmc node's 24 kΩ the 107 fF is about half of the loop's own path near its 30 MHz crossover. Halving the cmc share of the load (design note "Output common mode of the sections") did not change that, because the coupling acts on the same node. With the extracted section in the whole filter the loop oscillates, and hd3, channel_gain and channel_rejection fail (`signoff run` of the filter with the section's layout key). The fix is in the floorplan: the cmfb beside the buffer's load devices, so that cmc is short and not under the array, or a grounded shield between the array and cmc. Until then the filter's configuration simulates the section's schematic, the section's own configuration judges it extracted, and both stand in `signoff/pending`.
 
 ## Area
 
