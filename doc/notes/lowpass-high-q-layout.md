@@ -21,4 +21,4 @@ Extracted, the section's common-mode loop fails. In the whole filter at tt its p
 
 ## Area
 
-signoff gives 273,140 µm² for the drawn section against the plan's 0.12 mm². The C1 array alone is 2 × 143 units of 21.82 µm, 0.136 mm² of MIM before pitch and dummies, which the synthesis sizes for the noise row, and the plan's figure cannot hold it.
+signoff gives 360,400 µm² for the drawn section (`signoff run signoff/lowpass_high_q.toml`), against the plan's 0.12 mm². The C1 array alone is 2 × 143 units of 21.82 µm, 0.136 mm² of MIM before pitch and dummies, which the synthesis sizes for the noise row, so the plan's figure cannot hold it. The first draw, with the unit's resistor in two pieces, put the rtune rows under the arrays and measured 273,140 µm². With the resistor in one piece the unit is taller and the two rows now stand below the arrays, which is most of the difference and is left to the floorplan that moves cmc.
