@@ -85,3 +85,69 @@ Cases of the second reading
      - Finite buffer bandwidth makes the centre grow less than the conductance, so a step chosen from the ratio table alone lands high for fast passives and low for slow ones.
      - The case holds: at ff_hot the trimmed centre landed 1.6% above the ratio-table prediction and at ss_cold 0.6% below it (schematic, ac bench). ``code_for`` now places the reading on the synthesis model's curve of centre frequency against a common conductance scale, with the 1 kΩ source, the 2 pF loads, the buffer's measured open loop and the rtune parasitics, and steps along that curve. The prediction error is now -0.01% at tt, +0.08% at ss_cold and +0.14% at ff_hot; ss_hot and ff_cold miss from the tuning range limit (design note "Tuning range at the slow and fast corners").
      - Project row ``trim_prediction`` (trimmed centre within ±0.5% of the predicted one) at every corner, and unit tests of ``code_for`` with a bent curve.
+
+Cases of the review of the first circuit
+----------------------------------------
+
+The first whole filter was reviewed by reading its netlists and benches and by rerunning them, and the revised plan was reviewed by arithmetic. The cases below are those of that review, each with what the design now does and the row or run that covers it. Figures are from the schematic unless they say extracted, and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 36 32
+
+   * - #
+     - Case
+     - Fix and what was run
+     - Covered by
+   * - 11
+     - Every trimmed bench retrimmed at the corner's own temperature, which no test floor can do.
+     - Every trimmed bench (ac, noise, hd3, function, stability, unit) finds its code with one AC run at code 16, 27 °C and 1.8 V on the corner's own process and passives (its own files, ``trim_code16``) and keeps it. A bench run under signoff without a temperature fails. The code the corner's own temperature would give is printed as ``own_corner_code`` only. The row ``centre_frequency_room_trim`` is gone.
+     - ``centre_frequency`` and every trimmed row; unit tests of the bench helpers.
+   * - 12
+     - Stability and supply ran at code 16 only.
+     - The stability bench is a command bench that trims first and opens every buffer's loops at the code in use and at codes 0 and 31, and the tuning loops at code 16 and the code in use, on the section netlists themselves: every section brings its buffer's drive out apart from the net that it drives, and the filter joins them in ``aarband_core``. A loop with no crossover prints no figure, so its row fails at that corner alone. The supply bench runs the whole filter at tt.
+     - Every phase-margin row, judged at three codes.
+   * - 13
+     - The phase margin measurement took an inverted loop and its conjugate as large margins.
+     - ``measure.phase_margin`` rejects a loop whose low-frequency phase is 90° or more from 0° and a loop that leads more than a causal loop of its magnitude can. The stability bench writes raw Tv and Ti and ``measure.middlebrook`` combines them. A two-pole loop opened by double injection in ngspice is a test case, 51.90° against the closed form.
+     - Unit tests with T, -T, conj(T), delays and the ngspice case.
+   * - 14
+     - HD3 was read at 0.371 Vpp at ss_hot, not 400 mVpp.
+     - The hd3 bench steps its input from the measured output fundamental and fails outside ±2% of 400 mVpp.
+     - ``hd3`` row; unit tests of the fundamental and the step.
+   * - 15
+     - The trim curve came from typed buffer constants.
+     - ``make`` runs the fdbuf open-loop deck and an rtune unit deck, and the synthesis fits its buffer and unit models from them, so the centre curve follows the circuit. The unit deck gives 98 fF across each bootstrapped unit and 32 fF at each end at 3 MHz, which the typed model had as -10 fF and 36 fF, and refitting with it brought the centre gain from -0.54 to +0.03 dB at tt.
+     - ``trim_prediction``; the committed centre curve is rebuilt and compared in every signoff run.
+   * - 16
+     - The output common mode sat 7 to 21 mV off vcm.
+     - The fdbuf's whole first-stage load follows cmc at DC (a fixed share gated from cmc through a 0.35 MHz low pass and a fast cmc share of a fifth of the load), so the balance is a ratio of like mirrors, and the cmfb pair is 16/0.5 µm (design note "Output common mode of the sections"). Offsets are -0.4 to +2.7 mV at the five corners (schematic, ac bench through ``signoff sim``).
+     - Project rows ``output_common_mode`` (±5 mV) and ``common_mode_drift`` (±1 mV against 27 °C at the same supply, listed at ss_cold).
+   * - 17
+     - MIM bottom plates were left out and some sat on buffer inputs.
+     - The generator puts every bottom plate on the driven side and splits each floating capacitor into anti-parallel halves, and the synthesis holds the plates. The drawn section's plates are extracted.
+     - The extracted section in the whole filter.
+   * - 18
+     - The tuning decks loaded vtune with 7 pF and a comment said 6.5 pF of gates.
+     - The tuning block decks load vtune with 46 real units and the comment gives the bootstrapped units' coupling. The rtune text gives the FET length's true reason.
+     - ``phase_margin_tuning_loop``.
+   * - 19
+     - The pending reasons named the wrong code at ss_hot and the wrong cause at ff_cold.
+     - The pending list follows the last full run.
+     - ``signoff/pending``.
+   * - 20
+     - The code-16 reading could be clipped with vtune at VDD.
+     - The bootstrapped unit's 4/2 µm FET keeps vtune at least 0.14 V below VDD at every corner and the ac bench prints the bridge error at code 16 and at the code in use.
+     - Project rows ``bridge_balance`` (±0.1 mV) and ``tuning_headroom`` (50 mV); ``make crossings``.
+   * - 21
+     - Range and linearity could not both be had by sizing.
+     - Gate bootstrapping: two 10 × 10 µm MIM halves from the gate to the unit's terminals and a 0.78 MΩ feed from vtune (design note "Gate bootstrapping of the rtune unit"). The unit's HD3 at the highpass swing is -62 to -73 dBc over the corners against -36 to -56 dBc for a plain unit, and the filter's HD3 is -58.5 dBc or better.
+     - ``hd3`` at every corner and the project row ``tuning_unit_hd3`` (-60 dBc) from the unit bench.
+   * - 22
+     - The res_high_po temperature coefficient survives the servo.
+     - ``tuneservo`` drives a temperature-proportional current from two weak-inversion nfets across a resistor into the bridge, and sinks a span that follows neither VDD nor the passives (design note "Tuning loop with the bootstrapped unit and the bridge reference"). The area-ratio pfet pair of the plan was run first and its offset barely follows temperature in the kit's models. The tuned conductance now holds within ±0.26% from -40 to 85 °C and ±0.04% from 1.62 to 1.98 V at the codes in use (tuning drift testbench), against +2.3% and -2.8% before, and the trim's table is the units' conductance at rest at every code, which falls up to 3% below the replica's ratio at low codes. The trimmed centre reads -2.1% to +0.7% over the five corners.
+     - ``centre_frequency`` at every corner; ``trim_prediction``; ``make crossings``.
+   * - 23
+     - The crossings were not run.
+     - ``make crossings`` runs the ac, unit and stability benches at seven crossings and judges them against the rows (design note "Crossings").
+     - The crossings note, and the ``crossings`` row of ``signoff/pending`` for what misses.
