@@ -13,6 +13,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import corner  # noqa: E402
 WORK = ROOT / "build" / "crossings"
 CONFIG = ROOT / "signoff" / "aarband.toml"
 LEAVES = ["fdbuf", "cmfb", "bias", "rtune", "tuneamp", "tuneservo"]
@@ -31,36 +34,14 @@ CROSSINGS = {
     "ff_high_passives_hot": ("ff", "high", 85, 1.98),
 }
 
-RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
 
 
-def combined():
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-
-
 def header_text(kit, process, passives, temp, vdd):
     """The corner header that signoff writes, from the kit's combined continuous files."""
-    if passives not in RESCAP:
-        raise ValueError(f"no passive corner {passives!r}")
-    files = [kit / "continuous" / f"parameters_fet_{process}.spice",
-             kit / "continuous" / f"parameters_res_{passives}.spice",
-             kit / "continuous" / f"parameters_cap_{passives}.spice"]
-    files += [kit / "continuous" / f"models_{group}.spice"
-              for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [kit / "corners" / f"{process}.spice",
-              kit / "corners" / process / "specialized_cells.spice",
-              kit / "rescap" / f"{RESCAP[passives]}.spice",
-              kit / "rescap" / f"{RESCAP[passives]}__lin.spice"]
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise FileNotFoundError(f"the kit has no {', '.join(missing)}")
-
     lines = [f"* {process} process, {passives} passives, {temp} C, {vdd} V"]
-    lines += [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
-                                            "process_mc_factor=1", "mismatch_factor=1")]
-    lines += [f".include {path}" for path in files]
+    lines += corner.model_lines(process, passives, kit)
     lines += [f".option seed={SEED}", f".temp {temp:g}", f".param vdd={vdd:g}", ""]
     return "\n".join(lines)
 
@@ -194,7 +175,7 @@ def prepare(name):
     process, passives, temp, vdd = CROSSINGS[name]
     point = WORK / name
     point.mkdir(parents=True, exist_ok=True)
-    (point / "header.spice").write_text(header_text(combined(), process, passives, temp, vdd))
+    (point / "header.spice").write_text(header_text(corner.combined(), process, passives, temp, vdd))
     netlists = {leaf: ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in LEAVES}
     netlists["lowpass_high_q"] = ROOT / "build" / "layout" / "lowpass_high_q.spice"
     (point / "cells.spice").write_text(cells_text(netlists))

@@ -11,12 +11,11 @@ crossings = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(crossings)
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="the SKY130 combined models are not installed")
 
 
 def fake_kit(root, process="ff", passives="low"):
     """The file names that a header needs, empty."""
-    rescap = crossings.RESCAP[passives]
+    rescap = crossings.corner.RESCAP[passives]
     names = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{passives}.spice",
              f"continuous/parameters_cap_{passives}.spice", f"corners/{process}.spice",
              f"corners/{process}/specialized_cells.spice", f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
@@ -59,7 +58,6 @@ def test_header_refuses_unknown_passives(tmp_path):
         crossings.header_text(fake_kit(tmp_path), "ff", "medium", 27, 1.8)
 
 
-@needs_kit
 def test_header_files_exist_in_the_installed_kit():
     for process, passives, temp, vdd in crossings.CROSSINGS.values():
         text = crossings.header_text(KIT, process, passives, temp, vdd)

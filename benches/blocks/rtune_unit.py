@@ -13,10 +13,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import corner  # noqa: E402
 DECK = ROOT / "benches" / "blocks" / "rtune_unit.sp"
 CELL = ROOT / "build" / "xschem" / "rtune.spice"
 WORK = ROOT / "build" / "work-rtune"
-COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 FSIG = 3e6
 PERIODS_READ = 10
@@ -48,25 +50,8 @@ CASES = {
 
 
 def corner_lines(process, passives, temp, vdd, code):
-    res = {"nom": "nom", "high": "high", "low": "low"}[passives]
-    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
-              "low": "res_low__cap_low"}[passives]
-    lines = [
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
-        f".include {COMBINED}/continuous/parameters_res_{res}.spice",
-        f".include {COMBINED}/continuous/parameters_cap_{res}.spice",
-    ]
-    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {COMBINED}/continuous/models_{name}.spice")
-    lines += [
-        f".include {COMBINED}/corners/{process}.spice",
-        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
-        f".include {COMBINED}/rescap/{rescap}.spice",
-        f".include {COMBINED}/rescap/{rescap}__lin.spice",
-        f".temp {temp}",
-        f".param vdd={vdd} code={code}",
-    ]
+    lines = corner.model_lines(process, passives)
+    lines += [f".temp {temp}", f".param vdd={vdd} code={code}"]
     return "\n".join(lines)
 
 

@@ -10,9 +10,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import corner  # noqa: E402
 DECK = ROOT / "benches" / "blocks" / "tuning_drift.sp"
 WORK = ROOT / "build" / "work-reference" / "drift"
-COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 ROOM = (27.0, 1.8)
 
@@ -28,23 +30,7 @@ COLUMNS = ("code", "vdd", "temp", "g_rest_us", "g_replica_us", "vtune", "headroo
 
 
 def corner_lines(process, passives):
-    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
-              "low": "res_low__cap_low"}[passives]
-    lines = [
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
-        f".include {COMBINED}/continuous/parameters_res_{passives}.spice",
-        f".include {COMBINED}/continuous/parameters_cap_{passives}.spice",
-    ]
-    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {COMBINED}/continuous/models_{name}.spice")
-    lines += [
-        f".include {COMBINED}/corners/{process}.spice",
-        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
-        f".include {COMBINED}/rescap/{rescap}.spice",
-        f".include {COMBINED}/rescap/{rescap}__lin.spice",
-    ]
-    return "\n".join(lines)
+    return "\n".join(corner.model_lines(process, passives))
 
 
 def run_corner(name, options):
