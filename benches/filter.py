@@ -70,7 +70,11 @@ def corner_temp():
 
 
 def supply():
-    return float(os.environ.get("SIGNOFF_VDD", ROOM_V)) if "SIGNOFF_HEADER" in os.environ else ROOM_V
+    if "SIGNOFF_HEADER" not in os.environ:
+        return ROOM_V
+    if "SIGNOFF_VDD" not in os.environ:
+        raise RuntimeError("signoff set no SIGNOFF_VDD, so the bench can't tell vtune's distance from the supply")
+    return float(os.environ["SIGNOFF_VDD"])
 
 
 def deck(title, body, code, temp=None, supply=STEADY):

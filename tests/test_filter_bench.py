@@ -38,6 +38,13 @@ def test_supply_follows_the_corner(monkeypatch):
     assert filter.supply() == 1.98
 
 
+def test_supply_needs_signoff_vdd(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_VDD"):
+        filter.supply()
+
+
 def test_rest_takes_the_last_printed_value():
     log = "vtune_rest = 1.2\nother = 3\nvtune_rest = 1.25\n"
     assert filter.rest(log, "vtune_rest") == 1.25
