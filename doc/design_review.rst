@@ -151,3 +151,43 @@ The first whole filter was reviewed by reading its netlists and benches and by r
      - The crossings were not run.
      - ``make crossings`` runs the ac, unit and stability benches at seven crossings and judges them against the rows (design note "Crossings").
      - The crossings note, and the ``crossings`` row of ``signoff/pending`` for what misses.
+
+Review of the changes of means
+------------------------------
+
+Three means that the plan did not hold (the bridge's temperature reference as a PTAT current into the servo input with a span set by a current sink, the fdbuf load split with a low-passed fixed share, and the trim table from the units at rest) were read by one reviewer who had no part in them, by arithmetic on the design notes, the tables and the schematics' device lists. No circuit was simulated for this review, and the findings below are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 36 12 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix proposed, not yet made
+   * - 24
+     - The reference flattens the tuned conductance, not the filter's centre, and the step of the trim table is wider than the budget assumed.
+     - At ss, code 27, 1.62 V the filter's centre moves +1.75% at -40 °C and -1.18% at 85 °C from 27 °C (design note "Tuning loop with the bootstrapped unit and the bridge reference"), against ±0.8% in the budget. The steps of the table are 2.32 to 2.49%, so a part whose reading sits at a step's edge lands 1.2% off at 27 °C, and +1.2 + 1.75 = +2.96% at -40 °C before mismatch (±0.6%). The locked corners pass because their readings fall inside a step.
+     - high
+     - Set the PTAT share to null the whole filter's drift rather than the conductance's; finer taps or less voltage across the replica; a trim run with the reading at a step's edge at ss and ff, cold and hot.
+   * - 25
+     - The span now falls about 2300 ppm/K, so the servo's offset no longer cancels in the trim.
+     - σ(Vos) = 0.33 mV for 320 µm² a side, 3σ about 1 mV. Trimmed at code 16 and 27 °C (S = 0.308 mV/%), run at code 2 and -40 °C (S about 0.418 mV/%): 0.85% of error, beyond the plan's ±20% sensitivity rule.
+     - medium
+     - A larger input pair, or a temperature-flat span with the curvature from elsewhere; a mismatch run at ff_cold and code 2.
+   * - 26
+     - The top codes leave vtune less than 50 mV below VDD at 85 °C and 1.62 V.
+     - Code 29 at tt and typical passives: 23 mV of headroom in the tuning drift testbench; at ff with low passives 0 mV. Those parts do not use code 29, so the case is narrow.
+     - low
+     - A wider FET or a coarse step switched by trim4.
+   * - 27
+     - The rest table is taken at tt, and the rest-against-replica gap moves with process.
+     - At code 2 the gap is -1.9% at ff, -2.5% at tt and -2.9% at ss, about ±0.5% of step error (-0.80% trim_prediction at ff_cold).
+     - medium
+     - Count it in the trim budget, or shrink the gap in the bridge.
+   * - 28
+     - The fdbuf load split with the low-passed fixed share.
+     - No fault shown: the low pass at 0.35 MHz puts the common-mode doublet's zero near 1.8 MHz with no slow tail, and the 455 kΩ feed's noise is common to both sides.
+     - none
+     - None.
