@@ -5,6 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GENERATED := hp_network lpl_network lph_network tuning_string
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+PLOTS := response_corners hd3_spectrum
 
 .PHONY: all netlists generated filter check test pending signoff plots clean
 
@@ -48,8 +49,13 @@ pending:
 signoff: netlists layout
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
 
-plots: filter
-	cp build/plots/*.png doc/plots/
+# ten ac runs and one hd3 run, two ngspice at a time
+plots: netlists build/layout/lowpass_high_q.spice build/extracted/lowpass_high_q.spice
+	$(PYTHON) benches/corner_plots.py
+	cp $(PLOTS:%=build/plots/%.png) doc/plots/
+
+build/extracted/lowpass_high_q.spice: build/layout/lowpass_high_q.gds
+	signoff extract signoff/lowpass_high_q.toml lowpass_high_q
 
 clean:
 	rm -rf build
