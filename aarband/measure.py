@@ -97,6 +97,19 @@ def log_crossing(log_freq, values, index, level):
     return math.exp(log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index]))
 
 
+def resampled(freq_hz, gain_db, factor=16):
+    """The sweep on a grid factor times finer, through a cubic spline in log frequency, so that the
+    peak and the edges of a coarse sweep are not tied to its points."""
+    from scipy.interpolate import CubicSpline
+
+    freq, gain = paired(freq_hz, gain_db, "frequency", "gain", minimum=4)
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must be positive and rising")
+    log_freq = np.log(freq)
+    fine = np.linspace(log_freq[0], log_freq[-1], (len(freq) - 1) * whole_number(factor, "factor", 1) + 1)
+    return np.exp(fine), CubicSpline(log_freq, gain)(fine)
+
+
 def bandpass(freq_hz, gain_db):
     """Figures of an AC sweep in MHz and dB, with the -3 dB edges taken as the
     crossings nearest the largest sample and attenuations counted positive."""
