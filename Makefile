@@ -21,7 +21,8 @@ build/xschem/%.spice: xschem/%.sch
 
 .NOTPARALLEL: $(NETLISTS)
 
-# the synthesis fits its buffer model to the open-loop deck, run with the start-up file of the benches
+# the synthesis fits its buffer model to the open-loop deck, run with the start-up file of the benches,
+# and the trim's centre curve comes from the error and noise model's own block runs at tt
 generated: $(NETLISTS)
 	@mkdir -p build/generated/init
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/generated/init/.spiceinit
@@ -32,6 +33,7 @@ generated: $(NETLISTS)
 	$(PYTHON) -m aarband.tapstring build/generated/tuning_string.spice
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/tuning_codes.sp > tuning_codes.log 2>&1 || { cat tuning_codes.log; exit 1; }
 	$(PYTHON) -m aarband.rest_table build/generated/tuning_codes.log build/generated/rest_ratios.py
+	SIGNOFF_DIR=$(CURDIR)/build/generated/curve $(PYTHON) benches/model_bench.py --curve build/generated/centre_curve.py > build/generated/curve.log 2>&1 || { cat build/generated/curve.log; exit 1; }
 
 filter: netlists
 	$(PYTHON) benches/ac.py

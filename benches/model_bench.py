@@ -1,5 +1,6 @@
 """The error and noise model against the transistors at every trim code, at the corner that signoff sets."""
 
+import csv
 import json
 import math
 import os
@@ -113,7 +114,43 @@ def allocation(circuit, corner, room, code, freq):
     return untrimmed, trimmed
 
 
+def write_tables(folder, result):
+    """The trim table, the error allocation and the noise budget as CSV beside model.json."""
+    columns = ["code", "ratio", "vtune_v", "unit_us", "model_mhz", "transistor_mhz", "error_pct", "trim_predicted_mhz"]
+    with open(folder / "trim_table.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        for row in result["trim_table"]:
+            writer.writerow([row["code"]] + [f"{row[key]:.6g}" for key in columns[1:]])
+    with open(folder / "allocation.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["state", "cause", "share_pct"])
+        for state in ("untrimmed", "trimmed"):
+            for label, value in result[f"allocation_{state}_pct"]:
+                writer.writerow([state, label, f"{value:.4f}"])
+    with open(folder / "noise_budget.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["contributor", "nv_per_rthz"])
+        for label, value in sorted(result["noise_budget_nv"].items(), key=lambda item: -item[1]):
+            writer.writerow([label, f"{value:.3f}"])
+        writer.writerow(["total, model", f"{result['noise_model_nv']:.3f}"])
+        writer.writerow(["total, .noise", f"{result['noise_spice_nv']:.3f}"])
+
+
+def curve(path):
+    """The trim's centre curve from the model's blocks at the plain run's corner, tt at 27 C and 1.8 V."""
+    if "SIGNOFF_HEADER" in os.environ:
+        sys.exit("the centre curve is made at tt by make, not under signoff")
+    circuit = cascade.read_circuit()
+    blocks = run_blocks("curve", filter.header(), circuit)
+    cascade.write_curve(cascade.centre_curve(circuit, blocks), path)
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--curve":
+        return curve(sys.argv[2])
+    if len(sys.argv) != 1:
+        sys.exit("usage: model_bench.py [--curve OUTPUT]")
     folder = filter.folder()
     header = filter.header()
     view = section_view()
@@ -176,6 +213,7 @@ def main():
                           "model_nv": [1e9 * value for value in model_density]},
     }
     (folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
+    write_tables(folder, result)
 
     print(f"lowpass_high_q from its {view}")
     print("code  ratio    vtune   unit uS   model MHz  transistor MHz  error %")

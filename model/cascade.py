@@ -129,6 +129,7 @@ class Parts:
     parasitics: object = None     # Blocks for the unit and buffer input capacitance, or None for none
     code: int = 16
     vtune: float = None           # a vtune other than the tuning cell's at the code
+    scale: float = 1.0            # a common factor on every unit's conductance, for the trim's centre curve
 
 
 class Solver:
@@ -196,9 +197,9 @@ def build(circuit, parts, design_ohm=synthesis.UNIT_OHM, design_density=synthesi
     if parts.resistor is not None:
         resistor_unit, resistor_vtune = parts.resistor.unit, unit_vtune(parts.resistor)
         resistor_unit.check(resistor_vtune)
-        conductance = memo(lambda f: resistor_unit.at(resistor_vtune, f)[0].real)
+        conductance = memo(lambda f: parts.scale * resistor_unit.at(resistor_vtune, f)[0].real)
     else:
-        conductance = memo(lambda f: 1 / design_ohm)
+        conductance = memo(lambda f: parts.scale / design_ohm)
     if parts.parasitics is not None:
         parasitic_unit, parasitic_vtune = parts.parasitics.unit, unit_vtune(parts.parasitics)
         parasitic_unit.check(parasitic_vtune)
@@ -289,6 +290,31 @@ def response(solver, freq, source_ohm):
 def centre(solver, freq, source_ohm):
     gain = 20 * np.log10(np.abs(response(solver, freq, source_ohm)))
     return synthesis.measure.bandpass(*synthesis.measure.resampled(freq, gain))
+
+
+CURVE_SCALES = np.geomspace(0.5, 2.0, 57)
+
+
+def centre_curve(circuit, blocks, code=16, scales=CURVE_SCALES, freq=np.geomspace(0.5e6, 12e6, 600)):
+    """Centre frequency against a common scale of every unit's conductance about its value at code,
+    with the fixed source, load, buffers and parasitics: the curve that the trim steps along."""
+    curve = []
+    for scale in scales:
+        parts = Parts(blocks, blocks, blocks, blocks, code=code, scale=float(scale))
+        curve.append((float(scale), float(centre(build(circuit, parts), freq, circuit.source_ohm)["fc_mhz"])))
+    return curve
+
+
+def write_curve(curve, path):
+    lines = ['"""Centre frequency of the filter against a common conductance scale of its units.',
+             "",
+             "Written by benches/model_bench.py --curve from the error and noise model with its block runs",
+             'at tt, 27 C and 1.8 V; do not edit."""',
+             "",
+             "CURVE = ("]
+    lines += [f"    ({scale:.6f}, {fc:.6f})," for scale, fc in curve]
+    lines += [")", ""]
+    Path(path).write_text("\n".join(lines))
 
 
 def noise(solver, circuit, blocks, freq=3e6):

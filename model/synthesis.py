@@ -397,29 +397,6 @@ def plates(drawn):
     return found
 
 
-def centre_curve(capacitors, blocks, ratios=None, scales=np.geomspace(0.5, 2.0, 57)):
-    """Centre frequency against a common scale of every branch conductance, with the fixed source, load and buffers."""
-    freq = np.geomspace(0.5e6, 12e6, 1201)
-    curve = []
-    for scale in scales:
-        fc, _, _ = edges(freq, 20 * np.log10(np.abs(response(capacitors, freq, blocks, scale, ratios))))
-        curve.append((float(scale), fc / 1e6))
-    return curve
-
-
-def write_curve(curve, folder):
-    lines = ['"""Centre frequency of the drawn sections against a common conductance scale.',
-             "",
-             "Written by model/synthesis.py with the fdbuf open-loop model, the rtune parasitics,",
-             'the 1 kOhm source and the 2 pF loads; do not edit."""',
-             "",
-             "CURVE = ("]
-    lines += [f"    ({scale:.6f}, {fc:.6f})," for scale, fc in curve]
-    lines += [")", ""]
-    with open(f"{folder}/centre_curve.py", "w") as handle:
-        handle.write("\n".join(lines))
-
-
 # a drawn section takes its wiring from the extracted layout, and LVS refuses estimated loads
 DRAWN = {"lowpass_high_q"}
 NETWORK = {"highpass": "hp_network", "lowpass_low_q": "lpl_network", "lowpass_high_q": "lph_network"}
@@ -540,7 +517,6 @@ def main():
 
     if len(sys.argv) > 3:
         write_networks(drawn, sys.argv[3])
-        write_curve(centre_curve(values, blocks, ratios), sys.argv[3])
     return 0
 
 
