@@ -1,0 +1,23 @@
+# Error and noise model
+
+The model (`model/cascade.py`) solves both halves of the filter together from the netlists, with every unit, capacitor and buffer taken from block runs at the same corner (`benches/model_bench.py`). Four faults were found on the way to agreement with the transistors. The figures are from plain ngspice runs of the model bench at tt, schematic, unless another run is named.
+
+## Buffers sharing one bias line
+
+The first buffer deck placed an open-loop copy and a follower copy of each fdbuf on the same bias output. Each copy then took half the current, and the fitted open loop came out with half the gain-bandwidth (103 MHz against 205 MHz) and 1.0 kΩ of output impedance instead of 0.6 kΩ. The model's centre fell 5 to 10% below the transistors. Each copy now has a bias cell of its own, and the model agreed within 0.8%.
+
+## Charge partition of the unit at zero drain-source voltage
+
+The unit's capacitances against vtune jumped between two sets of values (about 98 and 105 fF across, 31 and 18 fF at each end) at scattered points of the sweep. At exactly 0 V across the channel the sign of the drain-source voltage, and with it the charge partition of the FET, is decided by rounding. The model's centre then jumped by 0.7% at codes 6, 7 and 14. The deck now holds two copies with 1 mV across them in opposite directions and averages their admittances.
+
+## Unit as a lumped pi at one frequency
+
+With a lossless pi model taken at 3 MHz, the model had 0.6 to 1.6 dB more peaking and 2 to 6% less bandwidth than the transistors. The unit is an RC line: its gate network makes a small conductance to ground at each end (about 0.6 µS) and its capacitances change by a factor of two between 1 and 10 MHz. The model now takes the full two-port of the unit (conductance and capacitance across, and to ground at each end) on a grid of vtune and frequency from 0.5 to 20 MHz. The peaking then agrees within 0.2 dB and the centre within 0.3 to 0.6% at tt.
+
+## Noise plots of a swept run
+
+A swept `.noise` run leaves its integrated plot current, so the density read after it was missing and the run failed at ff_hot (signoff sim of the model bench). The sweep now runs first and its spectrum plot is picked by name, and the single-point run at 3 MHz follows it.
+
+## Planted faults
+
+A network whose vtune pin is tied to vdd keeps the blocks unchanged, so the model must part from the filter. With the low-Q section's network on vdd the error was 1.44% at tt (plain run), 2.69% at ss_cold, 1.86% at ff_cold and 1.09% at ss_hot (signoff sim), so `model_agreement` catches it at ss_cold only, because that section sets neither edge of the passband. With the highpass network on vdd the error reaches 12.7% at tt (plain run). Both are faults of `signoff/aarband.toml`.
