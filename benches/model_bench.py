@@ -154,9 +154,12 @@ def main():
     folder = filter.folder()
     header = filter.header()
     view = section_view()
-    if view != "schematic":
-        sys.exit("the filter runs the extracted lowpass_high_q, whose parasitics the model does not read yet")
     circuit = cascade.read_circuit()
+    if view == "extracted":
+        text = open(os.environ["SIGNOFF_NETLIST"]).read()
+        section = "lowpass_high_q"
+        circuit.plates[section] = cascade.extracted_wiring(text, section, circuit.networks[section])
+        circuit.view = view
 
     corner = run_blocks("model_corner", header, circuit)
     room = run_blocks("model_room", header, circuit, temp=filter.ROOM_C, supply=filter.ROOM_V)
@@ -215,7 +218,10 @@ def main():
     (folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
     write_tables(folder, result)
 
-    print(f"lowpass_high_q from its {view}")
+    print(f"lowpass_high_q from its {view}" + (", with the wiring capacitance of its network nodes from the extraction"
+                                               if view == "extracted" else ""))
+    for (a, b), farads in sorted(circuit.plates.get("lowpass_high_q", {}).items()):
+        print(f"  extracted wiring {a} to {b}: {farads * 1e15:.1f} fF")
     print("code  ratio    vtune   unit uS   model MHz  transistor MHz  error %")
     for row in table:
         print(f"{row['code']:4d}  {row['ratio']:.4f}  {row['vtune_v']:.3f}  {row['unit_us']:7.2f}   "

@@ -120,6 +120,35 @@ def read_circuit(root=ROOT, lowpass_high_q=None):
     return Circuit(networks, wires, source_ohm, load_f)
 
 
+# extracted net names of a drawn section's network nodes; the drives are joined to the outputs in the filter
+EXTRACTED_NODES = {"xnet_ap": "ap", "xnet_an": "an", "drivep": "outp", "driven": "outn"}
+WIRE = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+
+
+def extracted_wiring(text, section, network):
+    """Wiring capacitance that the extraction gives the section's network nodes: between two of them,
+    or from one to any other net, which is taken as AC ground. The unit gates follow the signal in
+    part, so that share is an upper bound."""
+    _, body = subcircuit(text, section)
+    known = set(network.ports) | {node for a, b in network.units for node in (a, b)}
+    known |= {node for top, bottom, _, _ in network.capacitors for node in (top, bottom)}
+    known -= {"vtune", "vcm", "vss"}
+    wiring = {}
+    for line in body:
+        found = WIRE.match(line)
+        if not found:
+            continue
+        ends = [EXTRACTED_NODES.get(name, name) for name in (found[2], found[3])]
+        ends = [name if name in known else "0" for name in ends]
+        if ends[0] == ends[1]:
+            continue
+        key = tuple(sorted(ends))
+        wiring[key] = wiring.get(key, 0.0) + value(found[4])
+    if not wiring:
+        raise ValueError(f"the extracted {section} gives no wiring on its network nodes")
+    return wiring
+
+
 @dataclass
 class Parts:
     """Which value each effect takes: the blocks, or the design's own (ideal) one."""
@@ -236,8 +265,9 @@ def build(circuit, parts, design_ohm=synthesis.UNIT_OHM, design_density=synthesi
                 buffer = parts.parasitics.buffers[section]
                 solver.admittance(f"{section}.buf{side}", "0",
                                   lambda s, b=buffer: b.admittance(hertz(s)), f"{section}.parasitics")
-            for node, farads in circuit.plates.get(section, {}).items():
-                solver.admittance(name(node), "0", lambda s, c=farads: s * c, f"{section}.parasitics")
+            for (a, b), farads in circuit.plates.get(section, {}).items():
+                solver.admittance(name(a) if a != "0" else "0", name(b) if b != "0" else "0",
+                                  lambda s, c=farads: s * c, f"{section}.parasitics")
 
         if parts.buffer is not None:
             fit = parts.buffer.buffers[section].fit

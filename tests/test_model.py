@@ -161,3 +161,27 @@ def test_a_coarse_sweep_resampled_gives_the_centre_of_a_bandpass():
         measure.resampled(freq[::-1], gain[::-1])
     with pytest.raises(ValueError):
         measure.resampled(freq[:3], gain[:3])
+
+
+EXTRACTED = """.subckt lowpass_low_q inp inn drivep driven outp outn vtune vcm ib_buf ib_cm vdd vss
+X0 xnet_ap outp sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+Cw0 xnet_ap vss 3e-15
+Cw1 xnet_ap net_12_3 2e-15
+Cw2 bufp bufn 5e-15
+Cw3 drivep outp 7e-15
+Cw4 driven xnet_an 1e-15
+Cw5 ib_buf vdd 9e-15
+.ends
+"""
+
+
+def test_extracted_wiring_lands_on_the_network_nodes():
+    network = cascade.read_network(LOWPASS, "lpl_network")
+    wiring = cascade.extracted_wiring(EXTRACTED, "lowpass_low_q", network)
+    assert wiring[("0", "ap")] == pytest.approx(5e-15)
+    assert wiring[("bufn", "bufp")] == pytest.approx(5e-15)
+    assert wiring[("an", "outn")] == pytest.approx(1e-15)
+    # a drive joined to its output and wiring between two grounds carry nothing
+    assert ("outp", "outp") not in wiring and ("0", "0") not in wiring
+    with pytest.raises(ValueError, match="no wiring"):
+        cascade.extracted_wiring(EXTRACTED.replace("Cw", "* Cw"), "lowpass_low_q", network)
