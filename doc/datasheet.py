@@ -49,7 +49,7 @@ def need(path):
 
 
 def values(path):
-    """row: {where: (value, netlist)} from signoff's values.csv."""
+    """row: {where: [(value, netlist), ...]} from signoff's values.csv, every value printed at each place."""
     found = {}
     with open(need(path)) as handle:
         for entry in csv.DictReader(handle):
@@ -57,7 +57,7 @@ def values(path):
                 value = float(entry["value"])
             except ValueError:
                 sys.exit(f"datasheet: {path}: row {entry['row']} at {entry['where']} has no number: {entry['value']!r}")
-            found.setdefault(entry["row"], {})[entry["where"]] = (value, entry["netlist"])
+            found.setdefault(entry["row"], {}).setdefault(entry["where"], []).append((value, entry["netlist"]))
     return found
 
 
@@ -89,11 +89,21 @@ def limit_text(row):
     return "none"
 
 
-def spread(found):
-    """Least, typical and greatest over the corners, or over the samples of a mismatch row."""
-    corners = {where: value for where, (value, _) in found.items()}
-    picked = [corners[name] for name in CORNERS if name in corners] or list(corners.values())
-    return min(picked), corners.get("tt"), max(picked), {netlist for _, netlist in found.values()}
+def margin(row, value):
+    sides = [value - row["min"]] if "min" in row else []
+    sides += [row["max"] - value] if "max" in row else []
+    return min(sides) if sides else 0.0
+
+
+def spread(found, row):
+    """Least and greatest over the corners (or the samples of a mismatch row), and the typical value:
+    the one nearest the limit of those printed at tt."""
+    at_corners = [entry for where, entries in found.items() if where in CORNERS for entry in entries]
+    picked = at_corners or [entry for entries in found.values() for entry in entries]
+    numbers = [value for value, _ in picked]
+    typical = [value for value, _ in found.get("tt", [])]
+    typical = min(typical, key=lambda value: margin(row, value)) if typical else None
+    return min(numbers), typical, max(numbers), {netlist for _, netlist in picked}
 
 
 def electrical(run):
@@ -106,7 +116,7 @@ def electrical(run):
         if name not in found:
             lines.append(f"| {name} | {limit_text(row)} | | | | {row.get('unit', '')} | not measured | {run} |")
             continue
-        low, typical, high, netlists = spread(found[name])
+        low, typical, high, netlists = spread(found[name], row)
         if "samples" in row:
             source += f", {row['samples']} mismatch samples at tt"
         if netlists != {"schematic"}:
@@ -122,7 +132,7 @@ def electrical(run):
             section = values(SECTION / "spec" / "values.csv")
             key = next(key for key, value in SECTION_ROWS.items() if value == name)
             if key in section:
-                low, typical, high, _ = spread(section[key])
+                low, typical, high, _ = spread(section[key], row)
                 lines.append(f"| {name} | {limit_text(row)} | {number(low)} | {number(typical)} | {number(high)} | "
                              f"{row.get('unit', '')} | extracted lowpass_high_q, own configuration | "
                              f"signoff run signoff/lowpass_high_q.toml |")
@@ -153,13 +163,15 @@ def trim_table(results):
     return "\n".join(lines)
 
 
-def allocation(results, key, total_label):
+def allocation(results, key, total_label, transistors):
     labels = [label for label, _ in results["tt"][key]]
     lines = ["| cause | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for index, label in enumerate(labels):
         lines.append(f"| {label} | " + " | ".join(f"{results[corner][key][index][1]:+.2f}" for corner in CORNERS) + " |")
     totals = [100 * (math.exp(sum(value for _, value in results[corner][key]) / 100) - 1) for corner in CORNERS]
     lines.append(f"| {total_label} | " + " | ".join(f"{value:+.2f}" for value in totals) + " |")
+    found = values(FILTER / "spec" / "values.csv")[transistors]
+    lines.append(f"| the same, transistors | " + " | ".join(f"{found[corner][0][0]:+.2f}" for corner in CORNERS) + " |")
     return "\n".join(lines)
 
 
@@ -275,8 +287,9 @@ def plots(results):
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.6), dpi=100)
     density = tt["noise_density"]
     freq = [f / 1e6 for f in density["freq_hz"]]
-    left.semilogx(freq, density["spice_nv"], color="tab:blue", label=".noise, transistors")
-    left.semilogx(freq, density["model_nv"], color="tab:orange", linestyle="--", label="model")
+    left.loglog(freq, density["spice_nv"], color="tab:blue", label=".noise, transistors")
+    left.loglog(freq, density["model_nv"], color="tab:orange", linestyle="--", label="model")
+    left.axvline(3.0, color="grey", linestyle=":", linewidth=1)
     left.set_xlabel("frequency (MHz)")
     left.set_ylabel("input-referred noise (nV/√Hz)")
     left.grid(True, which="both", linewidth=0.3)
@@ -316,8 +329,9 @@ def main():
 
     results = models()
     tables = {"electrical": electrical(run), "codes": codes(results), "trim": trim_table(results),
-              "untrimmed": allocation(results, "allocation_untrimmed_pct", "total, model"),
-              "trimmed": allocation(results, "allocation_trimmed_pct", "trimmed error, model"),
+              "untrimmed": allocation(results, "allocation_untrimmed_pct", "untrimmed error, model",
+                                      "untrimmed_centre_frequency"),
+              "trimmed": allocation(results, "allocation_trimmed_pct", "trimmed error, model", "centre_frequency"),
               "noise": noise_table(results), "area": area(), "pending": pending()}
     text = fill(DATASHEET.read_text(), tables)
     DATASHEET.write_text(text)

@@ -40,10 +40,13 @@ def test_a_block_whose_end_names_another_fails():
 
 def test_values_read_every_corner_and_fail_on_a_garbled_one(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ngain,tt,0.5,dB,schematic\ngain,ss_cold,-0.25,dB,schematic\n")
-    assert datasheet.values(path) == {"gain": {"tt": (0.5, "schematic"), "ss_cold": (-0.25, "schematic")}}
-    low, typical, high, netlists = datasheet.spread(datasheet.values(path)["gain"])
-    assert (low, typical, high, netlists) == (-0.25, 0.5, 0.5, {"schematic"})
+    path.write_text("row,where,value,unit,netlist\ngain,tt,0.5,dB,schematic\ngain,tt,0.8,dB,schematic\n"
+                    "gain,ss_cold,-0.25,dB,schematic\ngain,tt sample 1,-3,dB,schematic\n")
+    found = datasheet.values(path)
+    assert found["gain"]["tt"] == [(0.5, "schematic"), (0.8, "schematic")]
+    # typical is the tt value nearest the limit, in either order, and samples stay out of a corner row
+    assert datasheet.spread(found["gain"], {"min": -2, "max": 1}) == (-0.25, 0.8, 0.8, {"schematic"})
+    assert datasheet.spread(found["gain"], {"min": 0}) == (-0.25, 0.5, 0.8, {"schematic"})
     path.write_text("row,where,value,unit,netlist\ngain,tt,n/a,dB,schematic\n")
     with pytest.raises(SystemExit):
         datasheet.values(path)

@@ -18,7 +18,7 @@ The plot is the trimmed response at the five corners, with lowpass_high_q from i
 
 ## Results
 
-The figures below come from `signoff run signoff/aarband.toml` in CI on a clean clone of the commit "Filter judged with the section's schematic until the extracted common-mode loop holds", on the schematic: the leaf cells' transistor netlists with the SPICE above them, the networks, tap string and trim table generated, and lowpass_high_q from its schematic. tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The column "extracted" holds the same rows with the lowpass_high_q section drawn and extracted, from `signoff run signoff/aarband.toml` in CI on the commit "Merge the drawn lowpass_high_q", the run that judged the filter with the section's layout key.
+The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a clean clone of commit af17021 with an empty HOME, on the schematic: the leaf cells' transistor netlists with the SPICE above them, the networks, tap string and trim table generated, and lowpass_high_q from its schematic. tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The column "extracted" holds the same rows with the lowpass_high_q section drawn and extracted: the ac rows from `make plots` in the same clone (the ac bench at each corner outside signoff), and the section's loops from `signoff run signoff/lowpass_high_q.toml` in that CI run. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row with its source.
 
 | row | limit | unit | tt | worst of the five corners | extracted, tt and worst | status |
 |---|---|---|---|---|---|---|
@@ -36,26 +36,26 @@ The figures below come from `signoff run signoff/aarband.toml` in CI on a clean 
 | hd3 | ≤ -50 | dBc | -68.0 | -58.5 (ff_cold) | | met |
 | phase_margin_highpass | ≥ 45 | ° | 86.1 | 83.0 (ff_cold) | | met |
 | phase_margin_lowpass_low_q | ≥ 45 | ° | 77.1 | 64.6 (ss_cold) | | met |
-| phase_margin_lowpass_high_q | ≥ 45 | ° | 62.3 | 57.5 (ff_cold) | | met |
+| phase_margin_lowpass_high_q | ≥ 45 | ° | 62.3 | 57.5 (ff_cold) | 52.8, 49.0 (ff_cold) | met |
 | phase_margin_tuning_loop | ≥ 45 | ° | 70.4 | 57.0 (ff_cold) | | met |
 | phase_margin_highpass_cm | ≥ 45 | ° | 87.2 | 82.6 (ss_cold) | | met |
 | phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 82.0 | 78.0 (ss_cold) | | met |
-| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 75.0 | 71.8 (ff_cold) | -54, -65 (ff_cold) | met on the schematic, missed extracted |
+| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 75.0 | 71.8 (ff_cold) | -60, -71 (ff_cold) | met on the schematic, missed extracted |
 | supply_current | ≤ 2.4 | mA | 1.52 | tt only | | met |
 | channel_gain | -2 to 1 | dB | -0.01 | tt only | | met |
 | channel_rejection | ≥ 12 | dB | 18.0 | 17.4 (ff_cold) | | met |
-| model_agreement | ≤ 2 | % | | | | model not built |
+| model_agreement | ≤ 2 | % | 0.63 | 0.93 (ff_cold) | | met, model against the schematic at all 32 codes |
 | tuning_unit_hd3 (project) | ≤ -60 | dBc | -71.9 | -63.1 (ss_cold) | | met |
 | tuning_headroom (project) | ≥ 0.05 | V | 0.49 | 0.14 (ss_hot) | | met |
 | bridge_balance (project) | -0.1 to 0.1 | mV | -0.011 | -0.017 (ff_cold) | | met |
 | output_common_mode (project) | -5 to 5 | mV | +2.3 | +2.7 (ff_cold) | | met |
 | common_mode_drift (project) | -1 to 1 | mV | 0 | -1.6 (ss_cold) | | missed at ss_cold |
-| trim_prediction (project) | -0.5 to 0.5 | % | 0.00 | -0.80 (ff_cold) | | missed at ff_cold |
+| trim_prediction (project) | -0.5 to 0.5 | % | 0.00 | -0.85 (ff_cold) | | missed at ff_cold |
 | phase_margin_bridge_middle (project) | ≥ 45 | ° | 106 | 101 (ff_hot) | | met |
 
 Each phase margin is taken at the code in use and at codes 0 and 31 (the tuning loops at code 16 and at the code in use), and the worst is shown. The rows marked project are the project's own: the bootstrapped unit's linearity from its block testbench, vtune's distance from VDD, the bridge balance at code 16 and at the code in use, each section's output common mode and its drift from 27 °C, the trim's prediction of the step, and the second servo of the tuning bridge.
 
-The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, and its planted layout fault is caught. Its area is 0.360 mm² against the plan's 0.12 mm². Extracted, its common-mode loop fails, because cmc runs under the C1 array whose bottom plates are the outputs (design note "Layout of the high-Q lowpass section"). The filter's configuration therefore simulates the section's schematic until the floorplan is mended.
+The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, and its planted layout fault is caught. Its area is 0.360 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.60 mm². Extracted, its common-mode loop fails, because cmc runs under the C1 array whose bottom plates are the outputs (design note "Layout of the high-Q lowpass section"). The filter's configuration therefore simulates the section's schematic until the floorplan is mended.
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. Design failures and their fixes are in `doc/notes/`, and the review findings in `doc/design_review.rst`.
 
