@@ -9,6 +9,7 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/lowpass_high_q.spice
 # than a patched script
 build/layout/lowpass_high_q.mag: $(wildcard layout/*.tcl) layout-always
 	@mkdir -p build/layout
+	@rm -f build/layout/*.mag
 	$(MAGIC_BATCH) layout/lowpass_high_q.tcl > build/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 

@@ -159,7 +159,10 @@ proc draw_caps {frame holes} {
         set x_outer [dict get $place outer]
         for {set row 1} {$row < $bottom_row} {incr row} {
             set y [expr {$first_row - $row * $pitch_y}]
-            lay::rect m5 $spine [expr {$y - 200}] $x_inner [expr {$y + 200}]
+            set inner [lsort -integer [lmap slot [array names present $half,$row,*] {lindex [split $slot ,] end}]]
+            if {![llength $inner]} continue
+            set x [expr {$x_inner + $sign * [lindex $inner 0] * $pitch_x}]
+            lay::rect m5 $spine [expr {$y - 200}] $x [expr {$y + 200}]
         }
         set low [expr {$first_row - ($bottom_row - 1) * $pitch_y - 200}]
         lay::rect m5 [expr {$spine - 300}] $low [expr {$spine + 300}] [expr {$strip + 300}]

@@ -21,42 +21,6 @@ proc draw_fdbuf {} {
     dict with fdbuf {}
     lay::begin fdbuf
 
-    # bias mirror, tails and output pull-ups
-    set pullup [fet pfet {*}$m16]
-    set tail [fet pfet {*}$m4]
-    set diode [fet pfet {*}$m1]
-    lay::row [list \
-        [list XM16 $pullup {sd {vdd outp} g gp ring vdd}] \
-        [list XM4 $tail {sd {vdd taila} g ibias ring vdd}] \
-        [list XM1 $diode {sd {vdd ibias} g ibias ring vdd}] \
-        [list XM5 $tail {sd {vdd tailb} g ibias ring vdd} 1] \
-        [list XM17 $pullup {sd {vdd outn} g gn ring vdd} 1]] 1.5
-
-    # input quad: each device is two halves at half the finger width, one in each row and
-    # placed point-symmetrically, so that all four share the centroid at the middle
-    lassign $input w l nf
-    set half [fet pfet [expr {$w / 2.0}] $l $nf]
-    set m6 {sd {taila xp} g inp ring taila}
-    set m7 {sd {taila xn} g fbp ring taila}
-    set m8 {sd {tailb xn} g inn ring tailb}
-    set m9 {sd {tailb xp} g fbn ring tailb}
-    lay::row [list [list XM6a $half $m6] [list XM7a $half $m7] \
-        [list XM9a $half $m9 1] [list XM8a $half $m8 1]] 1.5
-    lay::row [list [list XM8b $half $m8] [list XM9b $half $m9] \
-        [list XM7b $half $m7 1] [list XM6b $half $m6 1]] 1.5
-
-    # loads: a fast share on cmc and a slow one on its filtered copy, and the output pull-downs
-    set pulldown [fet nfet {*}$m14]
-    set fast [fet nfet {*}$m12]
-    set slow [fet nfet {*}$m10]
-    lay::row [list \
-        [list XM14 $pulldown {sd {vss outp} g xp ring vss}] \
-        [list XM12 $fast {sd {scp xp} g cmc ring vss}] \
-        [list XM10 $slow {sd {sp xp} g cmc_filtered ring vss}] \
-        [list XM11 $slow {sd {sn xn} g cmc_filtered ring vss} 1] \
-        [list XM13 $fast {sd {scn xn} g cmc ring vss} 1] \
-        [list XM15 $pulldown {sd {vss outn} g xn ring vss} 1]] 1.0
-
     # resistors
     set feed [res {*}$r1]
     set zero [res {*}$r3]
@@ -74,6 +38,42 @@ proc draw_fdbuf {} {
         [list XR4 $zero {ends {xn zn} ring vss} 1] \
         [list XR2 $feed {ends {ibias gn} ring vss} 1]] 1.0
 
+    # loads and output pull-downs, whose cmc gates share one channel with the filter resistor
+    set pulldown [fet nfet {*}$m14]
+    set fast [fet nfet {*}$m12]
+    set slow [fet nfet {*}$m10]
+    lay::row [list \
+        [list XM14 $pulldown {sd {vss outp} g xp ring vss}] \
+        [list XM10 $slow {sd {sp xp} g cmc_filtered ring vss}] \
+        [list XM12 $fast {sd {scp xp} g cmc ring vss}] \
+        [list XM13 $fast {sd {scn xn} g cmc ring vss} 1] \
+        [list XM11 $slow {sd {sn xn} g cmc_filtered ring vss} 1] \
+        [list XM15 $pulldown {sd {vss outn} g xn ring vss} 1]] 1.0
+
+    # input quad: each device is two halves at half the finger width, one in each row and
+    # placed point-symmetrically, so that all four share the centroid at the middle
+    lassign $input w l nf
+    set half [fet pfet [expr {$w / 2.0}] $l $nf]
+    set m6 {sd {taila xp} g inp ring taila}
+    set m7 {sd {taila xn} g fbp ring taila}
+    set m8 {sd {tailb xn} g inn ring tailb}
+    set m9 {sd {tailb xp} g fbn ring tailb}
+    lay::row [list [list XM6a $half $m6] [list XM7a $half $m7] \
+        [list XM9a $half $m9 1] [list XM8a $half $m8 1]] 1.5
+    lay::row [list [list XM8b $half $m8] [list XM9b $half $m9] \
+        [list XM7b $half $m7 1] [list XM6b $half $m6 1]] 1.5
+
+    # bias mirror, tails and output pull-ups
+    set pullup [fet pfet {*}$m16]
+    set tail [fet pfet {*}$m4]
+    set diode [fet pfet {*}$m1]
+    lay::row [list \
+        [list XM16 $pullup {sd {vdd outp} g gp ring vdd}] \
+        [list XM4 $tail {sd {vdd taila} g ibias ring vdd}] \
+        [list XM1 $diode {sd {vdd ibias} g ibias ring vdd}] \
+        [list XM5 $tail {sd {vdd tailb} g ibias ring vdd} 1] \
+        [list XM17 $pullup {sd {vdd outn} g gn ring vdd} 1]] 1.5
+
     # compensation capacitors and the cmc filter
     set miller [mim $c1]
     set zero_cap [mim $c3]
@@ -85,10 +85,11 @@ proc draw_fdbuf {} {
         [list XC2 $miller {top xn bottom gn} 1]] 2.0
 
     lay::sides {
-        vdd both vss both ibias both cmc both cmc_filtered both
+        vss both vdd both cmc_filtered both
         inp left fbp left xp left gp left outp left zp left taila left scp left sp left
         inn right fbn right xn right gn right outn right zn right tailb right scn right sn right
     }
+    lay::lanes {cmc {0 up} ibias {left down}}
     lay::build {inp inn fbp fbn outp outn cmc ibias vdd vss}
 }
 
@@ -96,6 +97,19 @@ proc draw_cmfb {} {
     global cmfb
     dict with cmfb {}
     lay::begin cmfb
+
+    set feedforward [mim $c1]
+    lay::row [list \
+        [list XC1 $feedforward {top outp bottom sense}] \
+        [list XC2 $feedforward {top outn bottom sense} 1]] 2.0
+
+    set sense [res {*}$r1]
+    set degeneration [res {*}$r3]
+    lay::row [list \
+        [list XR1 $sense {ends {outp sense} ring vss}] \
+        [list XR3 $degeneration {ends {vss sc} ring vss}] \
+        [list XR4 $degeneration {ends {vss sr} ring vss} 1] \
+        [list XR2 $sense {ends {outn sense} ring vss} 1]] 1.0
 
     set diode [fet pfet {*}$m1]
     set tail [fet pfet {*}$m2]
@@ -113,23 +127,12 @@ proc draw_cmfb {} {
         [list XM5 $mirror {sd {sc cmc} g cmc ring vss}] \
         [list XM6 $mirror {sd {sr ref} g ref ring vss} 1]] 1.0
 
-    set sense [res {*}$r1]
-    set degeneration [res {*}$r3]
-    lay::row [list \
-        [list XR1 $sense {ends {outp sense} ring vss}] \
-        [list XR3 $degeneration {ends {vss sc} ring vss}] \
-        [list XR4 $degeneration {ends {vss sr} ring vss} 1] \
-        [list XR2 $sense {ends {outn sense} ring vss} 1]] 1.0
-
-    set feedforward [mim $c1]
-    lay::row [list \
-        [list XC1 $feedforward {top outp bottom sense}] \
-        [list XC2 $feedforward {top outn bottom sense} 1]] 2.0
-
     lay::sides {
-        vdd both vss both ibias both tail both sense both cmc both ref right vcm right
-        outp left sc left outn right sr right
+        vss both vdd both tail both sc left sr right ref right ibias both vcm right
     }
+    # cmc and the outputs leave at the lower edge, toward the fdbuf, so that the channel that
+    # takes the bias and the reference out carries no output
+    lay::lanes {cmc {0 down} sense {0 local} outp {left down} outn {right down}}
     lay::build {outp outn vcm cmc ibias vdd vss}
 }
 

@@ -176,6 +176,7 @@ proc lay::begin {name} {
     set cells($name,rows) {}
     set cells($name,gaps) {}
     set cells($name,sides) {}
+    set cells($name,lanes) {}
     set cells($name,mims) {}
 }
 
@@ -186,11 +187,28 @@ proc lay::row {members {gap 1.0}} {
     lappend cells($current,gaps) [lay::um $gap]
 }
 
-# trunk sides: left, right or both
+# trunk sides: left, right or both, listed from the rows outwards
 proc lay::sides {mapping} {
     variable cells
     variable current
     set cells($current,sides) $mapping
+}
+
+# lanes: a net joins its tracks on a metal3 line instead of side trunks, and leaves
+# the cell at its top (up) or bottom (down) edge, or stays inside (local)
+proc lay::lanes {mapping} {
+    variable cells
+    variable current
+    set cells($current,lanes) $mapping
+}
+
+# a lane at x in um, or just outside the rows on the left or the right, inside the trunks
+proc lay::lane_x {position xlow xhigh} {
+    switch -- $position {
+        left { return [expr {$xlow - 300}] }
+        right { return [expr {$xhigh + 300}] }
+    }
+    return [lay::um $position]
 }
 
 # a built cell becomes a device of its parent, with its ports as pins on the top edge
@@ -200,7 +218,7 @@ proc lay::subcell {name} {
     set key [list cell $name]
     if {![info exists geom($key)]} {
         set geom($key) [dict create cell $name bbox $cells($name,bbox) cellbox $cells($name,bbox) \
-            pins $cells($name,pins)]
+            pins $cells($name,pins) lane_pins $cells($name,lane_pins)]
     }
     return $key
 }
@@ -251,6 +269,16 @@ proc lay::member_pins {key nets x y mirror draw} {
         foreach {port rect} $pins {
             if {[dict exists $nets $port]} {
                 lappend result [list [dict get $nets $port] {*}[lay::moved $rect $x $y $mirror] up]
+            }
+        }
+
+        # lane ends are on metal3, at either edge
+        if {[dict exists $geom($key) lane_pins]} {
+            dict for {port lane} [dict get $geom($key) lane_pins] {
+                lassign $lane rect direction
+                if {[dict exists $nets $port]} {
+                    lappend result [list [dict get $nets $port] {*}[lay::moved $rect $x $y $mirror] $direction m3]
+                }
             }
         }
         return $result
@@ -330,6 +358,7 @@ proc lay::build {ports} {
     set name $current
     set rows $cells($name,rows)
     set sides $cells($name,sides)
+    set lanes $cells($name,lanes)
     cellname create $name
     load $name
     box values 0 0 0 0
@@ -387,7 +416,7 @@ proc lay::build {ports} {
                     }
                 }
                 foreach pin [lay::member_pins $key $nets $ox $oy $mirror $pass] {
-                    if {[lindex $pin end] eq "up"} {
+                    if {[lindex $pin 5] eq "up"} {
                         lappend pins [list $index {*}$pin]
                     } else {
                         lappend pins [list [expr {$index + 1}] {*}$pin]
@@ -402,7 +431,7 @@ proc lay::build {ports} {
         }
         foreach pin $pins {
             lassign $pin channel net
-            if {[lindex $pin end] eq "down"} {
+            if {[lindex $pin 6] eq "down"} {
                 if {$net ni $above($channel)} { lappend above($channel) $net }
             } else {
                 if {$net ni $below($channel)} { lappend below($channel) $net }
@@ -414,10 +443,19 @@ proc lay::build {ports} {
         }
     }
 
-    # track heights: each channel lists the nets from above first
+    # track heights: each channel lists the nets from above first, each group in the order of
+    # the sides mapping
+    set rank {}
+    foreach net [dict keys $sides] { dict set rank $net [dict size $rank] }
     set y 0
     set tracks {}
     for {set index 0} {$index <= $count} {incr index} {
+        foreach group {above below} {
+            set keyed [lmap net [set ${group}($index)] {
+                list [expr {[dict exists $rank $net] ? [dict get $rank $net] : 1000000}] $net
+            }]
+            set ${group}($index) [lmap pair [lsort -integer -index 0 $keyed] {lindex $pair 1}]
+        }
         set level [expr {$y - $channel_margin - $track_pitch / 2}]
         foreach net $above($index) {
             dict set tracks $index,above,$net $level
@@ -430,14 +468,18 @@ proc lay::build {ports} {
         set y [expr {$y - [dict get $channel_height $index]}]
         if {$index < $count} { set y [expr {$y - [lindex $heights $index]}] }
     }
+    set bottom $y
 
     # stubs and vias
     set reach {}
     foreach pin $pins {
-        lassign $pin channel net x1 y1 x2 y2 direction
+        lassign $pin channel net x1 y1 x2 y2 direction layer
         set part [expr {$direction eq "down" ? "above" : "below"}]
         set level [dict get $tracks $channel,$part,$net]
         set x [expr {($x1 + $x2) / 2}]
+        if {$layer eq "m3"} {
+            lay::stack $x [expr {$direction eq "down" ? $y1 + 50 : $y2 - 50}] m3
+        }
         if {$direction eq "down"} {
             lay::rect m1 [expr {$x - 26}] [expr {$level - 26}] [expr {$x + 26}] [expr {$y1 + 20}]
         } else {
@@ -455,8 +497,15 @@ proc lay::build {ports} {
     }
     set left [expr {$xlow - 400}]
     set right [expr {$xhigh + 400}]
-    set trunks {}
+    # trunks go out from the rows in the order of the sides mapping, so that a supply trunk can
+    # stand between a bias net and a signal
+    set order [lmap net [dict keys $sides] {expr {[dict exists $spread $net] ? $net : [continue]}}]
     foreach net [dict keys $spread] {
+        if {$net ni $order} { lappend order $net }
+    }
+    set trunks {}
+    foreach net $order {
+        if {[dict exists $lanes $net]} continue
         if {[llength [dict get $spread $net]] > 1 || $net in $ports} {
             set side left
             if {[dict exists $sides $net]} { set side [dict get $sides $net] }
@@ -471,6 +520,7 @@ proc lay::build {ports} {
         }
     }
     set cells($name,pins) {}
+    set cells($name,lane_pins) {}
     dict for {track level} $tracks {
         set net [lindex [split $track ,] end]
         set xs {}
@@ -481,6 +531,13 @@ proc lay::build {ports} {
                 lappend xs $x
                 lay::via1 $x $level
             }
+        }
+        if {[dict exists $lanes $net]} {
+            set x [lay::lane_x [lindex [dict get $lanes $net] 0] $xlow $xhigh]
+            lappend xs $x
+            lay::rect via2 [expr {$x - 28}] [expr {$level - 28}] [expr {$x + 28}] [expr {$level + 28}]
+            lay::rect m2 [expr {$x - 50}] [expr {$level - 50}] [expr {$x + 50}] [expr {$level + 50}]
+            lay::rect m3 [expr {$x - 50}] [expr {$level - 50}] [expr {$x + 50}] [expr {$level + 50}]
         }
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
@@ -497,6 +554,29 @@ proc lay::build {ports} {
             lappend cells($name,pins) $net [list [expr {$x - 36}] -100 [expr {$x + 36}] 0]
         }
         lay::rect m1 [expr {$x - 36}] [expr {$y1 - 36}] [expr {$x + 36}] $y2
+    }
+    dict for {net lane} $lanes {
+        lassign $lane position direction
+        set x [lay::lane_x $position $xlow $xhigh]
+        set levels [dict get $spread $net]
+        if {$direction eq "up"} {
+            set y1 [expr {[tcl::mathfunc::min {*}$levels] - 50}]
+            set y2 0
+            set label [list [expr {$x - 50}] -100 [expr {$x + 50}] 0]
+        } elseif {$direction eq "local"} {
+            set y1 [expr {[tcl::mathfunc::min {*}$levels] - 50}]
+            set y2 [expr {[tcl::mathfunc::max {*}$levels] + 50}]
+            set label {}
+        } else {
+            set y1 $bottom
+            set y2 [expr {[tcl::mathfunc::max {*}$levels] + 50}]
+            set label [list [expr {$x - 50}] $bottom [expr {$x + 50}] [expr {$bottom + 100}]]
+        }
+        lay::rect m3 [expr {$x - 50}] $y1 [expr {$x + 50}] $y2
+        if {$net in $ports && [llength $label]} {
+            lay::pin_label $net {*}$label metal3
+            dict set cells($name,lane_pins) $net [list $label $direction]
+        }
     }
     select top cell
     set cells($name,bbox) [box values]
