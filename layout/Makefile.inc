@@ -24,4 +24,4 @@ build/layout/lowpass_high_q.spice: spice/lowpass_high_q.spice spice/lph_network.
 	  grep -v '^\.include' spice/lowpass_high_q.spice; } > $@
 
 layout-plot: build/layout/lowpass_high_q.gds
-	$${PYTHON_EXE:-python3} layout/plot.py build/layout/lowpass_high_q.gds doc/plots/lowpass_high_q_layout.png
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/lowpass_high_q.gds doc/plots/lowpass_high_q_layout.png 800
