@@ -1,10 +1,11 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := fdbuf cmfb bias rtune tuneamp
+LEAVES := fdbuf cmfb bias rtune tuneamp tuneservo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GENERATED := hp_network lpl_network lph_network tuning_string
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+PLOTS := response_corners hd3_spectrum
 
 .PHONY: all netlists generated filter check test pending signoff plots clean
 
@@ -20,15 +21,19 @@ build/xschem/%.spice: xschem/%.sch
 
 .NOTPARALLEL: $(NETLISTS)
 
-# the synthesis fits its buffer model to the open-loop deck, run with the start-up file of the benches
+# the synthesis fits its buffer model to the open-loop deck, run with the start-up file of the benches,
+# and the trim's centre curve comes from the error and noise model's own block runs at tt
 generated: $(NETLISTS)
 	@mkdir -p build/generated/init
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/generated/init/.spiceinit
-	rm -f build/generated/fdbuf_open.data build/generated/rtune_ac.log
+	rm -f build/generated/fdbuf_open.data build/generated/rtune_ac.log build/generated/tuning_codes.log
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/fdbuf_open.sp > fdbuf_open.log 2>&1 || { cat fdbuf_open.log; exit 1; }
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/rtune_ac.sp > rtune_ac.log 2>&1 || { cat rtune_ac.log; exit 1; }
 	$(PYTHON) model/synthesis.py build/generated/fdbuf_open.data build/generated/rtune_ac.log build/generated > build/generated/synthesis.txt || { cat build/generated/synthesis.txt; exit 1; }
 	$(PYTHON) -m aarband.tapstring build/generated/tuning_string.spice
+	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/tuning_codes.sp > tuning_codes.log 2>&1 || { cat tuning_codes.log; exit 1; }
+	$(PYTHON) -m aarband.rest_table build/generated/tuning_codes.log build/generated/rest_ratios.py
+	SIGNOFF_DIR=$(CURDIR)/build/generated/curve $(PYTHON) benches/model_bench.py --curve build/generated/centre_curve.py > build/generated/curve.log 2>&1 || { cat build/generated/curve.log; exit 1; }
 
 filter: netlists
 	$(PYTHON) benches/ac.py
@@ -46,8 +51,13 @@ pending:
 signoff: netlists layout
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
 
-plots: filter
-	cp build/plots/*.png doc/plots/
+# ten ac runs and one hd3 run, two ngspice at a time
+plots: netlists build/layout/lowpass_high_q.spice build/extracted/lowpass_high_q.spice
+	$(PYTHON) benches/corner_plots.py
+	cp $(PLOTS:%=build/plots/%.png) doc/plots/
+
+build/extracted/lowpass_high_q.spice: build/layout/lowpass_high_q.gds
+	signoff extract signoff/lowpass_high_q.toml lowpass_high_q
 
 clean:
 	rm -rf build

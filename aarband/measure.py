@@ -3,7 +3,6 @@ import numbers
 from pathlib import Path
 
 import numpy as np
-from scipy.special import spence
 
 EDGE_DB = 3.0
 ATTENUATION_HZ = {"atten_1m_db": 1e6, "atten_5m_db": 5e6}
@@ -96,6 +95,19 @@ def read_columns(path, count):
 def log_crossing(log_freq, values, index, level):
     fraction = (level - values[index]) / (values[index + 1] - values[index])
     return math.exp(log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index]))
+
+
+def resampled(freq_hz, gain_db, factor=16):
+    """The sweep on a grid factor times finer, through a cubic spline in log frequency, so that the
+    peak and the edges of a coarse sweep are not tied to its points."""
+    from scipy.interpolate import CubicSpline
+
+    freq, gain = paired(freq_hz, gain_db, "frequency", "gain", minimum=4)
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must be positive and rising")
+    log_freq = np.log(freq)
+    fine = np.linspace(log_freq[0], log_freq[-1], (len(freq) - 1) * whole_number(factor, "factor", 1) + 1)
+    return np.exp(fine), CubicSpline(log_freq, gain)(fine)
 
 
 def bandpass(freq_hz, gain_db):
@@ -230,24 +242,6 @@ def middlebrook(tv, ti):
     return (voltage * current - 1) / denominator
 
 
-def kernel_area(u):
-    """Integral of ln coth(|t|/2) from 0 to u, odd in u and pi^2/4 at infinity."""
-    ratio = np.exp(-np.abs(u))
-    tail = 2 * (spence(1 - ratio) - spence(1 - ratio * ratio) / 4)
-    return np.sign(u) * (math.pi ** 2 / 4 - tail)
-
-
-def minimum_phase_deg(freq, magnitude, at_hz):
-    """Phase at at_hz of the minimum-phase loop with this magnitude, from Bode's gain-phase
-    integral over the sweep with the end slopes carried on beyond it."""
-    u = np.log(freq / at_hz)
-    slope = np.diff(np.log(magnitude)) / np.diff(u)
-    area = kernel_area(u)
-    edge = math.pi ** 2 / 4
-    total = slope[0] * (area[0] + edge) + np.sum(slope * np.diff(area)) + slope[-1] * (edge - area[-1])
-    return math.degrees(total / math.pi)
-
-
 def phase_margin(freq_hz, loop_gain):
     """Phase margin in degrees and crossover frequency in Hz at the first fall of |T| through 1.
 
@@ -281,9 +275,9 @@ def phase_margin(freq_hz, loop_gain):
     phase_deg = np.degrees(np.unwrap(np.angle(loop)))
     phase = float(np.interp(math.log(crossover), log_freq[index:index + 2], phase_deg[index:index + 2]))
 
-    # a causal loop without right-half-plane poles lags its minimum-phase value, so a lead points to conjugated data
-    lead = phase - minimum_phase_deg(freq, magnitude, crossover)
+    # a causal loop whose gain falls through 1 lags there, so a phase that has risen points to conjugated data
+    lead = phase - phase_deg[0]
     if lead > CAUSAL_SLACK_DEG:
-        raise ValueError(f"T leads the minimum-phase value by {lead:.0f} deg at crossover, which no causal loop "
-                         f"does (conjugated phase?)")
+        raise ValueError(f"T leads its low-frequency phase by {lead:.0f} deg at crossover, which no causal loop "
+                         f"with a falling gain does (conjugated phase?)")
     return 180.0 - abs(phase), crossover

@@ -33,11 +33,11 @@ cloadn outn 0 2p
 {openings}
 
 * the tuning cell in its three parts, opened at vtune and at the bridge follower's gate
-xbridge trim4 trim3 trim2 trim1 trim0 vtune upper tap middle drive vdd 0 tuning_bridge
+xbridge trim4 trim3 trim2 trim1 trim0 vtune upper tap middle drive bottom vdd 0 tuning_bridge
 xmiddle vcm middle dx ib_tune vdd 0 tuneamp
 vmn drive dx dc 0 ac 0
 imn 0 drive dc 0 ac 0
-xservo upper tap vtx ib_tune vdd 0 tuning_servo
+xservo upper tap vtx bottom ib_tune vdd 0 tuning_servo
 vtn vtune vtx dc 0 ac 0
 itn 0 vtune dc 0 ac 0
 
@@ -124,12 +124,16 @@ def margin(tag):
     return measure.phase_margin(freq, measure.middlebrook(tv_real + 1j * tv_imag, ti_real + 1j * ti_imag))
 
 
+UNMEASURED = []
+
+
 def report(loop, code, tag):
-    # a loop with no crossover prints no figure, so its row fails at this corner while the others are judged
+    # every loop is measured and printed first, and the bench then fails if any loop had no margin
     try:
         degrees, crossover = margin(tag)
     except ValueError as error:
-        print(f"{loop} at code {code} has no phase margin: {error}")
+        UNMEASURED.append(f"{loop} at code {code} has no phase margin: {error}")
+        print(UNMEASURED[-1])
         return
     figure(f"{loop}_deg", degrees)
     figure(f"{loop}_code{code}_deg", degrees)
@@ -160,6 +164,8 @@ def main():
         if tuning:
             for loop in TUNING_LOOPS:
                 report(loop, run_code, f"{loop}_code{run_code}")
+    if UNMEASURED:
+        raise SystemExit("; ".join(UNMEASURED))
 
 
 if __name__ == "__main__":

@@ -10,9 +10,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import corner  # noqa: E402
 DECK = ROOT / "benches" / "blocks" / "tuning_drift.sp"
-WORK = ROOT / "build" / "work-tuning" / "drift"
-COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+WORK = ROOT / "build" / "work-reference" / "drift"
 
 ROOM = (27.0, 1.8)
 
@@ -24,27 +26,11 @@ CORNERS = {
 }
 
 COLUMNS = ("code", "vdd", "temp", "g_rest_us", "g_replica_us", "vtune", "headroom", "span",
-           "s_mv_pct", "error_mv", "middle_mv")
+           "s_mv_pct", "error_mv", "middle_mv", "shift_mv")
 
 
 def corner_lines(process, passives):
-    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
-              "low": "res_low__cap_low"}[passives]
-    lines = [
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
-        f".include {COMBINED}/continuous/parameters_res_{passives}.spice",
-        f".include {COMBINED}/continuous/parameters_cap_{passives}.spice",
-    ]
-    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {COMBINED}/continuous/models_{name}.spice")
-    lines += [
-        f".include {COMBINED}/corners/{process}.spice",
-        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
-        f".include {COMBINED}/rescap/{rescap}.spice",
-        f".include {COMBINED}/rescap/{rescap}__lin.spice",
-    ]
-    return "\n".join(lines)
+    return "\n".join(corner.model_lines(process, passives))
 
 
 def run_corner(name, options):
@@ -58,6 +44,8 @@ def run_corner(name, options):
                   lambda match: match.group(1) + str((DECK.parent / match.group(2)).resolve()), deck)
     if options.tuning:
         deck = deck.replace(str(ROOT / "spice" / "tuning.spice"), str(Path(options.tuning).resolve()))
+    if options.servo:
+        deck = deck.replace(str(ROOT / "build" / "xschem" / "tuneservo.spice"), str(Path(options.servo).resolve()))
     if options.codes:
         deck = re.sub(r"^foreach code .*$", "foreach code " + " ".join(map(str, options.codes)),
                       deck, count=1, flags=re.M)
@@ -119,7 +107,8 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corner names")
     parser.add_argument("--codes", type=int, nargs="*", help="codes in place of the deck's 2 16 29")
     parser.add_argument("--tuning", help="another tuning netlist in place of spice/tuning.spice")
-    parser.add_argument("--tag", default="schematic", help="run folder under build/work-tuning/drift")
+    parser.add_argument("--servo", help="another tuneservo netlist in place of the netlisted leaf")
+    parser.add_argument("--tag", default="schematic", help="run folder under build/work-reference/drift")
     options = parser.parse_args()
 
     names = options.corners.split(",")

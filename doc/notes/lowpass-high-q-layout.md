@@ -2,7 +2,9 @@
 
 ## Floorplan
 
-The section is drawn by `layout/lowpass_high_q.tcl` and is 610 × 589 µm (0.359 mm², lowpass_high_q.area_um2 from `signoff run signoff/lowpass_high_q.toml`). The C1 arrays, 143 units of 21.82 µm a side with their met3 bottom plates on outp and outn, take most of it, which is why the section stays above the 0.12 mm² budget.
+The section is drawn in Magic by `layout/lowpass_high_q.tcl` with the kit's device generators. The sizes and counts at the top of the script must follow the schematics, and LVS names the device that no longer does. Every port is labelled on metal in the top cell.
+
+The section is 610 × 589 µm (0.359 mm², lowpass_high_q.area_um2 from `signoff run signoff/lowpass_high_q.toml`). The C1 arrays, 143 units of 21.82 µm a side with their met3 bottom plates on outp and outn, take most of it, which is why the section stays above the 0.12 mm² budget.
 
 | block | place | reason |
 |---|---|---|
@@ -11,6 +13,8 @@ The section is drawn by `layout/lowpass_high_q.tcl` and is 610 × 589 µm (0.359
 | rtune rows | top, two rows of p and n units interleaved between dummies | the network's own nodes are the only wiring under the arrays |
 | cmfb | on the axis below the rtune rows, in the gap between the two arrays | no array over its sense node or its output |
 | fdbuf | on the axis at the bottom, in a hole of the arrays that is as wide as the cell | no array over xp, xn, the tails, cmc or cmc_filtered |
+
+In the fdbuf each of the four input devices (XM6 to XM9, 500/0.3 µm) is split into two halves of 25 fingers at 10 µm, one in each of two rows, placed point-symmetrically so that all four share one centroid. The rest of the buffer and the cmfb are mirrored about the section's axis, with the unpaired devices on it.
 
 The arrays also leave the channel above the cmfb bare, except for the outer dummy column, which joins the bottom plate above and below it. That channel takes the cmfb's bias (ib_cm) and vcm out to the trunks.
 
@@ -43,12 +47,12 @@ cmc carried 423 fF of wiring (166 fF to vss, 59 fF to outp, 48 fF to outn). Its 
 
 ## Fix and results
 
-The cmfb was moved next to the fdbuf's cmc devices, both cells were taken out from under the arrays, the arrays were put over the rtune rows, and the bias nets were routed apart from the outputs as described above. Wiring capacitance of the extracted section (`signoff extract signoff/lowpass_high_q.toml lowpass_high_q`):
+The cmfb was moved next to the fdbuf's cmc devices, both cells were taken out from under the arrays, the arrays were put over the rtune rows, and the bias nets were routed apart from the outputs as described above. Wiring capacitance of the extracted section, with the current fdbuf (netlist of `signoff run signoff/lowpass_high_q.toml`):
 
 | net | first extraction | now | main couplings now |
 |---|---|---|---|
-| cmc | 423 fF | 31 fF | vss 20 fF, no output above 1 fF |
-| xbuf_cmc_filtered | 187 fF | 142 fF | vss 97 fF, xbuf_xp 12 fF |
+| cmc | 423 fF | 26 fF | vss 18 fF, no output above 1 fF |
+| xbuf_cmc_filtered | 187 fF | 145 fF | vss 97 fF, xbuf_xp 13 fF |
 | xcm_sense | 64 fF | 36 fF | vss 21 fF, outp 5 fF, outn 5 fF |
 | xbuf_xp, xbuf_xn | 432 fF, 434 fF | 372 fF, 387 fF | gp or gn 97 fF, tails 79 to 99 fF |
 | drivep | 187 fF | 201 fF | xbuf_zp 47 fF, outp 46 fF, no bias net |
@@ -57,20 +61,33 @@ The cmfb was moved next to the fdbuf's cmc devices, both cells were taken out fr
 
 The xp and xn loads are now almost all inside the fdbuf: the input pairs' drain and source stripes and the perimeter of the Miller capacitors.
 
-Phase margins with the extracted section, the worst of the code in use and codes 0 and 31. The section's own configuration (`signoff run signoff/lowpass_high_q.toml`) gives:
+DRC (KLayout and Magic), LVS and the planted gate-strap fault pass.
+
+## Common-mode margin
+
+The section's loops are judged on the extracted section inside the whole filter, the worst of the code in use and codes 0 and 31 (`signoff run signoff/lowpass_high_q.toml`, rows phase_margin and phase_margin_cm). Code 0 is the worst at every corner.
+
+| loop | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| common mode | 58.9° | 57.4° | 63.6° | 54.2° | 60.2° |
+| differential | 51.7° | 50.0° | 54.2° | 47.9° | 52.8° |
+
+The common-mode loop crosses over at 13.2 MHz at tt and 17.3 MHz at ff_cold, the differential loop at 75 and 94 MHz (code 0). On the schematic the filter reads 71.8° common mode and 57.5° differential for this section at ff_cold (`signoff sim signoff/aarband.toml stability --corner ff_cold`), and the ac bench at tt still meets every row (centre frequency +0.53%, bandwidth 1.063 MHz, centre gain +0.05 dB, lowpass_high_q output common mode +2.31 mV, `signoff sim signoff/aarband.toml ac --corner tt`). The networks, the tap string, the rest table and the centre curve rebuilt by `make generated` are the committed ones.
+
+These figures come from the fdbuf whose fast cmc share is half of its first size (design note "Output common mode of the sections"). No further change of the fdbuf or the cmfb was made for the layout.
+
+### Before the cmc share was halved
+
+With the first fdbuf load (fixed share 50/0.5 µm, cmc share 32/0.5 µm) the same floorplan missed the common-mode row at four corners (`signoff run signoff/lowpass_high_q.toml`, extracted):
 
 | loop | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | common mode | 39.6° | 38.1° | 46.4° | 33.8° | 40.4° |
 | differential | 51.4° | 50.1° | 53.3° | 47.9° | 51.9° |
 
-In the whole filter (`signoff sim signoff/aarband.toml stability`) the lowpass_high_q rows read 39.6° and 51.4° at tt and 33.8° and 48.0° at ff_cold.
+The filter was then simulated with the extracted section, and its ac bench at tt read a centre frequency error of +0.85%, a bandwidth of 1.017 MHz, a centre gain of -0.25 dB and a lowpass_high_q output common mode of +1.23 mV.
 
-The ac bench at tt reads a centre frequency error of +0.85%, a bandwidth of 1.017 MHz, a centre gain of -0.25 dB and a lowpass_high_q output common mode of +1.23 mV. DRC (KLayout and Magic), LVS and the planted gate-strap fault pass.
-
-## Remaining common-mode margin
-
-The common-mode loop still misses the 45° row, and little of what remains is in the routing. Groups of the extracted wiring capacitance were moved between vdd and vss, one group at a time, and the section's stability bench was run at tt:
+Groups of the extracted wiring capacitance were moved between vdd and vss, one group at a time, and the section's stability bench was run at tt with that fdbuf:
 
 | wiring left out | common mode | differential |
 |---|---|---|
@@ -79,4 +96,6 @@ The common-mode loop still misses the 45° row, and little of what remains is in
 | their capacitance to vss only | 44.8° | 51.4° |
 | every net outside fdbuf and cmfb | 45.3° | 60.6° |
 
-Each tail node carries about 100 fF of n-well to substrate, because the input pairs' body is their tail, and about 180 fF to the drains and 40 fF to the gates. The schematic holds none of it. A rise of the output common mode lifts both tails through the feedback inputs, the tail capacitance takes current from the pairs, and less current reaches xp and xn, which lets the outputs rise further. The tails thus form a fast positive path around the cmfb. The n-well of a pair half is set by the device and its guard ring (16.4 × 11.8 µm), and without the ring it shrinks by only 14%. The wiring outside the two cells still costs 5.7° of common-mode and 9° of differential margin. Part of it is the outputs' own load, the C1 bottom plates (about 1.6 pF a side to substrate), which the synthesis holds but the schematic does not, and the rest is spread over the network nodes under the arrays. The common-mode loop therefore needs a circuit change in the fdbuf or the cmfb, checked on the extracted section.
+Each tail node carries about 100 fF of n-well to substrate, because the input pairs' body is their tail, and about 180 fF to the drains and 40 fF to the gates. The schematic holds none of it, and the current extraction still has it (98 and 104 fF to vss). A rise of the output common mode lifts both tails through the feedback inputs, the tail capacitance takes current from the pairs, and less current reaches xp and xn, which lets the outputs rise further. The tails thus form a fast positive path around the cmfb. The n-well of a pair half is set by the device and its guard ring (16.4 × 11.8 µm), and without the ring it shrinks by only 14%. The wiring outside the two cells cost 5.7° of common-mode and 9° of differential margin. Part of it is the outputs' own load, the C1 bottom plates (about 1.6 pF a side to substrate), which the synthesis holds but the schematic does not, and the rest is spread over the network nodes under the arrays.
+
+The halved cmc share halves the common-mode loop gain at crossover, and the loop keeps 54° or more at every corner with the tail path still in place. Neither the tails' n-well nor the cmfb was changed for it.
