@@ -9,6 +9,7 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/lowpass_high_q.spice
 # than a patched script
 build/layout/lowpass_high_q.mag: $(wildcard layout/*.tcl) layout-always
 	@mkdir -p build/layout
+	@rm -f build/layout/*.mag
 	$(MAGIC_BATCH) layout/lowpass_high_q.tcl > build/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
@@ -23,4 +24,4 @@ build/layout/lowpass_high_q.spice: spice/lowpass_high_q.spice spice/lph_network.
 	  grep -v '^\.include' spice/lowpass_high_q.spice; } > $@
 
 layout-plot: build/layout/lowpass_high_q.gds
-	$${PYTHON_EXE:-python3} layout/plot.py build/layout/lowpass_high_q.gds doc/plots/lowpass_high_q_layout.png
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/lowpass_high_q.gds doc/plots/lowpass_high_q_layout.png 800

@@ -40,7 +40,7 @@ The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a
 | phase_margin_tuning_loop | ≥ 45 | ° | 70.4 | 57.0 (ff_cold) | | met |
 | phase_margin_highpass_cm | ≥ 45 | ° | 87.2 | 82.6 (ss_cold) | | met |
 | phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 82.0 | 78.0 (ss_cold) | | met |
-| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 75.0 | 71.8 (ff_cold) | -60, -71 (ff_cold) | met on the schematic, missed extracted |
+| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 75.0 | 71.8 (ff_cold) | -54, -65 (ff_cold) | met on the schematic, missed extracted with the first floorplan |
 | supply_current | ≤ 2.4 | mA | 1.52 | tt only | | met |
 | channel_gain | -2 to 1 | dB | -0.01 | tt only | | met |
 | channel_rejection | ≥ 12 | dB | 18.0 | 17.4 (ff_cold) | | met |
@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a
 
 Each phase margin is taken at the code in use and at codes 0 and 31 (the tuning loops at code 16 and at the code in use), and the worst is shown. The rows marked project are the project's own: the bootstrapped unit's linearity from its block testbench, vtune's distance from VDD, the bridge balance at code 16 and at the code in use, each section's output common mode and its drift from 27 °C, the trim's prediction of the step, and the second servo of the tuning bridge.
 
-The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, and its planted layout fault is caught. Its area is 0.360 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.60 mm². Extracted, its common-mode loop fails, because cmc runs under the C1 array whose bottom plates are the outputs (design note "Layout of the high-Q lowpass section"). The filter's configuration therefore simulates the section's schematic until the floorplan is mended.
+The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, and its planted layout fault is caught. Its area is 0.359 mm² against the plan's 0.12 mm². The extracted column is of the first floorplan, whose cmc ran under the C1 array. With the current floorplan the same configuration judges the extracted section's loops inside the whole filter at 51.7° differential and 58.9° common mode at tt, and 47.9° and 54.2° at ff_cold, the worst corner (design note "Layout of the high-Q lowpass section"). The filter's configuration still simulates the section's schematic, because the model bench reads no extracted parasitics yet.
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. Design failures and their fixes are in `doc/notes/`, and the review findings in `doc/design_review.rst`.
 
