@@ -21,3 +21,7 @@ A swept `.noise` run leaves its integrated plot current, so the density read aft
 ## Planted faults
 
 A network whose vtune pin is tied to vdd keeps the blocks unchanged, so the model must part from the filter. With the low-Q section's network on vdd the error was 1.44% at tt (plain run), 2.69% at ss_cold, 1.86% at ff_cold and 1.09% at ss_hot (signoff sim), so `model_agreement` catches it at ss_cold only, because that section sets neither edge of the passband. With the highpass network on vdd the error reaches 12.7% at tt (plain run). Both are faults of `signoff/aarband.toml`.
+
+## The drawn section in the filter
+
+With lowpass_high_q extracted in the filter, the model adds the wiring capacitance that the extraction gives the section's network nodes (between two of them, or to any other net as AC ground) and keeps the schematic blocks for its buffer and units. It then lies 1.2 to 1.4% above the transistors at tt and 1.4 to 1.9% above at ff_cold (`signoff sim signoff/aarband.toml model`, 1.43% and 1.85% at worst). What it misses is inside the section's own cells: the extracted fdbuf and the units' gate wiring. With fdbuf, cmfb and rtune also given their layouts in the filter's configuration, so that the block runs use the same extracted cells, the model came within 0.24% at tt, but the 32 runs of the whole filter took 5 minutes instead of 20 seconds and every other bench slowed alike, which the CI time cannot carry. The configuration therefore extracts the section alone.
