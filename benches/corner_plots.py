@@ -35,7 +35,8 @@ SECTION = "lowpass_high_q"
 VIEWS = {"schematic": ROOT / "build" / "layout" / "lowpass_high_q.spice",
          "extracted": ROOT / "build" / "extracted" / "lowpass_high_q.spice"}
 BENCHES = {"ac": "benches/ac.py", "hd3": "benches/hd3.py"}
-HD3_VIEW = "schematic"
+# the hd3 spectrum is shown for the view that the filter is signed off with
+HD3_VIEW = "extracted"
 HD3_FALLBACK = "ff_cold"
 WORKERS = 2
 

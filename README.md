@@ -18,44 +18,44 @@ The plot is the trimmed response at the five corners, with lowpass_high_q from i
 
 ## Results
 
-The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a clean clone of commit af17021 with an empty HOME, on the schematic: the leaf cells' transistor netlists with the SPICE above them, the networks, tap string and trim table generated, and lowpass_high_q from its schematic. tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The column "extracted" holds the same rows with the lowpass_high_q section drawn and extracted: the ac rows from `make plots` in the same clone (the ac bench at each corner outside signoff), and the section's loops from `signoff run signoff/lowpass_high_q.toml` in that CI run. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row with its source.
+The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a clean clone of commit 4027536 with an empty HOME, with lowpass_high_q drawn and extracted, and the leaf cells' transistor netlists with the SPICE above them for the rest (the networks, tap string and trim table generated). tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The column "section from its schematic" holds the same rows with lowpass_high_q from its schematic, from the same command in CI on commit af17021, before the section's second floorplan was merged; the rest of the circuit is the same. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row with its source.
 
-| row | limit | unit | tt | worst of the five corners | extracted, tt and worst | status |
+| row | limit | unit | tt | worst of the five corners | section from its schematic, tt and worst | status |
 |---|---|---|---|---|---|---|
-| centre_frequency | -3 to 3 | % | +0.53 | -2.08 (ss_hot) | -0.47, -2.45 (ss_hot) | met |
-| untrimmed_centre_frequency | none | % | +0.53 | -21.0 to +32.9 | -4.6, -24.5 to +25.2 | printed |
-| centre_frequency_mismatch | -3 to 3 | % | -1.10 to +1.23 over 30 samples | | | met |
-| bandwidth | 0.8 to 1.3 | MHz | 1.06 | 1.03 (ss_hot) | 1.00, 0.97 (ss_hot) | met |
-| centre_gain | -2 to 1 | dB | +0.05 | -0.35 (ff_hot) | -0.19, -0.66 (ff_hot) | met |
-| attenuation_1mhz | ≥ 12 | dB | 21.8 | 21.3 (ff_hot) | 22.2, 21.9 (ss_hot) | met |
-| attenuation_5mhz | ≥ 12 | dB | 18.0 | 17.6 (ff_cold) | 18.8, 17.4 (ff_cold) | met |
-| attenuation_1mhz_stretch | ≥ 18 | dB | 21.8 | 21.3 (ff_hot) | | stretch, met |
-| attenuation_5mhz_stretch | ≥ 18 | dB | 18.0 | 17.6 (ff_cold) | | stretch, missed at ff_cold |
-| input_noise | ≤ 100 | nV/√Hz | 123 | 145 (ff_hot) | | missed at four corners |
-| input_noise_stretch | ≤ 70 | nV/√Hz | 123 | 145 (ff_hot) | | stretch, missed |
-| hd3 | ≤ -50 | dBc | -68.0 | -58.5 (ff_cold) | | met |
-| phase_margin_highpass | ≥ 45 | ° | 86.1 | 83.0 (ff_cold) | | met |
-| phase_margin_lowpass_low_q | ≥ 45 | ° | 77.1 | 64.6 (ss_cold) | | met |
-| phase_margin_lowpass_high_q | ≥ 45 | ° | 62.3 | 57.5 (ff_cold) | 52.8, 49.0 (ff_cold) | met |
-| phase_margin_tuning_loop | ≥ 45 | ° | 70.4 | 57.0 (ff_cold) | | met |
-| phase_margin_highpass_cm | ≥ 45 | ° | 87.2 | 82.6 (ss_cold) | | met |
-| phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 82.0 | 78.0 (ss_cold) | | met |
-| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 75.0 | 71.8 (ff_cold) | -54, -65 (ff_cold) | met on the schematic, missed extracted with the first floorplan |
-| supply_current | ≤ 2.4 | mA | 1.52 | tt only | | met |
-| channel_gain | -2 to 1 | dB | -0.01 | tt only | | met |
-| channel_rejection | ≥ 12 | dB | 18.0 | 17.4 (ff_cold) | | met |
-| model_agreement | ≤ 2 | % | 0.63 | 0.93 (ff_cold) | | met, model against the schematic at all 32 codes |
-| tuning_unit_hd3 (project) | ≤ -60 | dBc | -71.9 | -63.1 (ss_cold) | | met |
-| tuning_headroom (project) | ≥ 0.05 | V | 0.49 | 0.14 (ss_hot) | | met |
-| bridge_balance (project) | -0.1 to 0.1 | mV | -0.011 | -0.017 (ff_cold) | | met |
-| output_common_mode (project) | -5 to 5 | mV | +2.3 | +2.7 (ff_cold) | | met |
-| common_mode_drift (project) | -1 to 1 | mV | 0 | -1.6 (ss_cold) | | missed at ss_cold |
-| trim_prediction (project) | -0.5 to 0.5 | % | 0.00 | -0.85 (ff_cold) | | missed at ff_cold |
-| phase_margin_bridge_middle (project) | ≥ 45 | ° | 106 | 101 (ff_hot) | | met |
+| centre_frequency | -3 to 3 | % | -0.58 | +2.51 (ss_cold) | +0.53, -2.08 (ss_hot) | met |
+| untrimmed_centre_frequency | none | % | -4.70 | -24.6 to +25.0 | +0.53, -21.0 to +32.9 | printed |
+| centre_frequency_mismatch | -3 to 3 | % | -1.03 to +1.01 over 30 samples | | -1.10 to +1.23 over 30 samples | met |
+| bandwidth | 0.8 to 1.3 | MHz | 1.00 | 1.00 (ss_hot) | 1.06, 1.03 (ss_hot) | met |
+| centre_gain | -2 to 1 | dB | -0.25 | +0.05 (ss_cold) | +0.05, -0.35 (ff_hot) | met |
+| attenuation_1mhz | ≥ 12 | dB | 22.1 | 21.8 (ff_hot) | 21.8, 21.3 (ff_hot) | met |
+| attenuation_5mhz | ≥ 12 | dB | 18.8 | 17.5 (ff_cold) | 18.0, 17.6 (ff_cold) | met |
+| attenuation_1mhz_stretch | ≥ 18 | dB | 22.1 | 21.8 (ff_hot) | 21.8, 21.3 (ff_hot) | stretch, met |
+| attenuation_5mhz_stretch | ≥ 18 | dB | 18.8 | 17.5 (ff_cold) | 18.0, 17.6 (ff_cold) | stretch, missed at ff_cold |
+| input_noise | ≤ 100 | nV/√Hz | 125 | 148 (ff_hot) | 123, 145 (ff_hot) | missed at four corners |
+| input_noise_stretch | ≤ 70 | nV/√Hz | 125 | 148 (ff_hot) | 123, 145 (ff_hot) | stretch, missed |
+| hd3 | ≤ -50 | dBc | -67.0 | -57.9 (ff_cold) | -68.0, -58.5 (ff_cold) | met |
+| phase_margin_highpass | ≥ 45 | ° | 86.2 | 83.1 (ff_cold) | 86.1, 83.0 (ff_cold) | met |
+| phase_margin_lowpass_low_q | ≥ 45 | ° | 73.3 | 63.3 (ss_cold) | 77.1, 64.6 (ss_cold) | met |
+| phase_margin_lowpass_high_q | ≥ 45 | ° | 51.8 | 48.0 (ff_cold) | 62.3, 57.5 (ff_cold) | met |
+| phase_margin_tuning_loop | ≥ 45 | ° | 70.2 | 58.1 (ff_cold) | 70.4, 57.0 (ff_cold) | met |
+| phase_margin_highpass_cm | ≥ 45 | ° | 87.1 | 82.6 (ss_cold) | 87.2, 82.6 (ss_cold) | met |
+| phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 81.1 | 77.4 (ss_cold) | 82.0, 78.0 (ss_cold) | met |
+| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 59.2 | 54.5 (ff_cold) | 75.0, 71.8 (ff_cold) | met |
+| supply_current | ≤ 2.4 | mA | 1.52 | tt only | 1.52 | met |
+| channel_gain | -2 to 1 | dB | -0.26 | tt only | -0.01 | met |
+| channel_rejection | ≥ 12 | dB | 18.8 | 17.3 (ff_cold) | 18.0, 17.4 (ff_cold) | met |
+| model_agreement | ≤ 2 | % | 1.43 | 1.85 (ff_cold) | 0.63, 0.93 (ff_cold) | met, model against the transistors at all 32 codes |
+| tuning_unit_hd3 (project) | ≤ -60 | dBc | -68.7 | -61.8 (ss_cold) | -71.9, -63.1 (ss_cold) | met |
+| tuning_headroom (project) | ≥ 0.05 | V | 0.47 | 0.08 (ss_hot) | 0.49, 0.14 (ss_hot) | met |
+| bridge_balance (project) | -0.1 to 0.1 | mV | -0.010 | 0.040 (ss_hot) | -0.011, -0.017 (ff_cold) | met |
+| output_common_mode (project) | -5 to 5 | mV | +2.3 | +2.7 (ff_cold) | +2.3, +2.7 (ff_cold) | met |
+| common_mode_drift (project) | -1 to 1 | mV | 0 | -1.6 (ss_cold) | 0, -1.6 (ss_cold) | missed at ss_cold |
+| trim_prediction (project) | -0.5 to 0.5 | % | -0.01 | -0.60 (ss_hot) | 0.00, -0.85 (ff_cold) | missed at ss_hot |
+| phase_margin_bridge_middle (project) | ≥ 45 | ° | 106 | 101 (ff_hot) | 106, 101 (ff_hot) | met |
 
 Each phase margin is taken at the code in use and at codes 0 and 31 (the tuning loops at code 16 and at the code in use), and the worst is shown. The rows marked project are the project's own: the bootstrapped unit's linearity from its block testbench, vtune's distance from VDD, the bridge balance at code 16 and at the code in use, each section's output common mode and its drift from 27 °C, the trim's prediction of the step, and the second servo of the tuning bridge.
 
-The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, and its planted layout fault is caught. Its area is 0.359 mm² against the plan's 0.12 mm². The extracted column is of the first floorplan, whose cmc ran under the C1 array. With the current floorplan the same configuration judges the extracted section's loops inside the whole filter at 51.7° differential and 58.9° common mode at tt, and 47.9° and 54.2° at ff_cold, the worst corner (design note "Layout of the high-Q lowpass section"). The filter's configuration still simulates the section's schematic, because the model bench reads no extracted parasitics yet.
+The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, its planted layout fault is caught, and its own configuration meets both of its loops extracted (47.9° differential and 54.2° common mode at ff_cold, the worst corner). Its area is 0.359 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.60 mm². The filter's configuration runs the section extracted in every bench (design note "Layout of the high-Q lowpass section").
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. Design failures and their fixes are in `doc/notes/`, and the review findings in `doc/design_review.rst`.
 
@@ -93,7 +93,7 @@ A production test measures the centre frequency at code 16, 27 °C and 1.8 V and
 
 The trim's table (`aarband/rest_ratios.py`) is generated by `make` from the tuning deck at every code, and its centre curve (`aarband/centre_curve.py`) from the error and noise model with its block runs at tt.
 
-The error and noise model (`model/cascade.py`) reads the networks, the source and the load from the netlists, and takes every unit, capacitor and buffer from block decks (`benches/model_decks.py`) that the model bench (`benches/model_bench.py`, bench `model`) runs at the corner and at 27 °C and 1.8 V: the rtune unit's two-port against vtune and frequency, the tuning cell at every code, the MIM per area and edge, and each fdbuf open and closed with its own section as load, with its noise. The bench runs the whole filter at all 32 codes from 0.7 to 12 MHz and prints `fc_err_max_pct`, the worst error of the model's centre frequency against the transistors. It writes `model.json`, `trim_table.csv`, `allocation.csv` and `noise_budget.csv` into its run folder under `build/signoff/aarband/spec/model/`. When the filter runs the extracted lowpass_high_q, the model adds the wiring capacitance that the extraction gives that section's network nodes and says so; a plain run with the extracted section at tt put the model within 1.24% of the transistors at every code.
+The error and noise model (`model/cascade.py`) reads the networks, the source and the load from the netlists, and takes every unit, capacitor and buffer from block decks (`benches/model_decks.py`) that the model bench (`benches/model_bench.py`, bench `model`) runs at the corner and at 27 °C and 1.8 V: the rtune unit's two-port against vtune and frequency, the tuning cell at every code, the MIM per area and edge, and each fdbuf open and closed with its own section as load, with its noise. The bench runs the whole filter at all 32 codes from 0.7 to 12 MHz and prints `fc_err_max_pct`, the worst error of the model's centre frequency against the transistors. It writes `model.json`, `trim_table.csv`, `allocation.csv` and `noise_budget.csv` into its run folder under `build/signoff/aarband/spec/model/`. The filter runs lowpass_high_q extracted, so the model adds the wiring capacitance that the extraction gives that section's network nodes and says so. It then lies within 0.72 to 1.85% of the transistors over the corners (CI on commit 4027536), where it lay within 0.08 to 0.93% with the section's schematic, because the section's own buffer and units stay schematic blocks in the model (design note "Error and noise model").
 
 ## Ports
 
