@@ -74,6 +74,8 @@ The section's loops are judged on the extracted section inside the whole filter,
 
 The common-mode loop crosses over at 13.2 MHz at tt and 17.3 MHz at ff_cold, the differential loop at 75 and 94 MHz (code 0). On the schematic the filter reads 71.8° common mode and 57.5° differential for this section at ff_cold (`signoff sim signoff/aarband.toml stability --corner ff_cold`), and the ac bench at tt still meets every row (centre frequency +0.53%, bandwidth 1.063 MHz, centre gain +0.05 dB, lowpass_high_q output common mode +2.31 mV, `signoff sim signoff/aarband.toml ac --corner tt`). The networks, the tap string, the rest table and the centre curve rebuilt by `make generated` are the committed ones.
 
+The filter's own configuration now runs the section extracted in every bench. In CI on commit 4027536 it meets every row but input_noise, common_mode_drift and trim_prediction, which were missed with the schematic too, and the trimmed centre frequency spans -0.66 to +2.51% over the corners (README and datasheet).
+
 These figures come from the fdbuf whose fast cmc share is half of its first size (design note "Output common mode of the sections"). No further change of the fdbuf or the cmfb was made for the layout.
 
 ### Before the cmc share was halved
