@@ -31,7 +31,7 @@ The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a
 | attenuation_5mhz | ≥ 12 | dB | 18.8 | 17.5 (ff_cold) | 18.0, 17.6 (ff_cold) | met |
 | attenuation_1mhz_stretch | ≥ 18 | dB | 22.1 | 21.8 (ff_hot) | 21.8, 21.3 (ff_hot) | stretch, met |
 | attenuation_5mhz_stretch | ≥ 18 | dB | 18.8 | 17.5 (ff_cold) | 18.0, 17.6 (ff_cold) | stretch, missed at ff_cold |
-| input_noise | ≤ 100 | nV/√Hz | 125 | 148 (ff_hot) | 123, 145 (ff_hot) | missed at four corners |
+| input_noise | ≤ 100 | nV/√Hz | 125 | 148 (ff_hot) | 123, 145 (ff_hot) | missed at every corner (four with the schematic) |
 | input_noise_stretch | ≤ 70 | nV/√Hz | 125 | 148 (ff_hot) | 123, 145 (ff_hot) | stretch, missed |
 | hd3 | ≤ -50 | dBc | -67.0 | -57.9 (ff_cold) | -68.0, -58.5 (ff_cold) | met |
 | phase_margin_highpass | ≥ 45 | ° | 86.2 | 83.1 (ff_cold) | 86.1, 83.0 (ff_cold) | met |

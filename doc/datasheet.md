@@ -214,7 +214,6 @@ These items are open in `signoff/pending`, each with its reason and best figure.
 | aarband:spec:input_noise | 125 nV/rtHz at tt, 137 at ss_hot, 148 at ff_hot, 110 at ff_cold, 101.3 at ss_cold with the section extracted (123 at tt with its schematic): the high-Q section's R2 and buffer through its Sallen-Key gain; three attempts on that section's impedance reached 95.7 to 102.4 nV/rtHz at tt but lost the centre gain (-2.1 to -2.4 dB at the fast corners) (design note "Input noise above the row") |
 | aarband:spec:common_mode_drift | -1.6 mV at ss_cold against 27 C at the same supply (within 0.6 mV at the other corners) (design note "Output common mode of the sections") |
 | crossings | make crossings misses trim_prediction at four of seven crossings (+0.68 to +0.81%) and common_mode_drift at ss, low passives, -40 C (-1.66 mV); the centre lands within -1.35 and +2.33% at all seven (design note "Crossings") |
-| aarband:faults:compensation_decade | not caught since the filter runs lowpass_high_q extracted: the patch types fdbuf's Miller capacitors a decade small in the schematic, which the drawn section's layout does not follow, so phase_margin_lowpass_high_q stays 48.2 to 78.5 deg while the low-Q buffer falls to 8.4 to 45.1 deg and the highpass buffer to 18.3 deg (faults run of CI on the merge of the second floorplan); the same patch is caught by phase_margin_lowpass_low_q as compensation_decade_low_q |
 | aarband:faults:model_low_q_gates_to_vdd | not caught since the filter runs lowpass_high_q extracted: with the low-Q network's gates on vdd the model parts from the transistors by 1.95% at ss_cold, 1.29% at ff_hot, 1.02% at ss_hot, 0.88% at ff_cold and 0.77% at tt, under the 2% row, because that section sets neither edge of the passband and the extraction's own offset of the model partly cancels the shift (faults run of CI on the merge of the second floorplan); model_gates_to_vdd, on the highpass network, is caught at 6.7 to 10.0% |
 <!-- end of pending -->
 

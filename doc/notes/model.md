@@ -22,6 +22,8 @@ A swept `.noise` run leaves its integrated plot current, so the density read aft
 
 A network whose vtune pin is tied to vdd keeps the blocks unchanged, so the model must part from the filter. With the low-Q section's network on vdd the error was 1.44% at tt (plain run), 2.69% at ss_cold, 1.86% at ff_cold and 1.09% at ss_hot (signoff sim), so `model_agreement` catches it at ss_cold only, because that section sets neither edge of the passband. With the highpass network on vdd the error reaches 12.7% at tt (plain run). Both are faults of `signoff/aarband.toml`.
 
+Once the filter ran the section extracted, the low-Q variant stopped being caught: its error fell to 0.77 to 1.95% (faults run of CI on commit 4027536), because the model's own offset with the extracted section partly cancels the shift. It stays in as a listed miss in `signoff/pending`, and the highpass variant is caught at 6.7 to 10.0% in the same run. The same run found that the Miller-capacitor fault had stopped reaching phase_margin_lowpass_high_q (48.2 to 78.5 deg), because its patch changed the schematic only and the section now runs from its layout. The patch now types the slip in the drawn section's size line too, and that row then reads 19.4 deg at tt (`signoff sim` of the stability bench on a patched copy).
+
 ## The drawn section in the filter
 
 With lowpass_high_q extracted in the filter, the model adds the wiring capacitance that the extraction gives the section's network nodes (between two of them, or to any other net as AC ground) and keeps the schematic blocks for its buffer and units. It then lies 1.2 to 1.4% above the transistors at tt and 1.4 to 1.9% above at ff_cold (`signoff sim signoff/aarband.toml model`, 1.43% and 1.85% at worst). What it misses is inside the section's own cells: the extracted fdbuf and the units' gate wiring. With fdbuf, cmfb and rtune also given their layouts in the filter's configuration, so that the block runs use the same extracted cells, the model came within 0.24% at tt, but the 32 runs of the whole filter took 5 minutes instead of 20 seconds and every other bench slowed alike, which the CI time cannot carry. The configuration therefore extracts the section alone.
