@@ -123,8 +123,12 @@ def run_case(name, options):
 
     for stale in ("rtune_unit_dc.data", "rtune_unit_tran.data"):
         (folder / stale).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "rtune_unit.sp"], cwd=folder,
-                            capture_output=True, text=True)
+    # hsa mode like every other bench, because without it the kit's res_high_po doubles its end capacitances
+    init = WORK / "init"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "rtune_unit.sp"], cwd=folder, capture_output=True,
+                            text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
     log = result.stdout + result.stderr
     (folder / "rtune_unit.log").write_text(log)
 

@@ -25,7 +25,7 @@ vtune is set where a replica unit, held at vcm ± v/2 with v = 0.38 V × 3/(3 + 
 
 ## Results
 
-Block testbench (schematic), final cell, `python3 benches/blocks/rtune_unit.py --wplain 4 --sweep`. The plain unit has the same 4/2 µm FET at the same vtune.
+Block testbench (schematic), final cell, `python3 benches/blocks/rtune_unit.py --wplain 4 --sweep`. The plain unit has the same 4/2 µm FET at the same vtune. These runs predate the runner's hsa mode, which raises h at tt from 0.922 to 0.950 and moves HD3 by up to 1.5 dB (design note "Parasitic capacitance of the rtune unit").
 
 | case | process, passives, °C, V | code | vtune (V) | vtune below VDD (V) | rest overdrive (V) | conductance (µS) | h at 3 MHz | phase of h | \|1 - h\| | HD3 bootstrapped (dBc) | HD3 plain (dBc) | HD2 bootstrapped (dBc) | HD2 plain (dBc) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
