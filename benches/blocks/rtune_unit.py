@@ -19,6 +19,7 @@ import corner  # noqa: E402
 DECK = ROOT / "benches" / "blocks" / "rtune_unit.sp"
 CELL = ROOT / "build" / "xschem" / "rtune.spice"
 WORK = ROOT / "build" / "work-rtune"
+INIT = WORK / "init"
 
 FSIG = 3e6
 PERIODS_READ = 10
@@ -123,12 +124,8 @@ def run_case(name, options):
 
     for stale in ("rtune_unit_dc.data", "rtune_unit_tran.data"):
         (folder / stale).unlink(missing_ok=True)
-    # hsa mode like every other bench, because without it the kit's res_high_po doubles its end capacitances
-    init = WORK / "init"
-    init.mkdir(parents=True, exist_ok=True)
-    (init / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", "rtune_unit.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
+                            text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(INIT)))
     log = result.stdout + result.stderr
     (folder / "rtune_unit.log").write_text(log)
 
@@ -179,6 +176,10 @@ def main():
     unknown = [name for name in names if name not in CASES]
     if unknown:
         raise SystemExit(f"rtune_unit: unknown case {unknown}")
+
+    # hsa mode like every other bench, because without it the kit's res_high_po doubles its end capacitances
+    INIT.mkdir(parents=True, exist_ok=True)
+    (INIT / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     # two ngspice runs at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
