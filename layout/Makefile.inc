@@ -25,3 +25,13 @@ build/layout/lowpass_high_q.spice: spice/lowpass_high_q.spice spice/lph_network.
 
 layout-plot: build/layout/lowpass_high_q.gds
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/lowpass_high_q.gds doc/plots/lowpass_high_q_layout.png 800
+
+# one C1 unit extracted alone; it is redone every time, so that a stale netlist never reaches the figure
+.PHONY: mim-unit
+mim-unit: build/layout/mim_unit.txt
+
+build/layout/mim_unit.txt: layout-always
+	@mkdir -p build/layout/mim_unit
+	@rm -f $@ build/layout/mim_unit/mim_unit.spice
+	$(MAGIC_BATCH) layout/mim_unit.tcl > build/layout/mim_unit/magic.log 2>&1 </dev/null
+	$(PYTHON) benches/blocks/mim_unit.py build/layout/mim_unit/mim_unit.spice --output $@

@@ -70,6 +70,7 @@ The project needs ngspice, xschem and Magic with the SKY130 PDK under `$PDK_ROOT
 | `make check` | runs the unit tests and `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs the ac, unit and stability benches at the seven crossings of process, passives, temperature and supply, outside CI |
 | `make layout-plot` | writes the layout picture |
+| `make mim-unit` | extracts one 21.82 µm cap_mim_m3_1 unit in Magic and writes its wiring capacitance between the plates beside the model value to `build/layout/mim_unit.txt` |
 | `make plots` | runs the ac bench at the five corners with lowpass_high_q from its schematic and extracted, and the hd3 bench at its worst corner, and writes their pictures to `doc/plots/` |
 | `python3 doc/datasheet.py --run TEXT` | types the datasheet's tables and model plots from the reports of `make check` and the runs of `make plots` |
 
