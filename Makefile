@@ -7,7 +7,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 PLOTS := response_corners hd3_spectrum
 
-.PHONY: all netlists generated filter check test pending signoff plots clean
+SYNTHESIS_BLOCKS := --unit build/generated/rtune_ac.log --buffer fdbuf=build/generated/fdbuf_open.data
+
+.PHONY: all netlists generated filter check test pending signoff plots placement clean
 
 all: netlists filter
 
@@ -29,11 +31,17 @@ generated: $(NETLISTS)
 	rm -f build/generated/fdbuf_open.data build/generated/rtune_ac.log build/generated/tuning_codes.log
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/fdbuf_open.sp > fdbuf_open.log 2>&1 || { cat fdbuf_open.log; exit 1; }
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/rtune_ac.sp > rtune_ac.log 2>&1 || { cat rtune_ac.log; exit 1; }
-	$(PYTHON) model/synthesis.py build/generated/fdbuf_open.data build/generated/rtune_ac.log build/generated > build/generated/synthesis.txt || { cat build/generated/synthesis.txt; exit 1; }
+	$(PYTHON) model/synthesis.py $(SYNTHESIS_BLOCKS) --networks build/generated > build/generated/synthesis.txt || { cat build/generated/synthesis.txt; exit 1; }
 	$(PYTHON) -m aarband.tapstring build/generated/tuning_string.spice
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/tuning_codes.sp > tuning_codes.log 2>&1 || { cat tuning_codes.log; exit 1; }
 	$(PYTHON) -m aarband.rest_table build/generated/tuning_codes.log build/generated/rest_ratios.py
 	SIGNOFF_DIR=$(CURDIR)/build/generated/curve $(PYTHON) benches/model_bench.py --curve build/generated/centre_curve.py > build/generated/curve.log 2>&1 || { cat build/generated/curve.log; exit 1; }
+
+# the placement search walks the section grid with the noise in its objective, outside CI (about two
+# minutes); its ranked table is kept in doc/notes/placement.txt
+placement: generated
+	$(PYTHON) model/synthesis.py $(SYNTHESIS_BLOCKS) --search > build/generated/placement.txt || { cat build/generated/placement.txt; exit 1; }
+	cp build/generated/placement.txt doc/notes/placement.txt
 
 filter: netlists
 	$(PYTHON) benches/ac.py

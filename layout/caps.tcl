@@ -173,10 +173,17 @@ proc draw_caps {frame holes} {
         lay::rect m3 [expr {$tab - 200}] [expr {$first_row + $py2 - 100}] [expr {$tab + 200}] [expr {$strip + 100}]
         lay::stack $tab $strip m3
 
-        # floating capacitor: top plate on metal4, its own bottom plate on metal3
+        # floating capacitor: a column of units by the axis, top plates on one metal4 strip, bottom
+        # plates closed on metal3
         set x [dict get $place floating]
-        lay::place C${half}_floating $key $x $first_row $mirror
-        lassign [lay::moved [dict get $unit top] $x $first_row $mirror] ux1 uy1 ux2 uy2
+        for {set index 0} {$index < $floating} {incr index} {
+            set y [expr {$first_row - $index * $pitch_y}]
+            lay::place C${half}_floating_$index $key $x $y $mirror
+            lassign [lay::moved [dict get $unit top] $x $y $mirror] ux1 uy1 ux2 uy2
+            if {$index > 0} {
+                lay::rect m3 [expr {$x + $px1}] [expr {$y + $py2 - 100}] [expr {$x + $px2}] [expr {$y + $pitch_y + $py1 + 100}]
+            }
+        }
         set xt [dict get $place top]
         set xb [dict get $place bottom]
         lay::rect m4 [expr {$xt - 150}] [expr {$uy2 - 200}] [expr {$xt + 150}] [expr {$strip + 100}]

@@ -19,26 +19,50 @@ set rtune {
     segment 60
 }
 
-# lph_network: units of each side in order, each {a b}; capacitor units of the side's
-# block and the floating capacitor of each side as {top bottom}
-set network {
-    p {{inp ap} {inp ap} {inp ap} {ap r2p_0_1} {r2p_0_1 bufp} {ap r2p_1_1} {r2p_1_1 bufp}
-       {ap r2p_2_1} {r2p_2_1 bufp}}
-    n {{inn an} {inn an} {inn an} {an r2n_0_1} {r2n_0_1 bufn} {an r2n_1_1} {r2n_1_1 bufn}
-       {an r2n_2_1} {r2n_2_1 bufn}}
+set here [file dirname [file normalize [info script]]]
+
+# the network's units and capacitors are read from the synthesis' netlist, so that the drawing
+# follows it: units of each side in order as {a b}, the count and side of each half's c1 block,
+# and the units of each half of the floating c2
+proc read_network {path} {
+    set units {p {} n {}}
+    set blocks {p 0 n 0}
+    set floating 0
+    set sides {}
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^xr[12]([pn])_\S+ (\S+) (\S+) vtune vss rtune$} $line -> half a b]} {
+            dict lappend units $half [list $a $b]
+        } elseif {[regexp {^xc([12])([pn])_\d+ \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)$} $line -> which half w l]} {
+            if {$w != $l} { error "$path: a capacitor unit that is not square: $line" }
+            lappend sides $w
+            if {$which == 1} { dict incr blocks $half } elseif {$half eq "p"} { incr floating }
+        }
+    }
+    close $handle
+    if {[llength [lsort -unique $sides]] != 1} { error "$path: capacitor units of several sizes: [lsort -unique $sides]" }
+    if {![llength [dict get $units p]] || [llength [dict get $units p]] != [llength [dict get $units n]]} {
+        error "$path: the two sides have [llength [dict get $units p]] and [llength [dict get $units n]] units"
+    }
+    if {[dict get $blocks p] != [dict get $blocks n] || $floating == 0} {
+        error "$path: c1 blocks of [dict get $blocks p] and [dict get $blocks n] units, $floating floating units a half"
+    }
+    return [dict create units $units side [lindex $sides 0] count [dict get $blocks p] floating $floating]
 }
-set caps {
-    side 21.82
-    count 143
-    columns 10
-    floating_gap 2.0
-    c1_nets {p {top ap bottom outp} n {top an bottom outn}}
-    c2_units {p {bufn bufp} n {bufp bufn}}
-}
+
+set found [read_network [file join $here .. spice lph_network.spice]]
+set network [dict get $found units]
+set caps [dict create \
+    side [dict get $found side] \
+    count [dict get $found count] \
+    floating [dict get $found floating] \
+    columns 10 \
+    floating_gap 2.0 \
+    c1_nets {p {top ap bottom outp} n {top an bottom outn}} \
+    c2_units {p {bufn bufp} n {bufp bufn}}]
 set rtune_row_count 2
 set res_segment 90.0
 
-set here [file dirname [file normalize [info script]]]
 source $here/place.tcl
 source $here/leaves.tcl
 source $here/caps.tcl

@@ -1,5 +1,7 @@
 """Section targets, component values and the noise and swing estimate of the Aarband cascade."""
 
+import argparse
+import itertools
 import re
 import sys
 from collections import namedtuple
@@ -16,15 +18,22 @@ BOLTZMANN_T = 1.380649e-23 * 300.15
 SOURCE_OHM = 1000.0
 LOAD_F = 2e-12
 UNIT_OHM = 4000.0
-BUFFER_NOISE = 7.4e-9
 
 # rtune unit admittance at 3 MHz, read from the unit deck: capacitance across the unit and to ground at each end
 UNIT_FIGURES = ("unit_ohm", "across_f", "end_f")
 
-# estimated wire loads of the section nets, and the buffer's input
+# estimated wire loads of the section nets
 WIRE_F = 20e-15
 OUTPUT_WIRE_F = 50e-15
-BUFFER_INPUT_F = 73e-15
+
+# each buffer cell's input-referred noise at 3 MHz and input capacitance at tt, from its block decks
+BUFFER_CELLS = {
+    "fdbuf": {"noise": 7.4e-9, "input_f": 73e-15, "current": 0.45e-3},
+}
+
+# what the filter draws at tt besides its three buffers, and what the buffers may add up to with it
+BASE_SUPPLY_A = 1.52e-3 - 3 * 0.45e-3
+SUPPLY_AIM_A = 2.2e-3
 
 # fdbuf open loop from benches/blocks/fdbuf_open.sp: a one-pole gain from its inputs, and the output
 # impedance of one side with the inputs held as (r + 1/sc) in parallel with a DC resistance
@@ -35,7 +44,14 @@ FIT_HIGH_HZ = 30e6
 # largest misfit of either model in the band, in nepers of magnitude or radians of phase
 FIT_LIMIT = 0.5
 
-NOISE_TARGET = 85e-9
+# tt must reach 80 nV/rtHz on the extracted transistors for ff, 85 C, low passives to stay at 95, and the
+# synthesis reads a few percent low
+NOISE_TARGET = 76e-9
+
+# ff, 85 C and low passives after trim: the capacitors sit 11% low, so the trim raises every resistance
+# by the same share, and a weak-inversion input pair's noise density grows about as T
+HOT_KELVIN = 358.15
+HOT_CAPACITANCE = 0.89
 SWING_LIMIT = 0.650
 OUTPUT_SWING = 0.400
 
@@ -50,14 +66,51 @@ PLATE_EDGE_F = 41e-18
 # rms misfit in dB that the capacitor fit trades for one neper of departure from the textbook values
 PULL_DB = 0.15
 
-SECTIONS = [("highpass", "hp", 3.3e6, 2.0), ("lowpass_low_q", "lp", 2.0e6, 0.5), ("lowpass_high_q", "lp", 3.1e6, 2.0)]
+# the placement, units and buffers that `make placement` found quietest at ff, 85 C while holding every row
+SECTIONS = [("highpass", "hp", 3.159e6, 2.2), ("lowpass_low_q", "lp", 2.419e6, 0.5), ("lowpass_high_q", "lp", 3.307e6, 1.4)]
 
 # branch resistors as rtune units in series (first) and in parallel (second)
 UNITS = {
-    "highpass": {"r1": (1, 6), "r2": (4, 1)},
+    "highpass": {"r1": (1, 8), "r2": (3, 1)},
     "lowpass_low_q": {"r1": (1, 2), "r2": (1, 2)},
-    "lowpass_high_q": {"r1": (1, 3), "r2": (2, 3)},
+    "lowpass_high_q": {"r1": (1, 6), "r2": (1, 2)},
 }
+
+BUFFERS = {"highpass": "fdbuf", "lowpass_low_q": "fdbuf", "lowpass_high_q": "fdbuf"}
+
+# the placement search: the rows with their margin over the centre error that one trim leaves
+CENTRE_HZ = 3.0e6
+TRIM_ERROR = 0.03
+# the transistors read about 3% narrower than the synthesis, against a row of 0.8 to 1.3 MHz
+BANDWIDTH_HZ = (0.85e6, 1.28e6)
+# the transistors read 0.55 to 0.85 dB under the synthesis peak, against a row of -2 to +1 dB
+PEAK_DB = (-0.8, 1.2)
+ATTENUATION_DB = 14.0
+AREA_LIMIT = 0.30e-6
+SEARCH_FITS = 40
+SEARCH_KEEP = 4
+
+# the ideal cascade peaks about this much above the fitted one and is this much narrower, because the fit
+# loses Q in the buffers and units
+IDEAL_PEAK_ALLOWANCE_DB = 0.8
+IDEAL_WIDTH_ALLOWANCE = 1.13
+IDEAL_ATTENUATION_ALLOWANCE_DB = 1.5
+
+# each section's f0 in MHz and Q on the grid, scaled as a whole so that the ideal centre sits at 3 MHz
+GRID = {
+    "highpass": ((3.0, 3.1, 3.2, 3.3), (1.8, 2.0, 2.2)),
+    "lowpass_low_q": ((2.0, 2.15, 2.3, 2.45), (0.5, 0.6)),
+    "lowpass_high_q": ((3.2, 3.35, 3.5), (1.4, 1.5, 1.6, 1.8, 2.0)),
+}
+
+# a highpass of Q 2 needs r2 at least 16 times r1; a lowpass r2 as parallel counts keeps the end capacitance low
+UNIT_CHOICES = {
+    "highpass": ({"r1": (1, 6), "r2": (4, 1)}, {"r1": (1, 8), "r2": (3, 1)}, {"r1": (1, 12), "r2": (2, 1)}),
+    "lowpass_low_q": ({"r1": (1, 2), "r2": (1, 2)},),
+    "lowpass_high_q": ({"r1": (1, 3), "r2": (2, 3)}, {"r1": (1, 4), "r2": (1, 2)}, {"r1": (1, 6), "r2": (1, 3)},
+                       {"r1": (1, 6), "r2": (1, 2)}, {"r1": (1, 9), "r2": (1, 3)}),
+}
+BUFFER_CHOICES = {name: tuple(BUFFER_CELLS) for name in BUFFERS}
 
 
 def biquad(kind, f0, q, s):
@@ -163,8 +216,7 @@ def fit_buffer(freq, gain, impedance):
 class Network:
     """Half circuit by modified nodal analysis, with unity-gain buffers of one pole."""
 
-    def __init__(self, buffer):
-        self.buffer = buffer
+    def __init__(self):
         self.nodes = {"0": None}
         self.parts = []
 
@@ -180,7 +232,8 @@ class Network:
             self.node(a + ".drive")
 
     def solve(self, s, inject=None):
-        """Node voltages at s. Each buffer is an open-loop gain A(s) from (plus - out) behind its output impedance."""
+        """Node voltages at s. Each buffer is an open-loop gain A(s) from (plus - out) behind its output
+        impedance, with its own cell's fit as the part's value."""
         buffers = [part for part in self.parts if part[0] == "buffer"]
         count = len(self.nodes) - 1
         size = count + 1 + len(buffers)
@@ -202,11 +255,10 @@ class Network:
         matrix[source, count] += 1
         matrix[count, source] = 1
         rhs[count] = 0 if inject else 1
-        gain = one_pole(self.buffer, s)
-        output = output_impedance(self.buffer, s)
-        for index, (_, out, plus, _, _) in enumerate(buffers):
+        for index, (_, out, plus, fitted, _) in enumerate(buffers):
+            gain = one_pole(fitted, s)
             row, drive = count + 1 + index, out + ".drive"
-            stamp(drive, out, 1 / output)
+            stamp(drive, out, 1 / output_impedance(fitted, s))
             matrix[self.nodes[drive], row] += 1
             matrix[row, self.nodes[drive]] = 1
             matrix[row, self.nodes[plus]] -= gain
@@ -224,7 +276,8 @@ class Network:
         return solution[self.nodes[name]]
 
 
-Blocks = namedtuple("Blocks", "buffer unit")
+# buffers maps each buffer cell to its fitted open loop
+Blocks = namedtuple("Blocks", "buffers unit")
 Unit = namedtuple("Unit", UNIT_FIGURES)
 
 
@@ -248,11 +301,12 @@ def read_unit(path):
     return Unit(**values)
 
 
-def build(capacitors, blocks, scale=1.0, ratios=None):
-    """Half circuit of the cascade; scale multiplies every branch conductance, and ratios gives each
-    section's bottom-plate capacitance against its units (the default unit's ratio if None)."""
+def build(capacitors, blocks, scale=1.0, ratios=None, capacitance=1.0):
+    """Half circuit of the cascade; scale multiplies every branch conductance, capacitance every
+    capacitor of the kit's MIM, and ratios gives each section's bottom-plate capacitance against its
+    units (the default unit's ratio if None)."""
     ratios = [plate_ratio()] * len(SECTIONS) if ratios is None else ratios
-    net = Network(blocks.buffer)
+    net = Network()
     unit = blocks.unit
     net.add("r", "in", "n0", SOURCE_OHM / 2, "source")
 
@@ -260,13 +314,13 @@ def build(capacitors, blocks, scale=1.0, ratios=None):
         # a string of series units, its inner nodes' capacitance shared between the two ends
         series, parallel = UNITS[section][name]
         net.add("r", a, b, resistance(section, name) / scale, f"{section}.{name}")
-        net.add("c", a, b, parallel * unit.across_f / series)
+        net.add("c", a, b, capacitance * parallel * unit.across_f / series)
         for end in (a, b):
             net.add("c", end, "0", series * parallel * unit.end_f)
 
     previous = "n0"
     for index, (section, kind, _, _) in enumerate(SECTIONS):
-        c1, c2 = capacitors[2 * index], capacitors[2 * index + 1]
+        c1, c2 = capacitance * capacitors[2 * index], capacitance * capacitors[2 * index + 1]
         mid, plus, out = f"{section}.a", f"{section}.b", f"{section}.out"
         if kind == "hp":
             net.add("c", previous, mid, c1)
@@ -278,14 +332,15 @@ def build(capacitors, blocks, scale=1.0, ratios=None):
             branch(mid, plus, section, "r2")
             net.add("c", mid, out, c1)
             net.add("c", plus, "0", c2)
+        cell = BUFFERS[section]
         net.add("c", mid, "0", WIRE_F)
-        net.add("c", plus, "0", WIRE_F + BUFFER_INPUT_F)
+        net.add("c", plus, "0", WIRE_F + BUFFER_CELLS[cell]["input_f"])
         net.add("c", out, "0", OUTPUT_WIRE_F)
 
         roles = {"in": previous, "a": mid, "b": plus, "out": out}
         for value, (role, share) in zip((c1, c2), PLATES[kind]):
             net.add("c", roles[role], "0", ratios[index] * share * value)
-        net.add("buffer", out, plus, 0, section)
+        net.add("buffer", out, plus, blocks.buffers[cell], section)
         previous = out
     net.add("c", previous, "0", LOAD_F)
     return net
@@ -340,20 +395,24 @@ def describe(found):
             f"1 MHz -{found['atten_1m_db']:.1f} dB, 5 MHz -{found['atten_5m_db']:.1f} dB")
 
 
-def noise(capacitors, blocks, ratios=None, freq=3e6):
-    net = build(capacitors, blocks, ratios=ratios)
+def noise(capacitors, blocks, ratios=None, freq=3e6, hot=False):
+    """Input-referred noise density and its contributors, at tt or at ff, 85 C with low passives."""
+    kelvin = HOT_KELVIN if hot else BOLTZMANN_T / 1.380649e-23
+    share = HOT_CAPACITANCE if hot else 1.0
+    net = build(capacitors, blocks, ratios=ratios, scale=share, capacitance=share)
     s = 2j * np.pi * freq
     out = SECTIONS[-1][0] + ".out"
     gain = abs(net.voltage(net.solve(s), out))
     shares = {}
     for kind, a, b, value, label in net.parts:
         if kind == "r":
-            density = 4 * BOLTZMANN_T / value
+            density = 4 * 1.380649e-23 * kelvin / value
             transfer = abs(net.voltage(net.solve(s, ("current", a, b)), out))
             shares[label] = 2 * density * transfer ** 2
         elif kind == "buffer":
+            density = BUFFER_CELLS[BUFFERS[label]]["noise"] * kelvin / 300.15
             transfer = abs(net.voltage(net.solve(s, ("buffer", a)), out))
-            shares[label + ".buffer"] = BUFFER_NOISE ** 2 * transfer ** 2
+            shares[label + ".buffer"] = density ** 2 * transfer ** 2
     referred = {label: np.sqrt(power) / gain for label, power in shares.items()}
     return np.sqrt(sum(value ** 2 for value in referred.values())), referred
 
@@ -450,23 +509,178 @@ def write_networks(drawn, folder):
             handle.write("\n".join(lines))
 
 
+def area(drawn):
+    return sum(count * (side + MIM_DW) ** 2 * (1 if SECTIONS[index // 2][1] == "lp" and index % 2 else 2)
+               for index, (_, count, side) in enumerate(drawn)) * 1e-12
+
+
+def supply(buffers):
+    return BASE_SUPPLY_A + sum(BUFFER_CELLS[cell]["current"] for cell in buffers.values())
+
+
+def centred(placement):
+    """The placement with every f0 scaled so that the ideal cascade's centre sits at CENTRE_HZ."""
+    global SECTIONS
+    SECTIONS = placement
+    freq = np.geomspace(0.5e6, 12e6, 1500)
+    fc, _, _ = edges(freq, 20 * np.log10(np.abs(ideal(freq))))
+    return [(name, kind, f0 * CENTRE_HZ / fc, q) for name, kind, f0, q in placement]
+
+
+def rows_missed(found):
+    """The rows that miss their margin at either extreme of the centre error that the trim leaves."""
+    missed = set()
+    for each in found:
+        if not BANDWIDTH_HZ[0] <= each["bw_mhz"] * 1e6 <= BANDWIDTH_HZ[1]:
+            missed.add("bw")
+        if not PEAK_DB[0] <= each["peak_db"] <= PEAK_DB[1]:
+            missed.add("peak")
+        for name in ("atten_1m_db", "atten_5m_db"):
+            if each[name] < ATTENUATION_DB:
+                missed.add(name[6:8])
+    return sorted(missed)
+
+
+def shifted(capacitors, blocks, ratios=None):
+    """The figures with the centre trimmed to 3 MHz and then moved by the trim's error either way."""
+    freq = np.geomspace(0.5e6, 12e6, 600)
+    fc, _, _ = edges(freq, 20 * np.log10(np.abs(response(capacitors, freq, blocks, 1.0, ratios))))
+    found = []
+    for scale in (CENTRE_HZ / fc * (1 - TRIM_ERROR), CENTRE_HZ / fc * (1 + TRIM_ERROR)):
+        gain = 20 * np.log10(np.abs(response(capacitors, freq, blocks, scale, ratios)))
+        fc, bw, peak = edges(freq, gain)
+        found.append({"bw_mhz": bw / 1e6, "peak_db": peak, "atten_1m_db": peak - np.interp(1e6, freq, gain),
+                      "atten_5m_db": peak - np.interp(5e6, freq, gain)})
+    return found
+
+
+def design(blocks):
+    """Fitted and drawn capacitors of the present table, with the figures that the search ranks by."""
+    drawn = quantised(fit(blocks))
+    values = [value for value, _, _ in drawn]
+    ratios = [plate_ratio(side) for _, _, side in drawn[::2]]
+    hot, _ = noise(values, blocks, ratios, hot=True)
+    typical, _ = noise(values, blocks, ratios)
+    return {"drawn": drawn, "values": values, "ratios": ratios, "noise": typical, "hot": hot,
+            "swing": max(swings(values, blocks, ratios).values()), "area": area(drawn),
+            "missed": rows_missed(shifted(values, blocks, ratios))}
+
+
+def search(blocks):
+    """Walk the placement grid on the ideal cascade, rank what holds the rows by the noise of the textbook
+    capacitors, then fit down that list until a few hold every row."""
+    global SECTIONS, UNITS, BUFFERS
+    freq = np.geomspace(0.5e6, 12e6, 800)
+    names = [name for name, _, _, _ in SECTIONS]
+    kinds = {name: kind for name, kind, _, _ in SECTIONS}
+    grids = [[(name, kinds[name], f0 * 1e6, q) for f0 in GRID[name][0] for q in GRID[name][1]] for name in names]
+    cells = [dict(zip(names, choice)) for choice in itertools.product(*(BUFFER_CHOICES[name] for name in names))
+             if all(cell in blocks.buffers for cell in choice)]
+    cells = [choice for choice in cells if supply(choice) <= SUPPLY_AIM_A]
+    unit_sets = [dict(zip(names, choice)) for choice in itertools.product(*(UNIT_CHOICES[name] for name in names))]
+
+    ranked = []
+    for placement in itertools.product(*grids):
+        placement = centred(list(placement))
+        SECTIONS = placement
+        ideal_db = 20 * np.log10(np.abs(ideal(freq)))
+        edges_found = []
+        for scale in (1 - TRIM_ERROR, 1 + TRIM_ERROR):
+            gain = np.interp(np.log(freq / scale), np.log(freq), ideal_db)
+            fc, bw, peak = edges(freq, gain)
+            edges_found.append({"bw_mhz": bw * IDEAL_WIDTH_ALLOWANCE / 1e6, "peak_db": peak - IDEAL_PEAK_ALLOWANCE_DB,
+                                "atten_1m_db": peak - np.interp(1e6, freq, gain) - IDEAL_ATTENUATION_ALLOWANCE_DB,
+                                "atten_5m_db": peak - np.interp(5e6, freq, gain) - IDEAL_ATTENUATION_ALLOWANCE_DB})
+        if rows_missed(edges_found):
+            continue
+        for units in unit_sets:
+            if any(q > 0.5 * np.sqrt(units[name]["r2"][0] / units[name]["r2"][1] * units[name]["r1"][1] / units[name]["r1"][0])
+                   for name, kind, _, q in placement if kind == "hp"):
+                continue
+            for buffers in cells:
+                UNITS, BUFFERS = units, buffers
+                hot, _ = noise(starting_capacitors(), blocks, hot=True)
+                ranked.append((hot, placement, units, buffers))
+    if not ranked:
+        raise ValueError("no placement of the grid holds the rows on the ideal cascade")
+    ranked.sort(key=lambda item: item[0])
+
+    found = []
+    for proxy, placement, units, buffers in ranked[:SEARCH_FITS]:
+        SECTIONS, UNITS, BUFFERS = placement, units, buffers
+        result = design(blocks)
+        result.update(proxy=proxy, placement=placement, units=units, buffers=buffers)
+        found.append(result)
+        if sum(not each["missed"] for each in found) >= SEARCH_KEEP:
+            break
+    return found
+
+
+def table():
+    lines = ["section          f0 MHz  Q     r1      r2      buffer"]
+    for section, _, f0, q in SECTIONS:
+        units = UNITS[section]
+        lines.append(f"{section:16s} {f0 / 1e6:5.3f}  {q:4.2f}  {units['r1'][0]}s{units['r1'][1]}p    "
+                     f"{units['r2'][0]}s{units['r2'][1]}p    {BUFFERS[section]}")
+    return "\n".join(lines)
+
+
 def main():
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: synthesis.py FDBUF_OPEN_DATA RTUNE_AC_LOG [OUTPUT_FOLDER]")
+    global SECTIONS, UNITS, BUFFERS
+    parser = argparse.ArgumentParser(description="section placement, component values and noise of the cascade")
+    parser.add_argument("--unit", required=True, help="log of benches/blocks/rtune_ac.sp")
+    parser.add_argument("--buffer", action="append", required=True, metavar="CELL=DATA",
+                        help="a buffer cell and the wrdata file of its open-loop deck")
+    parser.add_argument("--networks", help="folder to write the section networks into")
+    parser.add_argument("--search", action="store_true", help="walk the placement grid and rank what holds the rows")
+    args = parser.parse_args()
+
+    buffers = {}
+    for item in args.buffer:
+        cell, _, path = item.partition("=")
+        if cell not in BUFFER_CELLS or not path:
+            sys.exit(f"--buffer {item}: expected CELL=DATA with CELL one of {', '.join(BUFFER_CELLS)}")
+        try:
+            buffers[cell] = fit_buffer(*open_loop(path))
+        except ValueError as error:
+            sys.exit(f"{cell} open loop: {error}")
+        fitted = buffers[cell]
+        print(f"{cell} open loop fitted from {path}, {FIT_LOW_HZ:g} Hz to {FIT_HIGH_HZ / 1e6:g} MHz: "
+              f"gain {fitted.dc_gain:.0f} with unity at {fitted.unity_hz / 1e6:.0f} MHz, output {fitted.out_ohm:.0f} ohm "
+              f"+ {fitted.out_f * 1e12:.1f} pF in parallel with {fitted.out_dc_ohm / 1e3:.1f} kohm")
+    missing = sorted(set(BUFFERS.values()) - set(buffers))
+    if missing:
+        sys.exit(f"no open loop given for {', '.join(missing)}, which the section table uses")
     try:
-        buffer = fit_buffer(*open_loop(sys.argv[1]))
-    except ValueError as error:
-        sys.exit(f"fdbuf open loop: {error}")
-    try:
-        unit = read_unit(sys.argv[2])
+        unit = read_unit(args.unit)
     except ValueError as error:
         sys.exit(f"rtune unit: {error}")
-    blocks = Blocks(buffer, unit)
-    print(f"fdbuf open loop fitted from {sys.argv[1]}, {FIT_LOW_HZ:g} Hz to {FIT_HIGH_HZ / 1e6:g} MHz: "
-          f"gain {buffer.dc_gain:.0f} with unity at {buffer.unity_hz / 1e6:.0f} MHz, output {buffer.out_ohm:.0f} ohm "
-          f"+ {buffer.out_f * 1e12:.1f} pF in parallel with {buffer.out_dc_ohm / 1e3:.1f} kohm")
-    print(f"rtune unit at 3 MHz from {sys.argv[2]}: {unit.unit_ohm:.0f} ohm, {unit.across_f * 1e15:.1f} fF across, "
+    blocks = Blocks(buffers, unit)
+    print(f"rtune unit at 3 MHz from {args.unit}: {unit.unit_ohm:.0f} ohm, {unit.across_f * 1e15:.1f} fF across, "
           f"{unit.end_f * 1e15:.1f} fF at each end")
+
+    if args.search:
+        try:
+            found = search(blocks)
+        except ValueError as error:
+            sys.exit(f"placement search: {error}")
+        print(f"\n{len(found)} placements fitted in the order of their noise with textbook capacitors; rows held over "
+              f"+-{TRIM_ERROR * 100:.0f}% of centre error, swing within {SWING_LIMIT * 1e3:.0f} mVpp, "
+              f"MIM area within {AREA_LIMIT * 1e6:.2f} mm^2, supply within {SUPPLY_AIM_A * 1e3:.2f} mA")
+        print("rank  noise tt  ff hot  swing mVpp  area mm^2  supply mA  rows  placement (f0 MHz/Q), r1 and r2 units, buffers")
+        good = [each for each in found if not each["missed"] and each["swing"] <= SWING_LIMIT and each["area"] <= AREA_LIMIT]
+        for rank, each in enumerate(sorted(found, key=lambda item: item["hot"]), 1):
+            text = "  ".join(f"{name} {f0 / 1e6:.2f}/{q:.2f} {each['units'][name]['r1'][0]}s{each['units'][name]['r1'][1]}p "
+                             f"{each['units'][name]['r2'][0]}s{each['units'][name]['r2'][1]}p {each['buffers'][name]}"
+                             for name, _, f0, q in each["placement"])
+            print(f"{rank:4d}  {each['noise'] * 1e9:8.1f}  {each['hot'] * 1e9:6.1f}  {each['swing'] * 1e3:10.0f}  "
+                  f"{each['area'] * 1e6:9.3f}  {supply(each['buffers']) * 1e3:9.2f}  {','.join(each['missed']) or 'held':6s}  {text}")
+        if not good:
+            sys.exit("no fitted placement holds every row")
+        best = min(good, key=lambda item: item["hot"])
+        SECTIONS, UNITS, BUFFERS = best["placement"], best["units"], best["buffers"]
+        print(f"\nquietest that holds every row:\n{table()}")
+        return 0
 
     freq = np.geomspace(0.1e6, 100e6, 3001)
     ideal_db = 20 * np.log10(np.abs(ideal(freq)))
@@ -475,14 +689,14 @@ def main():
           f"1 MHz {np.interp(1e6, freq, ideal_db) - peak:.1f} dB, 5 MHz {np.interp(5e6, freq, ideal_db) - peak:.1f} dB")
 
     capacitors = fit(blocks)
-    print(f"fitted with the source, the load, the fdbuf model and the rtune parasitics: {describe(figures(capacitors, blocks))}")
+    print(f"fitted with the source, the load, the buffer models and the rtune parasitics: {describe(figures(capacitors, blocks))}")
 
-    print("\nsection          f0 MHz  Q     r1 units  r2 units  r1 kohm  r2 kohm  c1 pF   c2 pF")
+    print("\nsection          f0 MHz  Q     r1 units  r2 units  r1 kohm  r2 kohm  c1 pF   c2 pF   buffer")
     for index, (section, _, f0, q) in enumerate(SECTIONS):
         units = UNITS[section]
-        print(f"{section:16s} {f0 / 1e6:5.2f}  {q:4.2f}  {units['r1'][0]}s{units['r1'][1]}p      {units['r2'][0]}s{units['r2'][1]}p      "
+        print(f"{section:16s} {f0 / 1e6:5.3f}  {q:4.2f}  {units['r1'][0]}s{units['r1'][1]}p      {units['r2'][0]}s{units['r2'][1]}p      "
               f"{resistance(section, 'r1') / 1e3:6.2f}   {resistance(section, 'r2') / 1e3:6.2f}   "
-              f"{capacitors[2 * index] * 1e12:6.2f}  {capacitors[2 * index + 1] * 1e12:6.2f}")
+              f"{capacitors[2 * index] * 1e12:6.2f}  {capacitors[2 * index + 1] * 1e12:6.2f}  {BUFFERS[section]}")
     print("lowpass c2 is one floating capacitor of c2/2 between the halves; highpass r2 halves share a centre tap at vcm")
 
     drawn = quantised(capacitors)
@@ -492,9 +706,7 @@ def main():
         section = SECTIONS[index // 2][0]
         floating = SECTIONS[index // 2][1] == "lp" and index % 2
         print(f"  {section:16s} c{index % 2 + 1}  {count:4d} x {side:6.2f} um{'  floating, c2/2' if floating else ''}  = {value * 1e12:7.2f} pF a half")
-    area = sum(count * (side + MIM_DW) ** 2 * (1 if SECTIONS[index // 2][1] == "lp" and index % 2 else 2)
-               for index, (_, count, side) in enumerate(drawn))
-    print(f"cap_mim_m3_1 area {area * 1e-6:.3f} mm^2")
+    print(f"cap_mim_m3_1 area {area(drawn) * 1e6:.3f} mm^2")
 
     ratios = [plate_ratio(side) for _, _, side in drawn[::2]]
     print("\ncap_mim_m3_1 bottom plates to substrate on each side, held in the model and left to the extraction")
@@ -503,20 +715,28 @@ def main():
         print(f"  {section:16s} {PLATE_NODES[role].format(side='p'):5s} {units:4d} units  {value * 1e15:6.0f} fF{note}")
 
     print(f"\nwith the drawn units: {describe(figures(values, blocks, ratios))}")
+    for error, each in zip((-TRIM_ERROR, TRIM_ERROR), shifted(values, blocks, ratios)):
+        print(f"  trimmed to {error * 100:+.0f}% of 3 MHz: bw = {each['bw_mhz']:.3f} MHz, peak = {each['peak_db']:+.2f} dB, "
+              f"1 MHz -{each['atten_1m_db']:.1f} dB, 5 MHz -{each['atten_5m_db']:.1f} dB")
 
     total, referred = noise(values, blocks, ratios)
-    print(f"\ninput-referred noise at 3 MHz, fdbuf model: {total * 1e9:.1f} nV/rtHz "
-          f"(target {NOISE_TARGET * 1e9:.0f}, buffers {BUFFER_NOISE * 1e9:.1f} nV/rtHz each)")
+    hot, referred_hot = noise(values, blocks, ratios, hot=True)
+    cells = ", ".join(f"{cell} {BUFFER_CELLS[cell]['noise'] * 1e9:.1f}" for cell in sorted(set(BUFFERS.values())))
+    print(f"\ninput-referred noise at 3 MHz, buffer models: {total * 1e9:.1f} nV/rtHz at tt (target "
+          f"{NOISE_TARGET * 1e9:.0f}), {hot * 1e9:.1f} at {HOT_KELVIN - 273.15:.0f} C with the capacitors "
+          f"{(1 - HOT_CAPACITANCE) * 100:.0f}% low; buffers {cells} nV/rtHz at tt")
+    print("  contributor                    tt  ff hot")
     for label, value in sorted(referred.items(), key=lambda item: -item[1]):
-        print(f"  {label:26s} {value * 1e9:6.1f}")
+        print(f"  {label:26s} {value * 1e9:6.1f}  {referred_hot[label] * 1e9:6.1f}")
+    print(f"supply at tt with these buffers: {supply(BUFFERS) * 1e3:.2f} mA")
 
     levels = swings(values, blocks, ratios)
-    print(f"\nlargest differential swing at {OUTPUT_SWING * 1e3:.0f} mVpp output, 1 to 6 MHz, fdbuf model:")
+    print(f"\nlargest differential swing at {OUTPUT_SWING * 1e3:.0f} mVpp output, 1 to 6 MHz, buffer models:")
     for name, value in sorted(levels.items(), key=lambda item: -item[1])[:4]:
         print(f"  {name:22s} {value * 1e3:6.0f} mVpp (limit {SWING_LIMIT * 1e3:.0f})")
 
-    if len(sys.argv) > 3:
-        write_networks(drawn, sys.argv[3])
+    if args.networks:
+        write_networks(drawn, args.networks)
     return 0
 
 

@@ -1,5 +1,5 @@
 * lpl_network: written by model/synthesis.py from the section table, do not edit
-* lowpass_low_q, f0 2.00 MHz, Q 0.50
+* lowpass_low_q, f0 2.42 MHz, Q 0.50
 * cap_mim_m3_1 bottom plates (second terminal) face the driven side, and a floating capacitor is
 * split into two anti-parallel halves
 * cwire elements are estimated wire loads of the inner nodes, used until the section is drawn
@@ -21,10 +21,6 @@ xc1p_9 ap outp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc1p_10 ap outp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc1p_11 ap outp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc1p_12 ap outp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc1p_13 ap outp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc1p_14 ap outp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc1p_15 ap outp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc1p_16 ap outp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 cwire_ap ap vss 20f
 cwire_bp bufp vss 20f
 xr1n_0_0 inn an vtune vss rtune
@@ -44,10 +40,6 @@ xc1n_9 an outn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc1n_10 an outn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc1n_11 an outn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc1n_12 an outn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc1n_13 an outn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc1n_14 an outn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc1n_15 an outn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc1n_16 an outn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 cwire_an an vss 20f
 cwire_bn bufn vss 20f
 xc2p_0 bufn bufp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
@@ -57,9 +49,6 @@ xc2p_3 bufn bufp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc2p_4 bufn bufp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc2p_5 bufn bufp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc2p_6 bufn bufp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc2p_7 bufn bufp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc2p_8 bufn bufp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc2p_9 bufn bufp sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc2n_0 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc2n_1 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc2n_2 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
@@ -67,7 +56,4 @@ xc2n_3 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc2n_4 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc2n_5 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xc2n_6 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc2n_7 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc2n_8 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xc2n_9 bufp bufn sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 .ends lpl_network
