@@ -215,8 +215,8 @@ C {lab_pin.sym} -20 1000 0 0 {name=l44 lab=g}
 C {lab_pin.sym} 20 1000 0 0 {name=l45 lab=vss}
 T {span reference: 0.46 V at 1 uA, deep in weak inversion, where the gate-source voltage falls about 2300 ppm/K} 40 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M11
-L=1
-W=10
+L=10
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,14 +229,24 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 970 0 0 {name=l46 lab=e}
-C {lab_pin.sym} 320 1030 0 0 {name=l47 lab=g}
+C {lab_pin.sym} 320 1030 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 280 1000 0 0 {name=l48 lab=d}
 C {lab_pin.sym} 320 1000 0 0 {name=l49 lab=vss}
-T {follower that puts the gate-source voltage of M10 on R2 to R11} 340 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {common source into the diode M12; w/l of 0.2 holds its gain near 0.2 for the reference loop and leaves 0.1 V over its saturation voltage at ss, -40 C, 1.62 V} 340 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=l50 lab=d}
-C {lab_pin.sym} 300 730 0 0 {name=l51 lab=vss}
-T {1.8 pF makes d the reference loop's dominant pole, 74 deg at 1.1 to 2.2 MHz} 320 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 730 0 0 {name=l51 lab=lead}
+T {5 pF makes d the reference loop's dominant pole; returned to vdd, so that d rises with the supply at power-up and the reference is up before vtune winds up} 320 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=R25
+W=0.35
+L=54
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 670 0 0 {name=l154 lab=lead}
+C {lab_pin.sym} 600 730 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 580 700 0 0 {name=l156 lab=vss}
+T {about 50 kohm: its zero with C2 cancels the pole of g (ten ru against the gates of M10 and M16, near 600 kHz)} 620 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=R2
 W=1.41
 L=56.6
@@ -328,9 +338,9 @@ mult=1}
 C {lab_pin.sym} 1500 970 0 0 {name=l79 lab=ref9}
 C {lab_pin.sym} 1500 1030 0 0 {name=l80 lab=vss}
 C {lab_pin.sym} 1480 1000 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=M12
-L=4
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M12
+L=2
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -339,17 +349,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1370 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 20 1430 0 0 {name=l83 lab=e}
 C {lab_pin.sym} -20 1400 0 0 {name=l84 lab=e}
 C {lab_pin.sym} 20 1400 0 0 {name=l85 lab=vdd}
-T {lvt keeps the follower's drain above its source at ss, -40 C, 1.62 V; L = 4 holds the copy over vdd} 40 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=M13
-L=4
-W=40
+T {diode for M13 and M19, at M11's current; 20/2 keeps the pole at e near 9 MHz} 40 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=M13
+L=2
+W=21.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -358,16 +368,36 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 1370 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 320 1430 0 0 {name=l87 lab=sink}
 C {lab_pin.sym} 280 1400 0 0 {name=l88 lab=e}
 C {lab_pin.sym} 320 1400 0 0 {name=l89 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=M19
+L=2
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1370 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 620 1430 0 0 {name=l151 lab=g}
+C {lab_pin.sym} 580 1400 0 0 {name=l152 lab=e}
+C {lab_pin.sym} 620 1400 0 0 {name=l153 lab=vdd}
+T {feeds R2 to R11, so the loop holds its current at the gate-source voltage of M10 over ten ru} 640 1360 0 0 0.2 0.2 {}
+T {copy into the sink; 21.1 against 20 for M19, whose drain sits 0.15 V lower, holds the bridge at the 28 uA at tt that the reference's slope was set with} 340 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=M14
-L=4
-W=16
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,8 +414,8 @@ C {lab_pin.sym} 20 1730 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} -20 1700 0 0 {name=l92 lab=sink}
 C {lab_pin.sym} 20 1700 0 0 {name=l93 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1700 0 0 {name=M15
-L=4
-W=128
+L=2
+W=64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -401,7 +431,7 @@ C {lab_pin.sym} 320 1670 0 0 {name=l94 lab=foot}
 C {lab_pin.sym} 320 1730 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 280 1700 0 0 {name=l96 lab=sink}
 C {lab_pin.sym} 320 1700 0 0 {name=l97 lab=vss}
-T {bridge sink, 8 times M14 (28 uA at tt); wide and long, so it holds its current with 0.12 V at foot (ss, -40 C, 1.62 V, code 2)} 340 1660 0 0 0.2 0.2 {}
+T {bridge sink, 8 times M14 (28 uA at tt); wide, so it holds its current with 0.12 V at foot (ss, -40 C, 1.62 V, code 2). L = 2 lets the span rise with vdd about as the ptat current does, whose M16 drain follows vdd} 340 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M16
 L=2
 W=320

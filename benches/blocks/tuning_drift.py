@@ -27,6 +27,7 @@ CORNERS = {
 
 COLUMNS = ("code", "vdd", "temp", "g_rest_us", "g_replica_us", "vtune", "headroom", "span",
            "s_mv_pct", "error_mv", "middle_mv", "shift_mv")
+REFERENCE = ("code", "vdd", "temp", "d", "e", "g", "sink", "M9", "M11", "M13", "M19", "M15")
 
 
 def corner_lines(process, passives):
@@ -59,14 +60,33 @@ def run_corner(name, options):
     log = result.stdout + result.stderr
     (folder / "tuning_drift.log").write_text(log)
 
-    rows = []
+    rows, reference = [], []
     for line in log.splitlines():
         fields = line.split()
         if fields[:1] == ["drift"] and len(fields) == len(COLUMNS) + 1:
             rows.append(dict(zip(COLUMNS, map(float, fields[1:]))))
-    if result.returncode != 0 or not rows or re.search(r"^\s*error\b|no convergence", log, re.I | re.M):
+        if fields[:1] == ["reference"] and len(fields) == len(REFERENCE) + 1:
+            reference.append(dict(zip(REFERENCE, map(float, fields[1:]))))
+    if (result.returncode != 0 or not rows or len(reference) != len(rows)
+            or re.search(r"^\s*error\b|no convergence", log, re.I | re.M)):
         raise RuntimeError(f"tuning_drift {name}: simulation failed, see {folder / 'tuning_drift.log'}")
-    return name, rows
+    return name, rows, reference
+
+
+def reference_table(name, reference):
+    devices = REFERENCE[7:]
+    print(f"\n{name}: reference nodes (V) and saturation margin, vds less vdsat (V), at -40 C")
+    print("| code | V | d | e | g | sink | " + " | ".join(devices) + " |")
+    print("|---" * (len(devices) + 6) + "|")
+    for row in reference:
+        if row["temp"] == -40:
+            print(f"| {int(row['code'])} | {row['vdd']:g} | "
+                  + " | ".join(f"{row[node]:.3f}" for node in ("d", "e", "g", "sink")) + " | "
+                  + " | ".join(f"{row[device]:+.3f}" for device in devices) + " |")
+    for device in devices:
+        least = min(reference, key=lambda row: row[device])
+        print(f"least margin of {device}: {least[device]:+.3f} V at code {int(least['code'])}, "
+              f"{least['vdd']:g} V, {least['temp']:g} C")
 
 
 def drift_tables(name, rows):
@@ -114,8 +134,9 @@ def main():
     names = options.corners.split(",")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda name: run_corner(name, options), names))
-    for name, rows in results:
+    for name, rows, reference in results:
         drift_tables(name, rows)
+        reference_table(name, reference)
     return 0
 
 

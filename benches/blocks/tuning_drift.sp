@@ -54,6 +54,13 @@ foreach code 2 16 29
       let shift_mv = 1e3*(v(xtuning.upper) - v(xtuning.xbridge.arm))
       let headroom = v(vdd) - v(vtune)
       echo drift $code $supply $celsius $&g_rest_us $&g_rep_us $&v(vtune) $&headroom $&span $&s_mv_pct $&error_mv $&middle_mv $&shift_mv
+      * saturation margin, vds less vdsat, of the reference's current paths
+      let margin_m9 = abs(@m.xtuning.xservo.xservo.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtuning.xservo.xservo.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+      let margin_m11 = @m.xtuning.xservo.xservo.xm11.msky130_fd_pr__nfet_01v8[vds] - @m.xtuning.xservo.xservo.xm11.msky130_fd_pr__nfet_01v8[vdsat]
+      let margin_m13 = abs(@m.xtuning.xservo.xservo.xm13.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtuning.xservo.xservo.xm13.msky130_fd_pr__pfet_01v8[vdsat])
+      let margin_m19 = abs(@m.xtuning.xservo.xservo.xm19.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtuning.xservo.xservo.xm19.msky130_fd_pr__pfet_01v8[vdsat])
+      let margin_m15 = @m.xtuning.xservo.xservo.xm15.msky130_fd_pr__nfet_01v8[vds] - @m.xtuning.xservo.xservo.xm15.msky130_fd_pr__nfet_01v8[vdsat]
+      echo reference $code $supply $celsius $&v(xtuning.xservo.xservo.d) $&v(xtuning.xservo.xservo.e) $&v(xtuning.xservo.xservo.g) $&v(xtuning.xservo.xservo.sink) $&margin_m9 $&margin_m11 $&margin_m13 $&margin_m19 $&margin_m15
     end
   end
 end
