@@ -218,4 +218,6 @@ Whole filter, schematic for every cell but lowpass_high_q (extracted), `signoff 
 | tt | 18 | -0.591 | -0.584 | -0.0105 to -0.0097 | -0.0105 to -0.0097 | 0.467 to 0.491 | 0.467 to 0.491 |
 | ss_cold | 29 | +2.480 | +2.510 | -0.0155 to -0.0115 | -0.0154 to -0.0115 | 0.310 to 0.415 | 0.310 to 0.415 |
 
+The stability bench at ss_cold, run the same way (run `servo_stability_ss_cold`), meets every loop: the tuning loop reads 58.5 to 66.2°, the middle loop 114.9°, and the sections' differential and common-mode loops 49.95° (lowpass_high_q) and above.
+
 The ratio table from the units at rest moved by -0.008 to -0.024%, and the centre curve was regenerated with it. The ac bench at the other three corners, the noise, hd3, unit, function and model benches and the mismatch samples were not run with this change.
