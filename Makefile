@@ -1,6 +1,6 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := fdbuf cmfb bias rtune tuneamp tuneservo
+LEAVES := fdbuf fdbuf_double cmfb bias rtune tuneamp tuneservo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GENERATED := hp_network lpl_network lph_network tuning_string
 CONFIGS := $(wildcard signoff/*.toml)
