@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import corner  # noqa: E402
 WORK = ROOT / "build" / "crossings"
 CONFIG = ROOT / "signoff" / "aarband.toml"
-LEAVES = ["fdbuf", "cmfb", "bias", "rtune", "tuneamp", "tuneservo"]
+LEAVES = ["fdbuf", "fdbuf_double", "cmfb", "bias", "rtune", "tuneamp", "tuneservo"]
 BENCHES = {"ac": "benches/ac.py", "unit": "benches/unit.py", "stability": "benches/stability.py"}
 SEED = 1
 WORKERS = 2

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from aarband import measure, trim  # noqa: E402
 
-LEAVES = ["fdbuf", "cmfb", "bias", "rtune", "tuneamp", "tuneservo"]
+LEAVES = ["fdbuf", "fdbuf_double", "cmfb", "bias", "rtune", "tuneamp", "tuneservo"]
 # a failed operating point falls back silently to a transient one, which can settle anywhere
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|transient op started|"
                     r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)

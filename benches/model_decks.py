@@ -1,9 +1,21 @@
 """Block decks of the error and noise model, each run at the corner that signoff sets."""
 
+import re
+
 from filter import ROOT
 
 CODES = 32
 NETWORKS = {"highpass": "hp_network", "lowpass_low_q": "lpl_network", "lowpass_high_q": "lph_network"}
+
+
+def buffer_cell(section):
+    """The buffer cell that a section's netlist instantiates, so each block run uses the section's own."""
+    path = ROOT / "spice" / f"{section}.spice"
+    cells = re.findall(r"^xbuf\s.*\s(\S+)\s*$", path.read_text(), re.M | re.I)
+    if len(cells) != 1:
+        raise ValueError(f"{path} has {len(cells)} buffer instances, not one")
+    return cells[0]
+
 
 # vtune from 0, where the unit is its resistor alone, to the supply
 UNIT_STEP_V = 0.01
@@ -138,7 +150,7 @@ vsense_o_{tag}p out_o_{tag}p load_o_{tag}p dc 0
 vsense_o_{tag}n out_o_{tag}n load_o_{tag}n dc 0
 einp_o_{tag} in_o_{tag}p vcm drive 0 0.5
 einn_o_{tag} in_o_{tag}n vcm drive 0 -0.5
-xbuf_o_{tag} in_o_{tag}p in_o_{tag}n fb_o_{tag}p fb_o_{tag}n out_o_{tag}p out_o_{tag}n cmc_o_{tag} ib_{tag} vdd 0 fdbuf
+xbuf_o_{tag} in_o_{tag}p in_o_{tag}n fb_o_{tag}p fb_o_{tag}n out_o_{tag}p out_o_{tag}n cmc_o_{tag} ib_{tag} vdd 0 {cell}
 xcm_o_{tag} out_o_{tag}p out_o_{tag}n vcm cmc_o_{tag} ib_cm_{tag} vdd 0 cmfb
 lfb_o_{tag}p out_o_{tag}p fb_o_{tag}p 1g
 lfb_o_{tag}n out_o_{tag}n fb_o_{tag}n 1g
@@ -152,7 +164,7 @@ vin_f_{tag}p in_f_{tag}p buf_f_{tag}p dc 0
 vin_f_{tag}n in_f_{tag}n buf_f_{tag}n dc 0
 einp_f_{tag} in_f_{tag}p vcm drive 0 0.5
 einn_f_{tag} in_f_{tag}n vcm drive 0 -0.5
-xbuf_f_{tag} buf_f_{tag}p buf_f_{tag}n out_f_{tag}p out_f_{tag}n out_f_{tag}p out_f_{tag}n cmc_f_{tag} ib_f_{tag} vdd 0 fdbuf
+xbuf_f_{tag} buf_f_{tag}p buf_f_{tag}n out_f_{tag}p out_f_{tag}n out_f_{tag}p out_f_{tag}n cmc_f_{tag} ib_f_{tag} vdd 0 {cell}
 xcm_f_{tag} out_f_{tag}p out_f_{tag}n vcm cmc_f_{tag} ib_cm_f_{tag} vdd 0 cmfb
 """
 
@@ -187,7 +199,8 @@ def buffer(header, vtune, temp=None, supply=None, folder="."):
     """One deck: each section's buffer open and closed. It writes, for each section tag, the
     open-loop gain and output impedance over frequency and the follower's input admittance."""
     tags = {"highpass": "hp", "lowpass_low_q": "lpl", "lowpass_high_q": "lph"}
-    sections = "".join(BUFFER_SECTION.format(section=section, tag=tag, network=NETWORKS[section])
+    sections = "".join(BUFFER_SECTION.format(section=section, tag=tag, network=NETWORKS[section],
+                                             cell=buffer_cell(section))
                        for section, tag in tags.items())
     open_lets, follower_lets, inject_on, impedance_lets, writes, noises = [], [], [], [], [], []
     for index, tag in enumerate(tags.values()):
@@ -206,7 +219,7 @@ def buffer(header, vtune, temp=None, supply=None, folder="."):
                          follower_lets="\n".join(follower_lets), inject_on="\n".join(inject_on),
                          impedance_lets="\n".join(impedance_lets), writes="\n".join(writes),
                          noises="\n".join(noises))
-    return lines("fdbuf open and closed with each section as load", header, body, temp, supply)
+    return lines("each buffer open and closed with its own section as load", header, body, temp, supply)
 
 
 # the band that the centre needs at every code and corner, with room for the fault's shift
