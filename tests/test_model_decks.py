@@ -1,0 +1,39 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model_decks  # noqa: E402
+
+SECTION = """.subckt {name} inp inn drivep driven outp outn vtune vcm ib_buf ib_cm vdd vss
+{buffers}xcm outp outn vcm cmc ib_cm vdd vss cmfb
+.ends {name}
+"""
+BUFFER = "xbuf bufp bufn outp outn drivep driven cmc ib_buf vdd vss {cell}\n"
+
+
+def write_sections(root, cells):
+    (root / "spice").mkdir()
+    for section, cell in cells.items():
+        buffers = "".join(BUFFER.format(cell=name) for name in cell)
+        (root / "spice" / f"{section}.spice").write_text(SECTION.format(name=section, buffers=buffers))
+
+
+def test_each_section_runs_its_own_buffer(monkeypatch, tmp_path):
+    write_sections(tmp_path, {"highpass": ["fdbuf_double"], "lowpass_low_q": ["fdbuf"], "lowpass_high_q": ["fdbuf"]})
+    monkeypatch.setattr(model_decks, "ROOT", tmp_path)
+    deck = model_decks.buffer("* header", 1.3)
+    assert "ib_hp vdd 0 fdbuf_double\n" in deck
+    assert "ib_f_hp vdd 0 fdbuf_double\n" in deck
+    assert "ib_lpl vdd 0 fdbuf\n" in deck
+    assert "ib_f_lph vdd 0 fdbuf\n" in deck
+
+
+@pytest.mark.parametrize("buffers", [[], ["fdbuf", "fdbuf"]])
+def test_a_section_without_exactly_one_buffer_is_an_error(monkeypatch, tmp_path, buffers):
+    write_sections(tmp_path, {"highpass": buffers})
+    monkeypatch.setattr(model_decks, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        model_decks.buffer_cell("highpass")
