@@ -66,7 +66,7 @@ The filter was run with `signoff sim signoff/aarband.toml BENCH --corner CORNER`
 | lowpass_high_q_deg at ff_cold (°) | 48.0 | 48.0 | 48.0 |
 | idd_ma at tt (mA) | 1.52 | | 1.96 |
 
-Every row of these runs that was met on main is met. The centre_frequency_mismatch row at tt spreads over -1.15 to +1.35% in the 30 samples. The ac bench was not run at the other corners, the noise bench was run at tt only, and the hd3, function, unit and model benches were not run.
+Every row of these runs that was met on main is met. The centre_frequency_mismatch row at tt spreads over -1.15 to +1.35% in the 30 samples. The ac, noise and supply benches were run at tt only and the stability bench at ff_cold only. The model bench was run at tt (below), and the hd3, function and unit benches were not run. The stability bench of the lowpass_high_q configuration, which runs the whole filter with the drawn leaves extracted, still meets both of its rows at tt (51.7° and 58.9°).
 
 ## Filter noise against input capacitance
 
@@ -77,6 +77,21 @@ The synthesis model puts 47.7 nV/√Hz of the filter's input noise in the highpa
 ### Cause
 
 The input capacitance grows with the input width, from 73 to 132 fF, and the highpass section loses about 0.41 dB of centre gain per 100 fF at its buffer input. The centre gain falls by 0.25 dB, and the input-referred noise is the output noise over that gain. At the base's centre gain the same output noise would read about 120 nV/√Hz.
+
+The model bench at tt (`signoff sim signoff/aarband.toml model --corner tt`, schematic blocks, the same two trees) shows the same trade in its noise budget. The highpass buffer's part falls by the expected ratio, and every other part rises by about 3%.
+
+| contributor (nV/√Hz at the input) | base | highpass with fdbuf_double |
+|---|---|---|
+| lowpass_high_q buffer | 69.4 | 71.4 |
+| lowpass_high_q FETs | 67.7 | 69.7 |
+| highpass buffer | 51.8 | 37.4 |
+| lowpass_high_q resistors | 42.7 | 44.0 |
+| highpass FETs | 35.4 | 36.1 |
+| highpass resistors | 22.3 | 22.7 |
+| lowpass_low_q buffer | 20.8 | 21.3 |
+| total, model | 127.2 | 125.1 |
+| total, .noise | 125.4 | 123.4 |
+| fc_err_max_pct (model_agreement row, at most 2%) | 1.43 | 1.48 |
 
 ### Fix
 
