@@ -1,13 +1,14 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := fdbuf cmfb bias rtune tuneamp tuneservo
+LEAVES := fdbuf fdbuf_double cmfb bias rtune tuneamp tuneservo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GENERATED := hp_network lpl_network lph_network tuning_string
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 PLOTS := response_corners hd3_spectrum
 
-SYNTHESIS_BLOCKS := --unit build/generated/rtune_ac.log --buffer fdbuf=build/generated/fdbuf_open.data
+SYNTHESIS_BLOCKS := --unit build/generated/rtune_ac.log --buffer fdbuf=build/generated/fdbuf_open.data \
+	--buffer fdbuf_double=build/generated/fdbuf_double_open.data
 
 .PHONY: all netlists generated filter check test pending signoff plots placement clean
 
@@ -28,8 +29,9 @@ build/xschem/%.spice: xschem/%.sch
 generated: $(NETLISTS)
 	@mkdir -p build/generated/init
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/generated/init/.spiceinit
-	rm -f build/generated/fdbuf_open.data build/generated/rtune_ac.log build/generated/tuning_codes.log
+	rm -f build/generated/fdbuf_open.data build/generated/fdbuf_double_open.data build/generated/rtune_ac.log build/generated/tuning_codes.log
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/fdbuf_open.sp > fdbuf_open.log 2>&1 || { cat fdbuf_open.log; exit 1; }
+	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/fdbuf_double_open.sp > fdbuf_double_open.log 2>&1 || { cat fdbuf_double_open.log; exit 1; }
 	cd build/generated && SPICE_USERINIT_DIR=$(CURDIR)/build/generated/init ngspice -b $(CURDIR)/benches/blocks/rtune_ac.sp > rtune_ac.log 2>&1 || { cat rtune_ac.log; exit 1; }
 	$(PYTHON) model/synthesis.py $(SYNTHESIS_BLOCKS) --networks build/generated > build/generated/synthesis.txt || { cat build/generated/synthesis.txt; exit 1; }
 	$(PYTHON) -m aarband.tapstring build/generated/tuning_string.spice
@@ -41,7 +43,8 @@ generated: $(NETLISTS)
 # minutes); its ranked table is kept in doc/notes/placement.txt
 placement: generated
 	$(PYTHON) model/synthesis.py $(SYNTHESIS_BLOCKS) --search > build/generated/placement.txt || { cat build/generated/placement.txt; exit 1; }
-	cp build/generated/placement.txt doc/notes/placement.txt
+	{ echo "# written by make placement (model/synthesis.py --search) with the block runs of make generated; do not edit"; \
+	  cat build/generated/placement.txt; } > doc/notes/placement.txt
 
 filter: netlists
 	$(PYTHON) benches/ac.py

@@ -29,6 +29,9 @@ OUTPUT_WIRE_F = 50e-15
 # each buffer cell's input-referred noise at 3 MHz and input capacitance at tt, from its block decks
 BUFFER_CELLS = {
     "fdbuf": {"noise": 7.4e-9, "input_f": 73e-15, "current": 0.45e-3},
+    # twice the input and output stage at the same density: 0.707 of fdbuf's noise, 132 fF at its input
+    # as a closed loop, 0.877 mA (design note "Doubled highpass buffer")
+    "fdbuf_double": {"noise": 5.2e-9, "input_f": 132e-15, "current": 0.88e-3},
 }
 
 # what the filter draws at tt besides its three buffers, and what the buffers may add up to with it
@@ -67,7 +70,7 @@ PLATE_EDGE_F = 41e-18
 PULL_DB = 0.15
 
 # the placement, units and buffers that `make placement` found quietest at ff, 85 C while holding every row
-SECTIONS = [("highpass", "hp", 3.159e6, 2.2), ("lowpass_low_q", "lp", 2.419e6, 0.5), ("lowpass_high_q", "lp", 3.307e6, 1.4)]
+SECTIONS = [("highpass", "hp", 3.168e6, 2.2), ("lowpass_low_q", "lp", 2.503e6, 0.5), ("lowpass_high_q", "lp", 3.270e6, 1.4)]
 
 # branch resistors as rtune units in series (first) and in parallel (second)
 UNITS = {
@@ -76,7 +79,7 @@ UNITS = {
     "lowpass_high_q": {"r1": (1, 6), "r2": (1, 2)},
 }
 
-BUFFERS = {"highpass": "fdbuf", "lowpass_low_q": "fdbuf", "lowpass_high_q": "fdbuf"}
+BUFFERS = {"highpass": "fdbuf_double", "lowpass_low_q": "fdbuf", "lowpass_high_q": "fdbuf"}
 
 # the placement search: the rows with their margin over the centre error that one trim leaves
 CENTRE_HZ = 3.0e6
