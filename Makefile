@@ -50,7 +50,7 @@ filter: netlists
 	$(PYTHON) benches/ac.py
 	$(PYTHON) benches/plot.py build/run/ac_trimmed.data build/plots
 
-check: netlists layout test pending signoff
+check: netlists layout mim-unit test pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -191,3 +191,37 @@ Three means that the plan did not hold (the bridge's temperature reference as a 
      - No fault shown: the low pass at 0.35 MHz puts the common-mode doublet's zero near 1.8 MHz with no slow tail, and the 455 kΩ feed's noise is common to both sides.
      - none
      - None.
+
+Cases of the review of the model landing
+----------------------------------------
+
+The landed filter with its model and its drawn section was reviewed by rerunning its CI, by reading its netlists, benches, layout and extraction, and by a study of the noise with the project's synthesis model; the revised plan was then read by arithmetic. The cases below are those that the noise work answers, numbered as in that review, each with what the design now does and the row, test or run that covers it. Figures name their run and whether lowpass_high_q was extracted; the other cells are from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 36 32
+
+   * - #
+     - Case
+     - Fix and what was run
+     - Covered by
+   * - 23
+     - The noise row was listed out of reach after three attempts of one kind (the high-Q section's impedance): 125 nV/√Hz at tt, 101 to 148 over the corners.
+     - The synthesis places the sections with the noise at tt and at ff, 85 °C in its objective and holds each section's own buffer cell; the highpass runs fdbuf_double (input and output stage doubled, 0.88 mA); the unit's parasitics were studied and the cell kept (design notes "Input noise above the row", attempts 4 to 7, "Doubled highpass buffer", "Parasitic capacitance of the rtune unit"). The filter reads 71.9 nV/√Hz at tt and 83.9 at ff_hot with the section extracted (``signoff sim`` of the noise bench on commit dda7e50), and draws 1.96 mA at tt.
+     - ``input_noise`` at every corner; the model bench's noise budget beside ``.noise`` at every corner (datasheet); ``supply_current``.
+   * - 24
+     - tuneservo used pfet_01v8_lvt (M12, M13), outside the specification's four devices.
+     - The span reference drives a pfet_01v8 diode (M12, 20/2 µm) from a common-source nfet M11 (2/10 µm), with M13 (21.1/2 µm) and M19 as its copies; the least saturation margin at ss, -40 °C, 1.62 V is 0.111 V on M11 and 0.041 V on M15 at code 2, and the drift at code 16 is -0.18 to +0.07% over temperature and -0.04 to +0.06% over supply (design note "Tuning loop with the bootstrapped unit and the bridge reference", section "Reference without lvt devices").
+     - ``tests/test_devices.py`` reads every netlist that the filter uses (schematic netlists, hand-written and generated SPICE, the drawn section's schematic netlist, which LVS compares with its extraction) and fails on any other device; two test netlists in ``tests/cases`` hold an lvt device and a netlist cut short. The tuning drift testbench (``benches/blocks/tuning_drift.py``) and the reference loop (``benches/blocks/reference_loop.py``).
+   * - 25
+     - Magic extracts every metal4 over metal3 overlap above a MIM as wiring capacitance, 4.2% over the device between its plates.
+     - The filter is judged on the extraction as it is, and nothing is subtracted. A one-unit bench draws one C1 unit with the section's own procedures, extracts it and sets the capacitance between its plates beside the kit's model: 42.45 fF, +4.40% over the model's 965.4 fF (design note "Wiring capacitance over a MIM unit"). The datasheet and the layout note say which figures carry it: every figure of the filter's configuration, since lowpass_high_q runs extracted in every bench.
+     - ``make mim-unit``, run by ``make check`` in CI; ``tests/test_mim_unit.py`` for the runner's reading.
+   * - 30
+     - The noise target did not give the stated margin: 85 nV/√Hz at tt times 1.177 reaches 100 at ff_hot.
+     - The synthesis aims at 76 nV/√Hz at tt and holds ff, 85 °C with the capacitors 11% low in its objective (68.6 and 79.9 in the model); the highpass is quieter too, with its buffer's 132 fF of input capacitance in the fit. The worst corner reads 83.9 nV/√Hz (ff_hot, section extracted, same run as case 23).
+     - ``input_noise`` at every corner, the worst at most 95 by the figures in the README.
+   * - 33
+     - The plan named a reference that the kit cannot hold without lvt devices; the follower cut off at ss, -40 °C, 1.62 V.
+     - The reference is built as in case 24, with the common-source M11 into the pfet_01v8 mirror; the reference loop reads 65.0 to 77.4° over the five corners, and start-up settles within 28 µs at ss_hot (same design note).
+     - The tuning drift testbench at ss, -40 °C, 1.62 and 1.98 V; ``centre_frequency`` at ss_cold.

@@ -86,7 +86,8 @@ CENTRE_HZ = 3.0e6
 TRIM_ERROR = 0.03
 # the transistors read about 3% narrower than the synthesis, against a row of 0.8 to 1.3 MHz
 BANDWIDTH_HZ = (0.85e6, 1.28e6)
-# the transistors read 0.55 to 0.85 dB under the synthesis peak, against a row of -2 to +1 dB
+# against a row of -2 to +1 dB: the transistors, with the section extracted, read 0.2 to 0.3 dB under the
+# synthesis peak; a bound of 0.9 or 0.7 dB leaves no fitted placement that holds the bandwidth, 5 MHz and area
 PEAK_DB = (-0.8, 1.2)
 ATTENUATION_DB = 14.0
 AREA_LIMIT = 0.30e-6

@@ -95,9 +95,12 @@ The model bench at tt (`signoff sim signoff/aarband.toml model --corner tt`, sch
 
 ### Fix
 
-None in the cell, since the width is what buys the noise. The synthesis must hold the 132 fF of this cell in its fit of the highpass capacitors, as it holds fdbuf's today, which restores the centre gain and with it the rest of the noise gain. The networks in this run are the ones synthesised for fdbuf.
+None in the cell, since the width is what buys the noise. The synthesis must then hold the 132 fF of this cell in its fit of the highpass capacitors, as it holds fdbuf's today, which restores the centre gain and with it the rest of the noise gain. The networks in this run are the ones synthesised for fdbuf. The synthesis now holds each section's own buffer cell (`BUFFER_CELLS` in `model/synthesis.py`: 5.2 nV/√Hz, 132 fF, 0.88 mA for this cell) and fits its open loop from this cell's deck, and the placement search put the cell in the highpass section. With the networks refitted the filter reads 71.9 nV/√Hz at tt and 83.9 at ff_hot (design note "Input noise above the row", attempt 7).
 
 ## Common-mode margin
+
+With the refitted networks the highpass common-mode margin reads 67.8° at ff_cold, code 0 (stability bench, `signoff sim signoff/aarband.toml stability --corner ff_cold` on commit dda7e50), and the differential 83.1°.
+
 
 ### Failure
 

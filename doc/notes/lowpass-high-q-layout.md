@@ -4,7 +4,7 @@
 
 The section is drawn in Magic by `layout/lowpass_high_q.tcl` with the kit's device generators. The sizes and counts at the top of the script must follow the schematics, and LVS names the device that no longer does. Every port is labelled on metal in the top cell.
 
-The section is 610 × 589 µm (0.359 mm², lowpass_high_q.area_um2 from `signoff run signoff/lowpass_high_q.toml`). The C1 arrays, 143 units of 21.82 µm a side with their met3 bottom plates on outp and outn, take most of it, which is why the section stays above the 0.12 mm² budget.
+The script reads the network from the synthesis netlist (`spice/lph_network.spice`): the unit side, the C1 units a side and the floating C2 units a half, so a new synthesis is drawn without editing the script. With the network of the noise placement (design note "Input noise above the row", attempt 7) the C1 arrays hold 145 units of 23.39 µm a side, with their met3 bottom plates on outp and outn, and C2 is four floating units of the same size, two a half. The section measures 0.378 mm² (lowpass_high_q.area_um2 from `signoff run signoff/lowpass_high_q.toml --only drc,lvs`, which passes DRC and LVS on this drawing); the arrays take most of it, which is why the section stays above the 0.12 mm² budget. The first draw, with the first network, had 143 units of 21.82 µm and measured 610 × 589 µm (0.359 mm²).
 
 | block | place | reason |
 |---|---|---|
@@ -101,3 +101,11 @@ Groups of the extracted wiring capacitance were moved between vdd and vss, one g
 Each tail node carries about 100 fF of n-well to substrate, because the input pairs' body is their tail, and about 180 fF to the drains and 40 fF to the gates. The schematic holds none of it, and the current extraction still has it (98 and 104 fF to vss). A rise of the output common mode lifts both tails through the feedback inputs, the tail capacitance takes current from the pairs, and less current reaches xp and xn, which lets the outputs rise further. The tails thus form a fast positive path around the cmfb. The n-well of a pair half is set by the device and its guard ring (16.4 × 11.8 µm), and without the ring it shrinks by only 14%. The wiring outside the two cells cost 5.7° of common-mode and 9° of differential margin. Part of it is the outputs' own load, the C1 bottom plates (about 1.6 pF a side to substrate), which the synthesis holds but the schematic does not, and the rest is spread over the network nodes under the arrays.
 
 The halved cmc share halves the common-mode loop gain at crossover, and the loop keeps 54° or more at every corner with the tail path still in place. Neither the tails' n-well nor the cmfb was changed for it.
+
+## Wiring capacitance over the MIM arrays
+
+Magic's extraction with the kit's tech file puts every metal4 over metal3 overlap above a MIM between the capacitor's plates as wiring capacitance, 4.2% on top of the device (42.45 fF on one 21.82 µm unit against the model's 965.4 fF, `make mim-unit`, design note "Wiring capacitance over a MIM unit"). The filter is judged on the extraction as it is. Every figure of the filter's configuration (`signoff/aarband.toml`) and of the section's own configuration carries it, because lowpass_high_q runs extracted in each of their benches; the other two sections run from their schematics and do not. The model bench reads the wiring capacitance of the drawn section's network nodes from the same extracted netlist, this share among it, so the model follows the extracted transistors (model_agreement). The synthesis does not hold it, so the untrimmed centre of the filter sits lower than the synthesis gives (-3.9% at tt, code 16, ac bench on commit dda7e50), and the trim takes that up. Figures marked "schematic" in the notes do not carry it.
+
+## Redrawn with the noise placement
+
+With the new network (145 C1 units of 23.39 µm a side, four floating C2 units) the section's own configuration meets both loops at ff_cold, its worst corner before: 52.7° differential and 61.2° common mode (`signoff sim signoff/lowpass_high_q.toml stability --corner ff_cold`, extracted, on commit dda7e50). The filter with the section extracted reads 53.1° and 62.1° for the same loops (`signoff sim signoff/aarband.toml stability --corner ff_cold`). The other corners are in the CI run that the README names.
