@@ -128,7 +128,8 @@ UNMEASURED = []
 
 
 def report(loop, code, tag):
-    # every loop is measured and printed first, and the bench then fails if any loop had no margin
+    # a loop without a margin prints no figure of its own and is counted in unmeasured_loops, whose row
+    # fails the corner, so the other loops of the run keep their figures
     try:
         degrees, crossover = margin(tag)
     except ValueError as error:
@@ -164,8 +165,7 @@ def main():
         if tuning:
             for loop in TUNING_LOOPS:
                 report(loop, run_code, f"{loop}_code{run_code}")
-    if UNMEASURED:
-        raise SystemExit("; ".join(UNMEASURED))
+    figure("unmeasured_loops", len(UNMEASURED))
 
 
 if __name__ == "__main__":

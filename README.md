@@ -1,11 +1,11 @@
 # Aarband
 
-Aarband is a trimmable sixth-order bandpass filter for the low-IF path of a Bluetooth receiver on SKY130. It selects the 1 MHz channel at 3 MHz behind the image-reject mixer, is driven through 1 kΩ differential and drives 2 pF from each output. Three unity-gain Sallen-Key sections are cascaded, each around one fully differential class-AB buffer. Every signal-path resistor is a unit cell `rtune`, a res_high_po in parallel with a triode nfet_01v8 whose gate is fed from vtune through a long res_high_po and coupled to both of the unit's terminals by two MIM halves, so that over the signal swing the gate follows the channel and the unit stays linear. A servo sets vtune so that a replica unit has the conductance ratio that a 32-tap res_high_po string selects, and a small temperature-proportional current in the bridge cancels the resistor's temperature coefficient, so one AC measurement at code 16, 27 °C and 1.8 V sets the 5-bit trim code that the part keeps from -40 to 85 °C and from 1.62 to 1.98 V. The lowpass_high_q section is drawn in Magic and the filter is judged with it extracted.
+Aarband is a trimmable sixth-order bandpass filter for the low-IF path of a Bluetooth receiver on SKY130. It selects the 1 MHz channel at 3 MHz behind the image-reject mixer, is driven through 1 kΩ differential and drives 2 pF from each output. Three unity-gain Sallen-Key sections are cascaded, each around one fully differential class-AB buffer, of twice the current in the highpass, where its noise gain is highest. Every signal-path resistor is a unit cell `rtune`, a res_high_po in parallel with a triode nfet_01v8 whose gate is fed from vtune through a long res_high_po and coupled to both of the unit's terminals by two MIM halves, so that over the signal swing the gate follows the channel and the unit stays linear. A servo sets vtune so that a replica unit has the conductance ratio that a 32-tap res_high_po string selects, and a small temperature-proportional current in the bridge cancels the resistor's temperature coefficient, so one AC measurement at code 16, 27 °C and 1.8 V sets the 5-bit trim code that the part keeps from -40 to 85 °C and from 1.62 to 1.98 V. The lowpass_high_q section is drawn in Magic and the filter is judged with it extracted.
 
 ```
             1 kΩ diff                                                           2 pF each
  inp,inn ──────────▶ highpass ──────▶ lowpass_low_q ──────▶ lowpass_high_q ──────▶ outp,outn
-                     3.3 MHz, Q 2.0   2.0 MHz, Q 0.5        3.1 MHz, Q 2.0
+                     3.17 MHz, Q 2.2  2.50 MHz, Q 0.5       3.27 MHz, Q 1.4
                          │                 │                     │
  trim[4:0] ─▶ tuning ──── vtune ───────────┴─────────────────────┘
               (bridge, tuneservo, string)
@@ -18,44 +18,45 @@ The plot is the trimmed response at the five corners, with lowpass_high_q from i
 
 ## Results
 
-The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a clean clone of commit 4027536 with an empty HOME, with lowpass_high_q drawn and extracted, and the leaf cells' transistor netlists with the SPICE above them for the rest (the networks, tap string and trim table generated). tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The column "section from its schematic" holds the same rows with lowpass_high_q from its schematic, from the same command in CI on commit af17021, before the section's second floorplan was merged; the rest of the circuit is the same. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row with its source.
+The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a clean clone with an empty HOME (CI of the noise placement, commit d23f878), with lowpass_high_q drawn and extracted, and the leaf cells' transistor netlists with the SPICE above them for the rest (the networks, tap string and trim table generated). Every figure carries the 4.2% of wiring capacitance that Magic's extraction puts between the plates of each MIM of the drawn section (design note "Wiring capacitance over a MIM unit"). tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row with its source.
 
-| row | limit | unit | tt | worst of the five corners | section from its schematic, tt and worst | status |
-|---|---|---|---|---|---|---|
-| centre_frequency | -3 to 3 | % | -0.58 | +2.51 (ss_cold) | +0.53, -2.08 (ss_hot) | met |
-| untrimmed_centre_frequency | none | % | -4.70 | -24.6 to +25.0 | +0.53, -21.0 to +32.9 | printed |
-| centre_frequency_mismatch | -3 to 3 | % | -1.03 to +1.01 over 30 samples | | -1.10 to +1.23 over 30 samples | met |
-| bandwidth | 0.8 to 1.3 | MHz | 1.00 | 1.00 (ss_hot) | 1.06, 1.03 (ss_hot) | met |
-| centre_gain | -2 to 1 | dB | -0.25 | +0.05 (ss_cold) | +0.05, -0.35 (ff_hot) | met |
-| attenuation_1mhz | ≥ 12 | dB | 22.1 | 21.8 (ff_hot) | 21.8, 21.3 (ff_hot) | met |
-| attenuation_5mhz | ≥ 12 | dB | 18.8 | 17.5 (ff_cold) | 18.0, 17.6 (ff_cold) | met |
-| attenuation_1mhz_stretch | ≥ 18 | dB | 22.1 | 21.8 (ff_hot) | 21.8, 21.3 (ff_hot) | stretch, met |
-| attenuation_5mhz_stretch | ≥ 18 | dB | 18.8 | 17.5 (ff_cold) | 18.0, 17.6 (ff_cold) | stretch, missed at ff_cold |
-| input_noise | ≤ 100 | nV/√Hz | 125 | 148 (ff_hot) | 123, 145 (ff_hot) | missed at every corner (four with the schematic) |
-| input_noise_stretch | ≤ 70 | nV/√Hz | 125 | 148 (ff_hot) | 123, 145 (ff_hot) | stretch, missed |
-| hd3 | ≤ -50 | dBc | -67.0 | -57.9 (ff_cold) | -68.0, -58.5 (ff_cold) | met |
-| phase_margin_highpass | ≥ 45 | ° | 86.2 | 83.1 (ff_cold) | 86.1, 83.0 (ff_cold) | met |
-| phase_margin_lowpass_low_q | ≥ 45 | ° | 73.3 | 63.3 (ss_cold) | 77.1, 64.6 (ss_cold) | met |
-| phase_margin_lowpass_high_q | ≥ 45 | ° | 51.8 | 48.0 (ff_cold) | 62.3, 57.5 (ff_cold) | met |
-| phase_margin_tuning_loop | ≥ 45 | ° | 70.2 | 58.1 (ff_cold) | 70.4, 57.0 (ff_cold) | met |
-| phase_margin_highpass_cm | ≥ 45 | ° | 87.1 | 82.6 (ss_cold) | 87.2, 82.6 (ss_cold) | met |
-| phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 81.1 | 77.4 (ss_cold) | 82.0, 78.0 (ss_cold) | met |
-| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 59.2 | 54.5 (ff_cold) | 75.0, 71.8 (ff_cold) | met |
-| supply_current | ≤ 2.4 | mA | 1.52 | tt only | 1.52 | met |
-| channel_gain | -2 to 1 | dB | -0.26 | tt only | -0.01 | met |
-| channel_rejection | ≥ 12 | dB | 18.8 | 17.3 (ff_cold) | 18.0, 17.4 (ff_cold) | met |
-| model_agreement | ≤ 2 | % | 1.43 | 1.85 (ff_cold) | 0.63, 0.93 (ff_cold) | met, model against the transistors at all 32 codes |
-| tuning_unit_hd3 (project) | ≤ -60 | dBc | -68.7 | -61.8 (ss_cold) | -71.9, -63.1 (ss_cold) | met |
-| tuning_headroom (project) | ≥ 0.05 | V | 0.47 | 0.08 (ss_hot) | 0.49, 0.14 (ss_hot) | met |
-| bridge_balance (project) | -0.1 to 0.1 | mV | -0.010 | 0.040 (ss_hot) | -0.011, -0.017 (ff_cold) | met |
-| output_common_mode (project) | -5 to 5 | mV | +2.3 | +2.7 (ff_cold) | +2.3, +2.7 (ff_cold) | met |
-| common_mode_drift (project) | -1 to 1 | mV | 0 | -1.6 (ss_cold) | 0, -1.6 (ss_cold) | missed at ss_cold |
-| trim_prediction (project) | -0.5 to 0.5 | % | -0.01 | -0.60 (ss_hot) | 0.00, -0.85 (ff_cold) | missed at ss_hot |
-| phase_margin_bridge_middle (project) | ≥ 45 | ° | 106 | 101 (ff_hot) | 106, 101 (ff_hot) | met |
+| row | limit | unit | tt | worst of the five corners | status |
+|---|---|---|---|---|---|
+| centre_frequency | -3 to 3 | % | +0.24 | +2.17 (ff_cold) | met |
+| untrimmed_centre_frequency | none | % | -3.92 | -24.3 to +26.5 | printed |
+| centre_frequency_mismatch | -3 to 3 | % | -1.09 to +0.97 over 30 samples | -1.23 to +4.58 at ff_cold (4 of 30 outside), -3.48 to +0.32 at ss_hot (3 of 30 outside) | missed at ff_cold and ss_hot |
+| bandwidth | 0.8 to 1.3 | MHz | 1.17 | 1.21 (ff_cold) | met |
+| centre_gain | -2 to 1 | dB | +0.73 | +0.79 (ss_cold) | met |
+| attenuation_1mhz | ≥ 12 | dB | 21.8 | 21.5 (ss_hot) | met |
+| attenuation_5mhz | ≥ 12 | dB | 15.7 | 14.5 (ff_cold) | met |
+| attenuation_1mhz_stretch | ≥ 18 | dB | 21.8 | 21.5 (ss_hot) | stretch, met |
+| attenuation_5mhz_stretch | ≥ 18 | dB | 15.7 | 14.5 (ff_cold) | stretch, missed at every corner |
+| input_noise | ≤ 100 | nV/√Hz | 71.9 | 83.9 (ff_hot) | met |
+| input_noise_stretch | ≤ 70 | nV/√Hz | 71.9 | 83.9 (ff_hot) | stretch, met at ss_cold and ff_cold only |
+| hd3 | ≤ -50 | dBc | -62.3 | -53.6 (ff_cold) | met |
+| phase_margin_highpass | ≥ 45 | ° | 86.5 | 83.1 (ff_cold) | met |
+| phase_margin_lowpass_low_q | ≥ 45 | ° | 73.4 | 67.5 (ss_cold) | met |
+| phase_margin_lowpass_high_q | ≥ 45 | ° | 57.1 | 53.1 (ff_cold) | met |
+| phase_margin_tuning_loop | ≥ 45 | ° | 70.6 | 58.6 (ff_cold) | met |
+| phase_margin_highpass_cm | ≥ 45 | ° | 71.9 | 67.8 (ff_cold) | met |
+| phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 85.3 | 80.9 (ss_cold) | met |
+| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 66.9 | 62.1 (ff_cold) | met |
+| supply_current | ≤ 2.4 | mA | 1.96 | tt only | met |
+| channel_gain | -2 to 1 | dB | +0.70 | tt only | met |
+| channel_rejection | ≥ 12 | dB | 15.7 | 14.2 (ff_cold) | met |
+| model_agreement | ≤ 2 | % | 0.69 | 1.02 (ff_cold) | met, model against the transistors at all 32 codes |
+| tuning_unit_hd3 (project) | ≤ -60 | dBc | -68.7 | -62.2 (ss_cold) | met |
+| tuning_headroom (project) | ≥ 0.05 | V | 0.47 | 0.10 (ss_hot) | met |
+| bridge_balance (project) | -0.1 to 0.1 | mV | -0.010 | +0.020 (ss_hot) | met |
+| output_common_mode (project) | -5 to 5 | mV | +2.3 | +3.2 (ff_hot) | met |
+| common_mode_drift (project) | -1 to 1 | mV | 0 | -1.6 (ss_cold) | missed at ss_cold |
+| trim_prediction (project) | -0.5 to 0.5 | % | -0.00 | +0.51 (ff_hot) | missed at ff_hot |
+| phase_margin_bridge_middle (project) | ≥ 45 | ° | 109 | 103 (ff_hot) | met |
+| stability_measured (project) | 0 | loops | | | every loop of the stability bench gives a margin |
 
 Each phase margin is taken at the code in use and at codes 0 and 31 (the tuning loops at code 16 and at the code in use), and the worst is shown. The rows marked project are the project's own: the bootstrapped unit's linearity from its block testbench, vtune's distance from VDD, the bridge balance at code 16 and at the code in use, each section's output common mode and its drift from 27 °C, the trim's prediction of the step, and the second servo of the tuning bridge.
 
-The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, its planted layout fault is caught, and its own configuration meets both of its loops extracted (47.9° differential and 54.2° common mode at ff_cold, the worst corner). Its area is 0.359 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.60 mm². The filter's configuration runs the section extracted in every bench (design note "Layout of the high-Q lowpass section").
+The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, its planted layout fault is caught, and its own configuration meets both of its loops extracted (52.7° differential and 61.2° common mode at ff_cold, the worst corner, in the same CI run). Its area is 0.378 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.60 mm². The filter's configuration runs the section extracted in every bench (design note "Layout of the high-Q lowpass section").
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. Design failures and their fixes are in `doc/notes/`, and the review findings in `doc/design_review.rst`.
 
@@ -68,6 +69,7 @@ The project needs ngspice, xschem and Magic with the SKY130 PDK under `$PDK_ROOT
 | `make` | netlists the xschem leaves, runs the buffer, unit and tuning decks, generates the networks, the tap string and the trim table, runs the error and noise model's blocks at tt for the centre curve, runs the whole filter trimmed at typical and writes `build/plots/response.png` |
 | `make layout` | draws lowpass_high_q and its leaves in Magic and writes their GDS and the section's schematic under `build/layout/` |
 | `make check` | runs the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make placement` | walks the synthesis over the grid of section placements, units and buffer cells with the noise in its objective and writes the ranked table to `doc/notes/placement.txt`, outside CI |
 | `make crossings` | runs the ac, unit and stability benches at the seven crossings of process, passives, temperature and supply, outside CI |
 | `make layout-plot` | writes the layout picture |
 | `make mim-unit` | extracts one 21.82 µm cap_mim_m3_1 unit in Magic and writes its wiring capacitance between the plates beside the model value to `build/layout/mim_unit.txt` |

@@ -1,11 +1,11 @@
 # Aarband datasheet
 
-Aarband is a trimmable sixth-order bandpass filter for the low-IF path of a Bluetooth receiver on SKY130. It selects the 1 MHz channel at 3.0 MHz behind the image-reject mixer, is driven through 1 kΩ differential and drives 2 pF from each output. Three unity-gain Sallen-Key sections are cascaded, each around one fully differential class-AB buffer (fdbuf) with its own common-mode feedback (cmfb). Every signal-path resistor is an rtune unit: a res_high_po in parallel with a triode nfet_01v8 whose gate follows vtune at DC and the channel at signal frequencies. A servo sets vtune so that a replica unit matches the ratio that a 5-bit res_high_po string selects, and a small temperature-proportional current in its bridge cancels the resistor's temperature coefficient. One AC measurement at code 16, 27 °C and 1.8 V sets the code that the part then keeps over temperature and supply.
+Aarband is a trimmable sixth-order bandpass filter for the low-IF path of a Bluetooth receiver on SKY130. It selects the 1 MHz channel at 3.0 MHz behind the image-reject mixer, is driven through 1 kΩ differential and drives 2 pF from each output. Three unity-gain Sallen-Key sections are cascaded, each around one fully differential class-AB buffer with its own common-mode feedback (cmfb). The lowpass sections use fdbuf, and the highpass, whose buffer noise reaches the input with the largest gain, uses fdbuf_double, the same circuit at twice the current. Every signal-path resistor is an rtune unit: a res_high_po in parallel with a triode nfet_01v8 whose gate follows vtune at DC and the channel at signal frequencies. A servo sets vtune so that a replica unit matches the ratio that a 5-bit res_high_po string selects, and a small temperature-proportional current in its bridge cancels the resistor's temperature coefficient. One AC measurement at code 16, 27 °C and 1.8 V sets the code that the part then keeps over temperature and supply.
 
 ```
             1 kΩ diff                                                           2 pF each
  inp,inn ──────────▶ highpass ──────▶ lowpass_low_q ──────▶ lowpass_high_q ──────▶ outp,outn
-                     3.3 MHz, Q 2.0   2.0 MHz, Q 0.5        3.1 MHz, Q 2.0
+                     3.17 MHz, Q 2.2  2.50 MHz, Q 0.5       3.27 MHz, Q 1.4
                          │                 │                     │
  trim[4:0] ─▶ tuning ──── vtune ───────────┴─────────────────────┘
               (bridge, tuneservo, string)
@@ -31,7 +31,7 @@ The corners are tt (1.8 V, 27 °C), ss with high passives at 1.62 V and ff with 
 
 ## Electrical characteristics
 
-Each row gives the least, typical (tt) and greatest value over the five corners. The source says which netlist made the figure. "lowpass_high_q extracted, the other cells schematic" is the filter as it is signed off: the leaf cells' transistor netlists with the SPICE above them, and the drawn lowpass_high_q extracted from its layout. "schematic" is the same filter with lowpass_high_q from its schematic, and "extracted lowpass_high_q, own configuration" is the section's own configuration, which opens its loops inside the whole filter. The model row compares the error and noise model with the transistors at all 32 codes. The rows below the locked ones (from tuning_unit_hd3 on) are the project's own. "CI of commit 4027536" is `signoff run` on both configurations by `.ci/run` in a clean clone of that commit with an empty HOME, and "make plots" is `make plots` run in the same clone after it. The circuit has not changed since that commit. A row measured at several codes or sections at each corner (phase margins, common mode, headroom) shows the value nearest the limit at tt as typical.
+Each row gives the least, typical (tt) and greatest value over the five corners. The source says which netlist made the figure. "lowpass_high_q extracted, the other cells schematic" is the filter as it is signed off: the leaf cells' transistor netlists with the SPICE above them, and the drawn lowpass_high_q extracted from its layout. "schematic" is the same filter with lowpass_high_q from its schematic, and "extracted lowpass_high_q, own configuration" is the section's own configuration, which opens its loops inside the whole filter. The model row compares the error and noise model with the transistors at all 32 codes. The rows below the locked ones (from tuning_unit_hd3 on) are the project's own. "CI of commit 4027536" is `signoff run` on both configurations by `.ci/run` in a clean clone of that commit with an empty HOME, and "make plots" is `make plots` run in the same clone after it. The circuit has not changed since that commit. A row measured at several codes or sections at each corner (phase margins, common mode, headroom) shows the value nearest the limit at tt as typical. Every figure from the extracted lowpass_high_q carries the wiring capacitance that Magic's extraction puts between the plates of each of its MIMs, 4.2% on top of the device (42.45 fF on one 21.82 µm unit, `make mim-unit`), and the filter is judged with it; the figures from the schematic do not carry it.
 
 <!-- generated by doc/datasheet.py: electrical -->
 | row | limit | min | typ | max | unit | source | run |
