@@ -27,3 +27,11 @@ Once the filter ran the section extracted, the low-Q variant stopped being caugh
 ## The drawn section in the filter
 
 With lowpass_high_q extracted in the filter, the model adds the wiring capacitance that the extraction gives the section's network nodes (between two of them, or to any other net as AC ground) and keeps the schematic blocks for its buffer and units. It then lies 1.2 to 1.4% above the transistors at tt and 1.4 to 1.9% above at ff_cold (`signoff sim signoff/aarband.toml model`, 1.43% and 1.85% at worst). What it misses is inside the section's own cells: the extracted fdbuf and the units' gate wiring. With fdbuf, cmfb and rtune also given their layouts in the filter's configuration, so that the block runs use the same extracted cells, the model came within 0.24% at tt, but the 32 runs of the whole filter took 5 minutes instead of 20 seconds and every other bench slowed alike, which the CI time cannot carry. The configuration therefore extracts the section alone.
+
+## The low-Q fault with the noise placement
+
+With the networks of the noise placement the low-Q variant is caught again (faults run of `signoff run signoff/aarband.toml --only faults` on commit 9fb8dec), and its row has left `signoff/pending`. The model now lies 0.10 to 1.02% from the transistors over the corners (CI of commit d23f878).
+
+## A centre curve from the networks before
+
+`make generated` writes the new networks to `build/generated` but computes the trim's centre curve from the committed networks under `spice/`. After the placement changed, the networks were copied but the curve was not recomputed, so the committed curve belonged to the old networks and sat 0.6% away, and CI's rebuilt check failed on it. The generated files are now copied and `make generated` is run once more before they are committed, and the rebuilt check compares the result.
