@@ -129,7 +129,8 @@ def electrical(run):
             continue
         low, typical, high, netlists = spread(found[name], row)
         if "samples" in row:
-            source += f", {row['samples']} mismatch samples at tt"
+            where = "at every corner" if len(row.get("corners", ["tt"])) > 1 else "at tt"
+            source += f", {row['samples']} mismatch samples {where}"
         lines.append(f"| {name} | {limit_text(row)} | {number(low)} | {number(typical)} | {number(high)} | "
                      f"{row.get('unit', '')} | {source} | {run} |")
         if name in OTHER_VIEW_AC:
@@ -205,7 +206,7 @@ def noise_table(results):
 DEVICE = re.compile(r"^x\S+\s.*\bsky130_fd_pr__(\w+)\s.*$", re.I | re.M)
 INSTANCE = re.compile(r"^x\S+\s+.*?(\w+)\s*$", re.I | re.M)
 SIZE = re.compile(r"\b(w|l|mult|m)\s*=\s*'?([0-9.]+)", re.I)
-NETLISTS = ["build/xschem/fdbuf.spice", "build/xschem/cmfb.spice", "build/xschem/bias.spice", "build/xschem/rtune.spice",
+NETLISTS = ["build/xschem/fdbuf.spice", "build/xschem/fdbuf_double.spice", "build/xschem/cmfb.spice", "build/xschem/bias.spice", "build/xschem/rtune.spice",
             "build/xschem/tuneamp.spice", "build/xschem/tuneservo.spice", "spice/tuning.spice", "spice/tuning_string.spice",
             "spice/hp_network.spice", "spice/lpl_network.spice", "spice/lph_network.spice", "spice/highpass.spice",
             "spice/lowpass_low_q.spice", "spice/lowpass_high_q.spice"]

@@ -18,7 +18,7 @@ The plot is the trimmed response at the five corners, with lowpass_high_q from i
 
 ## Results
 
-The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a clean clone with an empty HOME (CI of the noise placement, commit d23f878), with lowpass_high_q drawn and extracted, and the leaf cells' transistor netlists with the SPICE above them for the rest (the networks, tap string and trim table generated). Every figure carries the 4.2% of wiring capacitance that Magic's extraction puts between the plates of each MIM of the drawn section (design note "Wiring capacitance over a MIM unit"). tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row with its source.
+The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a clean clone with an empty HOME (CI of commit 173958c, the noise placement), with lowpass_high_q drawn and extracted, and the leaf cells' transistor netlists with the SPICE above them for the rest (the networks, tap string and trim table generated). Every figure carries the 4.2% of wiring capacitance that Magic's extraction puts between the plates of each MIM of the drawn section (design note "Wiring capacitance over a MIM unit"). tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row with its source.
 
 | row | limit | unit | tt | worst of the five corners | status |
 |---|---|---|---|---|---|
@@ -52,11 +52,11 @@ The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a
 | common_mode_drift (project) | -1 to 1 | mV | 0 | -1.6 (ss_cold) | missed at ss_cold |
 | trim_prediction (project) | -0.5 to 0.5 | % | -0.00 | +0.51 (ff_hot) | missed at ff_hot |
 | phase_margin_bridge_middle (project) | ≥ 45 | ° | 109 | 103 (ff_hot) | met |
-| stability_measured (project) | 0 | loops | | | every loop of the stability bench gives a margin |
+| stability_measured (project) | 0 | loops | 0 | 0 at every corner | met |
 
 Each phase margin is taken at the code in use and at codes 0 and 31 (the tuning loops at code 16 and at the code in use), and the worst is shown. The rows marked project are the project's own: the bootstrapped unit's linearity from its block testbench, vtune's distance from VDD, the bridge balance at code 16 and at the code in use, each section's output common mode and its drift from 27 °C, the trim's prediction of the step, and the second servo of the tuning bridge.
 
-The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, its planted layout fault is caught, and its own configuration meets both of its loops extracted (52.7° differential and 61.2° common mode at ff_cold, the worst corner, in the same CI run). Its area is 0.378 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.60 mm². The filter's configuration runs the section extracted in every bench (design note "Layout of the high-Q lowpass section").
+The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, its planted layout fault is caught, and its own configuration meets both of its loops extracted (52.7° differential and 61.2° common mode at ff_cold, the worst corner, in the same CI run). Its area is 0.378 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.61 mm². The filter's configuration runs the section extracted in every bench (design note "Layout of the high-Q lowpass section").
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. Design failures and their fixes are in `doc/notes/`, and the review findings in `doc/design_review.rst`.
 
