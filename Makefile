@@ -10,7 +10,7 @@ PLOTS := response_corners hd3_spectrum
 SYNTHESIS_BLOCKS := --unit build/generated/rtune_ac.log --buffer fdbuf=build/generated/fdbuf_open.data \
 	--buffer fdbuf_double=build/generated/fdbuf_double_open.data
 
-.PHONY: all netlists generated filter check test pending signoff plots placement clean
+.PHONY: all netlists generated filter check test pending signoff plots placement sweep clean
 
 all: netlists filter
 
@@ -46,6 +46,11 @@ placement: generated
 	{ echo "# written by make placement (model/synthesis.py --search) with the block runs of make generated; do not edit"; \
 	  cat build/generated/placement.txt; } > doc/notes/placement.txt
 
+# the model's sweep of the passives across trim steps at tt, ss and ff, outside CI (135 block sets and
+# six runs of the filter, two ngspice at a time); its result is kept in doc/notes/step-sweep.txt
+sweep: netlists build/extracted/lowpass_high_q.spice
+	$(PYTHON) benches/sweep.py --output doc/notes/step-sweep.txt
+
 filter: netlists
 	$(PYTHON) benches/ac.py
 	$(PYTHON) benches/plot.py build/run/ac_trimmed.data build/plots
@@ -60,7 +65,10 @@ pending:
 	@cat signoff/pending
 
 signoff: netlists layout
-	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(RUNS); do \
+	  start=$$(date +%s); signoff run $$config || status=1; seconds=$$(( $$(date +%s) - start )); \
+	  printf '%s took %d min %02d s\n' $$config $$((seconds / 60)) $$((seconds % 60)); \
+	done; exit $$status
 
 # ten ac runs and one hd3 run, two ngspice at a time
 plots: netlists build/layout/lowpass_high_q.spice build/extracted/lowpass_high_q.spice

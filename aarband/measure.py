@@ -110,9 +110,9 @@ def resampled(freq_hz, gain_db, factor=16):
     return np.exp(fine), CubicSpline(log_freq, gain)(fine)
 
 
-def bandpass(freq_hz, gain_db):
-    """Figures of an AC sweep in MHz and dB, with the -3 dB edges taken as the
-    crossings nearest the largest sample and attenuations counted positive."""
+def passband(freq_hz, gain_db):
+    """Centre, bandwidth and gain of an AC sweep in MHz and dB, with the -3 dB edges taken as the
+    crossings nearest the largest sample. The sweep need only hold both edges."""
     freq, gain = paired(freq_hz, gain_db, "frequency", "gain", minimum=3)
     if freq[0] <= 0:
         raise ValueError("frequency must be positive")
@@ -129,16 +129,22 @@ def bandpass(freq_hz, gain_db):
     f_high = log_crossing(log_freq, gain, above[0] - 1, level)
 
     fc = math.sqrt(f_low * f_high)
-    centre_db = float(np.interp(math.log(fc), log_freq, gain))
-    result = {
+    return {
         "fc_mhz": fc / 1e6,
         "bw_mhz": (f_high - f_low) / 1e6,
-        "gain_db": centre_db,
+        "gain_db": float(np.interp(math.log(fc), log_freq, gain)),
         "f_low_mhz": f_low / 1e6,
         "f_high_mhz": f_high / 1e6,
         "peak_db": float(gain[peak]),
     }
 
+
+def bandpass(freq_hz, gain_db):
+    """The passband figures and the attenuations below the centre gain, counted positive."""
+    result = passband(freq_hz, gain_db)
+    freq, gain = paired(freq_hz, gain_db, "frequency", "gain", minimum=3)
+    log_freq = np.log(freq)
+    centre_db = result["gain_db"]
     for key, f in ATTENUATION_HZ.items():
         if not freq[0] <= f <= freq[-1]:
             raise ValueError(f"{f / 1e6:g} MHz lies outside the sweep")

@@ -1,7 +1,7 @@
 """Trimmed AC response of the whole filter: the centre-frequency, passband and selectivity rows."""
 
 import filter
-from filter import SECTIONS, figure, measure, rest, trim
+from filter import SECTIONS, figure, rest, trim
 
 TARGET_MHZ = 3.0
 
@@ -12,10 +12,9 @@ def common_modes(log):
 
 def main():
     code, reading = filter.trimmed()
-    freq, gain, log16 = filter.response("ac_code16", 16)
-    untrimmed = measure.bandpass(freq, gain)
-    freq, gain, log = filter.response("ac_trimmed", code)
-    trimmed = measure.bandpass(freq, gain)
+    (freq, gain, log16), (freq_trimmed, gain_trimmed, log) = filter.responses([("ac_code16", 16), ("ac_trimmed", code)])
+    untrimmed = filter.figures(freq, gain)
+    trimmed = filter.figures(freq_trimmed, gain_trimmed)
 
     figure("code", code)
     figure("trim_reading_mhz", reading["fc_mhz"])

@@ -163,7 +163,7 @@ def environment(view, name, point, folder):
 def trimmed_fc(folder, printed):
     """fc of the trimmed sweep in MHz, which must be the one that the bench printed."""
     freq, gain = measure.read_columns(folder / "ac_trimmed.data", 2)
-    fc = measure.bandpass(freq, gain)["fc_mhz"]
+    fc = measure.bandpass(*measure.resampled(freq, gain))["fc_mhz"]
     if printed is not None and abs(fc / printed - 1) > FC_AGREEMENT:
         raise ValueError(f"ac_trimmed.data gives fc {fc:.6g} MHz against the printed {printed:.6g} MHz")
     return fc

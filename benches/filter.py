@@ -102,9 +102,12 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-AC_BODY = """vsig sig 0 dc 0 ac 1
-.control
-op
+# both edges over the whole untrimmed spread, and 1 and 5 MHz; the figures come from a spline
+# through the points, so 40 a decade read as 200 did within 0.005% of fc and 0.003 dB
+AC_BAND_HZ = (0.5e6, 12e6)
+AC_POINTS_PER_DECADE = 40
+
+OPERATING_POINT = """op
 let vtune_rest = v(xdut.vtune)
 let vcm_rest = v(xdut.vcm)
 let bridge_rest_mv = 1000 * (v(xdut.xtuning.upper) - v(xdut.xtuning.tap))
@@ -112,12 +115,15 @@ let cm_highpass_mv = 1000 * ((v(xdut.hpp) + v(xdut.hpn)) / 2 - v(xdut.vcm))
 let cm_lowpass_low_q_mv = 1000 * ((v(xdut.lplp) + v(xdut.lpln)) / 2 - v(xdut.vcm))
 let cm_lowpass_high_q_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(xdut.vcm))
 print vtune_rest vcm_rest bridge_rest_mv cm_highpass_mv cm_lowpass_low_q_mv cm_lowpass_high_q_mv
-ac dec 200 100k 100meg
+"""
+
+AC_STEP = """ac dec {points} {start} {stop}
 let gain = vdb(outp, outn)
 wrdata {data} gain
-.endc
+echo end of code {code}
 """
 SECTIONS = ["highpass", "lowpass_low_q", "lowpass_high_q"]
+STEP_END = re.compile(r"^end of code \d+\s*$", re.M)
 
 
 def rest(log, name):
@@ -127,17 +133,46 @@ def rest(log, name):
     return float(found[-1])
 
 
+def responses(runs, temp=None, supply=STEADY):
+    """Frequency, differential gain in dB and the printed operating point of the whole filter at each
+    (name, code) in turn. The codes share one ngspice run, because loading the filter takes longer
+    than its sweep; a mismatch sample keeps its draw across the reset."""
+    start, stop = AC_BAND_HZ
+    steps = []
+    for index, (name, code) in enumerate(runs):
+        if index:
+            steps.append(f"alterparam code={code}\nreset\n")
+        steps.append(OPERATING_POINT)
+        steps.append(AC_STEP.format(points=AC_POINTS_PER_DECADE, start=start, stop=stop,
+                                    data=folder() / f"{name}.data", code=code))
+    body = "vsig sig 0 dc 0 ac 1\n.control\n" + "".join(steps) + ".endc\n"
+    first = runs[0][1]
+    codes = " and ".join(str(code) for _, code in runs)
+    log = simulate(runs[0][0] if len(runs) == 1 else "_".join(name for name, _ in runs),
+                   deck(f"aarband ac at code {codes}", body, first, temp, supply))
+    parts = STEP_END.split(log)
+    if len(parts) != len(runs) + 1:
+        raise RuntimeError(f"the run ended {len(parts) - 1} of its {len(runs)} sweeps")
+    results = []
+    for (name, _), part in zip(runs, parts):
+        freq, gain = measure.read_columns(folder() / f"{name}.data", 2)
+        results.append((freq, gain, part))
+    return results
+
+
 def response(name, code, temp=None, supply=STEADY):
     """Frequency and differential gain in dB of the whole filter, and its printed operating point."""
-    data = folder() / f"{name}.data"
-    log = simulate(name, deck(f"aarband ac at code {code}", AC_BODY.format(data=data), code, temp, supply))
-    freq, gain = measure.read_columns(data, 2)
-    return freq, gain, log
+    return responses([(name, code)], temp, supply)[0]
+
+
+def figures(freq, gain):
+    """The bandpass figures of a response, read through a spline so that they do not hang on the points."""
+    return measure.bandpass(*measure.resampled(freq, gain))
 
 
 def operating_point(name, code, temp=None):
     """The printed operating point of the AC deck alone, without the sweep."""
-    body = AC_BODY.split("ac dec")[0] + ".endc\n"
+    body = "vsig sig 0 dc 0 ac 1\n.control\n" + OPERATING_POINT + ".endc\n"
     return simulate(name, deck(f"aarband operating point at code {code}", body, code, temp))
 
 
@@ -146,6 +181,6 @@ def trimmed():
     passives, then the code that the ratio table and the model's centre curve give. The part keeps that code."""
     corner_temp()
     freq, gain, log = response("trim_code16", 16, temp=ROOM_C, supply=STEADY.replace("{vdd}", str(ROOM_V)))
-    reading = measure.bandpass(freq, gain)
+    reading = figures(freq, gain)
     reading["log"] = log
     return trim.code_for(reading["fc_mhz"], curve=trim.model_curve()), reading

@@ -3,10 +3,12 @@
 import filter
 from filter import figure, measure
 
-RAMP_S = 10e-6
-TONES_S = 40e-6
+# vtune overshoots to the rail at start-up and settles with a time constant of about 4.5 us at ss_hot,
+# which sets the stop time. The tones start late, because ngspice steps more slowly with them on.
+RAMP_S = 2e-6
+TONES_S = 36e-6
 WINDOW_S = 4e-6
-STOP_S = 60e-6
+STOP_S = 46e-6
 CHANNEL_HZ = 3e6
 INTERFERER_HZ = 5e6
 AMPLITUDE = 0.05

@@ -44,7 +44,7 @@ def transient(code, amplitude, run):
 def main():
     code, _ = filter.trimmed()
     freq, gain, _ = filter.response("ac_trimmed", code)
-    tone_db = float(np.interp(TONE_HZ, freq, gain))
+    tone_db = float(np.interp(TONE_HZ, *measure.resampled(freq, gain)))
     if abs(tone_db) > GUESS_LIMIT_DB:
         sys.exit(f"the trimmed AC gain at {TONE_HZ / 1e6:g} MHz is {tone_db:.1f} dB, so its operating point is not "
                  f"the filter's and gives no starting amplitude")

@@ -35,21 +35,30 @@ def run_blocks(name, header, circuit, temp=None, supply=None):
     temp_c = filter.corner_temp() if temp is None else temp
     folder = filter.folder()
 
-    log = filter.simulate(f"{name}_unit", model_decks.unit(header, vdd, temp, supply))
-    unit = block_results.read_unit(log, f"{name}_unit")
+    filter.simulate(f"{name}_unit", model_decks.unit(header, vdd, temp, supply))
     log = filter.simulate(f"{name}_tuning", model_decks.tuning(header, temp, supply))
     codes = block_results.read_codes(log, f"{name}_tuning")
-    log = filter.simulate(f"{name}_mim", model_decks.mim(header, sides(circuit), temp, supply))
-    mim = block_results.read_mim(log, f"{name}_mim")
+    filter.simulate(f"{name}_mim", model_decks.mim(header, sides(circuit), temp, supply))
 
     buffer_folder = folder / f"{name}_buffer"
     buffer_folder.mkdir(exist_ok=True)
     vtune16 = float(codes.vtune[trim.MEASURED_CODE])
-    log = filter.simulate(f"{name}_buffer", model_decks.buffer(header, vtune16, temp, supply, buffer_folder))
-    noise = block_results.read_noise(log, f"{name}_buffer")
+    filter.simulate(f"{name}_buffer", model_decks.buffer(header, vtune16, temp, supply, buffer_folder))
+    return read_blocks(folder, name, temp_c, vdd)
+
+
+def read_blocks(folder, name, temp_c, vdd):
+    """The blocks from the logs and data that run_blocks left in the folder."""
+    def log(deck):
+        return (folder / f"{name}_{deck}.log").read_text()
+
+    unit = block_results.read_unit(log("unit"), f"{name}_unit")
+    codes = block_results.read_codes(log("tuning"), f"{name}_tuning")
+    mim = block_results.read_mim(log("mim"), f"{name}_mim")
+    noise = block_results.read_noise(log("buffer"), f"{name}_buffer")
     buffers = {}
     for section, tag in block_results.TAGS.items():
-        buffers[section] = block_results.read_buffer(buffer_folder / f"buffer_{tag}.data")
+        buffers[section] = block_results.read_buffer(folder / f"{name}_buffer" / f"buffer_{tag}.data")
         buffers[section].noise = noise[tag]
     return block_results.Blocks(unit, codes, mim, buffers, temp_c, vdd)
 
@@ -73,7 +82,7 @@ def transistors(folder):
     results = []
     for code in range(model_decks.CODES):
         freq, gain = measure.read_columns(folder / f"filter_code{code}", 2)
-        results.append((freq, gain, measure.bandpass(*measure.resampled(freq, gain))))
+        results.append((freq, gain, measure.passband(*measure.resampled(freq, gain))))
     return results
 
 

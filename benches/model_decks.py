@@ -2,7 +2,7 @@
 
 import re
 
-from filter import ROOT
+from filter import ROOT, trim
 
 CODES = 32
 NETWORKS = {"highpass": "hp_network", "lowpass_low_q": "lpl_network", "lowpass_high_q": "lph_network"}
@@ -222,29 +222,33 @@ def buffer(header, vtune, temp=None, supply=None, folder="."):
     return lines("each buffer open and closed with its own section as load", header, body, temp, supply)
 
 
-# the band that the centre needs at every code and corner, with room for the fault's shift
-FILTER_BAND_HZ = (0.7e6, 12e6)
-FILTER_POINTS_PER_DECADE = 60
+# the band that the centre needs at code 16 over the corners, with room for the planted faults' shift
+# (their edges reached 1.81 and 6.03 MHz); every other code takes it scaled by its tap ratio
+FILTER_BAND_HZ = (1.2e6, 8e6)
+FILTER_POINTS_PER_DECADE = 30
 
-FILTER = """vsig sig 0 dc 0 ac 1
-.control
-let code = 0
-while code < {codes}
-  alterparam code=$&code
-  reset
-  ac dec {points} {start} {stop}
-  let gain = vdb(outp, outn)
-  wrdata {folder}/filter_code$&code gain
-  echo filter $&code
-  let code = code + 1
-end
-.endc
+FILTER_CODE = """alterparam code={code}
+reset
+ac dec {points} {start:.6g} {stop:.6g}
+let gain = vdb(outp, outn)
+wrdata {folder}/filter_code{code} gain
+echo filter {code}
 """
 
 
+def filter_band(code):
+    ratios = trim.checked_table()
+    scale = ratios[code] / ratios[trim.MEASURED_CODE]
+    return tuple(float(f"{edge * scale:.6g}") for edge in FILTER_BAND_HZ)
+
+
 def filter_body(folder):
-    start, stop = FILTER_BAND_HZ
-    return FILTER.format(codes=CODES, points=FILTER_POINTS_PER_DECADE, start=start, stop=stop, folder=folder)
+    steps = []
+    for code in range(CODES):
+        start, stop = filter_band(code)
+        steps.append(FILTER_CODE.format(code=code, points=FILTER_POINTS_PER_DECADE, start=start, stop=stop,
+                                        folder=folder))
+    return "vsig sig 0 dc 0 ac 1\n.control\n" + "".join(steps) + ".endc\n"
 
 
 NOISE_BAND_HZ = (0.5e6, 10e6)

@@ -16,13 +16,13 @@ from aarband import measure  # noqa: E402
 def main():
     data, folder = Path(sys.argv[1]), Path(sys.argv[2])
     freq, gain = measure.read_columns(data, 2)
-    figures = measure.bandpass(freq, gain)
+    figures = measure.bandpass(*measure.resampled(freq, gain))
     folder.mkdir(parents=True, exist_ok=True)
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.semilogx(freq / 1e6, gain, color="tab:blue")
     axes.axvline(figures["fc_mhz"], color="grey", linestyle=":", linewidth=1)
-    axes.set_xlim(0.3, 30)
+    axes.set_xlim(freq[0] / 1e6, freq[-1] / 1e6)
     axes.set_ylim(-60, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("differential gain (dB)")

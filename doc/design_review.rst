@@ -195,7 +195,7 @@ Three means that the plan did not hold (the bridge's temperature reference as a 
 Cases of the review of the model landing
 ----------------------------------------
 
-The landed filter with its model and its drawn section was reviewed by rerunning its CI, by reading its netlists, benches, layout and extraction, and by a study of the noise with the project's synthesis model; the revised plan was then read by arithmetic. The cases below are those that the noise work answers, numbered as in that review, each with what the design now does and the row, test or run that covers it. Figures name their run and whether lowpass_high_q was extracted; the other cells are from their schematics.
+The landed filter with its model and its drawn section was reviewed by rerunning its CI, by reading its netlists, benches, layout and extraction, and by a study of the noise with the project's synthesis model; the revised plan was then read by arithmetic. The cases below are those that the noise work and the model's sweep across trim steps answer, numbered as in that review, each with what the design now does and the row, test or run that covers it. Figures name their run and whether lowpass_high_q was extracted; the other cells are from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,10 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - Magic extracts every metal4 over metal3 overlap above a MIM as wiring capacitance, 4.2% over the device between its plates.
      - The filter is judged on the extraction as it is, and nothing is subtracted. A one-unit bench draws one C1 unit with the section's own procedures, extracts it and sets the capacitance between its plates beside the kit's model: 42.45 fF, +4.40% over the model's 965.4 fF (design note "Wiring capacitance over a MIM unit"). The datasheet and the layout note say which figures carry it: every figure of the filter's configuration, since lowpass_high_q runs extracted in every bench.
      - ``make mim-unit``, run by ``make check`` in CI; ``tests/test_mim_unit.py`` for the runner's reading.
+   * - 29
+     - One trim is thin at a step's edge: a reading just past an edge lands +1.0 to +1.2% at 27 °C, and the cold drift adds +1.2 to +1.45%.
+     - ``make sweep`` moves the passives continuously across two to seven steps at tt, ss and ff in the model, trims every point at 27 °C and 1.8 V and judges it at -40 and 85 °C, 1.62 and 1.98 V. The worst points read +2.62% (tt), -2.75% (ss) and +2.84% (ff) in the model and +2.18%, -3.20% and +2.37% on transistors at the model's code, with the section extracted. The drift after the trim (+1.38 to +1.60% cold, -1.55% hot) is twice its share, and the case stands open (design note "Trim across a step").
+     - ``make sweep``, outside CI, with its result in ``doc/notes/step-sweep.txt``; ``tests/test_sweep.py`` for the interpolation, the step edges, the worst and the terms.
    * - 30
      - The noise target did not give the stated margin: 85 nV/√Hz at tt times 1.177 reaches 100 at ff_hot.
      - The synthesis aims at 76 nV/√Hz at tt and holds ff, 85 °C with the capacitors 11% low in its objective (68.6 and 79.9 in the model); the highpass is quieter too, with its buffer's 132 fF of input capacitance in the fit. The worst corner reads 83.9 nV/√Hz (ff_hot, section extracted, same run as case 23).

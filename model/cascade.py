@@ -319,7 +319,7 @@ def response(solver, freq, source_ohm):
 
 def centre(solver, freq, source_ohm):
     gain = 20 * np.log10(np.abs(response(solver, freq, source_ohm)))
-    return synthesis.measure.bandpass(*synthesis.measure.resampled(freq, gain))
+    return synthesis.measure.passband(*synthesis.measure.resampled(freq, gain))
 
 
 CURVE_SCALES = np.geomspace(0.5, 2.0, 57)

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -80,3 +81,36 @@ def test_a_netlist_with_every_cell_adds_nothing(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert filter.header().count(".include") == 2
+
+
+def fake_run(monkeypatch, tmp_path, log):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+
+    def simulate(name, text, minutes=20):
+        decks.append(text)
+        for found in re.finditer(r"^wrdata (\S+) gain$", text, re.M):
+            Path(found[1]).write_text("1e6 -3.0\n2e6 0.0\n3e6 -3.0\n")
+        return log
+    monkeypatch.setattr(filter, "simulate", simulate)
+    monkeypatch.setattr(filter, "header", lambda: "* header")
+    return decks
+
+
+def test_two_codes_share_one_run_and_keep_their_own_operating_points(monkeypatch, tmp_path):
+    log = "vtune_rest = 1.30\nend of code 16\nvtune_rest = 1.33\nend of code 18\n"
+    decks = fake_run(monkeypatch, tmp_path, log)
+    first, second = filter.responses([("ac_code16", 16), ("ac_trimmed", 18)])
+    assert len(decks) == 1
+    assert ".param code=16" in decks[0]
+    assert decks[0].index("wrdata") < decks[0].index("alterparam code=18\nreset") < decks[0].rindex("wrdata")
+    assert filter.rest(first[2], "vtune_rest") == 1.30
+    assert filter.rest(second[2], "vtune_rest") == 1.33
+    assert (tmp_path / "ac_code16.data").is_file() and (tmp_path / "ac_trimmed.data").is_file()
+
+
+def test_a_run_that_stops_before_its_last_sweep_fails(monkeypatch, tmp_path):
+    fake_run(monkeypatch, tmp_path, "vtune_rest = 1.30\nend of code 16\nvtune_rest = 1.33\n")
+    with pytest.raises(RuntimeError, match="1 of its 2"):
+        filter.responses([("ac_code16", 16), ("ac_trimmed", 18)])

@@ -172,6 +172,39 @@ def test_bandpass_rejects_garbled_sweep(freq, gain):
         measure.bandpass(freq, gain)
 
 
+def test_passband_of_a_sweep_that_holds_only_the_edges():
+    freq = np.geomspace(2.2e6, 4.2e6, 80)
+    result = measure.passband(freq, second_order_db(freq, q=3.0))
+    low, high = second_order_edges(q=3.0, drop_db=3.0 - second_order_db(freq, q=3.0).max())
+    assert result["f_low_mhz"] == pytest.approx(low / 1e6, rel=1e-4)
+    assert result["f_high_mhz"] == pytest.approx(high / 1e6, rel=1e-4)
+    assert result["fc_mhz"] == pytest.approx(3.0, rel=1e-4)
+    assert "atten_1m_db" not in result
+    with pytest.raises(ValueError, match="1 MHz"):
+        measure.bandpass(freq, second_order_db(freq, q=3.0))
+
+
+def test_passband_matches_bandpass_on_a_wide_sweep():
+    freq = np.logspace(5, 8, 601)
+    gain = second_order_db(freq, q=2.0, peak_db=1.5)
+    wide = measure.bandpass(freq, gain)
+    narrow = measure.passband(freq, gain)
+    assert narrow == {key: wide[key] for key in narrow}
+
+
+@pytest.mark.parametrize("start, stop", [(2.8e6, 20e6), (200e3, 3.3e6)])
+def test_passband_rejects_a_sweep_without_both_edges(start, stop):
+    freq = np.logspace(math.log10(start), math.log10(stop), 300)
+    with pytest.raises(ValueError, match="edge"):
+        measure.passband(freq, second_order_db(freq))
+
+
+@pytest.mark.parametrize("freq, gain", garbled_sweeps())
+def test_passband_rejects_garbled_sweep(freq, gain):
+    with pytest.raises(ValueError):
+        measure.passband(freq, gain)
+
+
 # harmonics
 
 def distorted(time, second_dbc, third_dbc, f0=F0):

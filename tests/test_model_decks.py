@@ -46,3 +46,22 @@ def test_the_sections_run_the_buffers_that_the_synthesis_chose():
     from model import synthesis
     for section, cell in synthesis.BUFFERS.items():
         assert model_decks.buffer_cell(section) == cell, section
+
+
+def test_every_code_sweeps_the_band_scaled_by_its_tap_ratio():
+    from aarband.rest_ratios import RATIOS
+    low, high = model_decks.FILTER_BAND_HZ
+    assert model_decks.filter_band(16) == pytest.approx((low, high))
+    for code in (0, 7, 31):
+        start, stop = model_decks.filter_band(code)
+        assert start == pytest.approx(low * RATIOS[code] / RATIOS[16], rel=1e-5)
+        assert stop / start == pytest.approx(high / low, rel=1e-5)
+    assert model_decks.filter_band(0)[0] < model_decks.filter_band(31)[0]
+
+
+def test_the_filter_deck_steps_every_code_once(tmp_path):
+    body = model_decks.filter_body(tmp_path)
+    for code in range(model_decks.CODES):
+        assert body.count(f"alterparam code={code}\n") == 1
+        assert body.count(f"wrdata {tmp_path}/filter_code{code} gain\n") == 1
+    assert body.count("ac dec 30 ") == model_decks.CODES

@@ -1,0 +1,41 @@
+# Bench run time
+
+CI runs `make check`, and most of its time goes to the filter's configuration. There every command bench runs at the five locked corners, the mismatch row runs the ac bench for 30 samples at each of them, and the planted faults rerun the model bench (two faults) and the stability bench at every corner. That is about 155 runs of the ac bench, 15 of the model bench and 10 of the stability bench, and the function bench is the longest single run. With the mismatch row at every corner CI took about 25 minutes on 8 idle cores, against the plan's 30.
+
+## Changes
+
+The benches were made shorter without dropping a row, a corner or a sample:
+
+| bench | before | after |
+|---|---|---|
+| ac, and the trim reading of every trimmed bench | 0.1 to 100 MHz at 200 points a decade, figures by linear interpolation | 0.5 to 12 MHz at 40 points a decade, figures from a cubic spline through the points |
+| ac | code 16 and the trimmed code in two ngspice runs | both codes in one run (`alterparam` and `reset`), because loading the filter takes longer than its sweep |
+| function | 10 µs supply ramp, tones from 40 µs, stop at 60 µs | 2 µs ramp, tones from 36 µs, stop at 46 µs |
+| model | every code from 0.7 to 12 MHz at 60 points a decade | 1.2 to 8 MHz at code 16, scaled for every other code by its tap ratio, at 30 points a decade |
+
+The band of the ac bench holds both -3 dB edges over the whole untrimmed spread and the 1 and 5 MHz attenuation points. The model's band holds the edges of code 16 at every corner with room for the planted faults' shift (their edges reached 1.81 and 6.03 MHz). A reading outside a band fails, because `measure.passband` needs both edges and `measure.bandpass` both attenuation points.
+
+In the function bench vtune overshoots to the rail at power-up and settles with a time constant of about 4.5 µs at ss_hot. The tones start 34 µs after the ramp and are measured over the last 4 µs.
+
+## Results
+
+Each bench was run alone with `signoff sim signoff/aarband.toml BENCH --corner tt --samples 0`, before on a copy of commit d23f878 and after on this change, with the same build and lowpass_high_q extracted. The time is that of the bench's own command, from its start to its log, and leaves out the 19 to 22 s that `signoff sim` spends before it. The machine was shared with other runs (load 11 to 19 on 8 cores), so a bench that did not change moved by up to 20% between the two runs (stability 140 and 160 s, supply 30 and 38 s).
+
+| bench | before (s) | after (s) | figures at tt, before and after |
+|---|---|---|---|
+| ac | 28.3 | 21.5 | fc 3.0072 and 3.0073 MHz (fc_err_pct 0.2416 and 0.2436), untrimmed -3.9177 and -3.9154%, trim_prediction -0.0029 and -0.0033%, bw 1.1717 and 1.1720 MHz, gain 0.7253 and 0.7279 dB, attenuation 21.844 and 21.846 dB at 1 MHz, 15.742 and 15.745 dB at 5 MHz; code 18, vtune, bridge and common-mode figures equal |
+| noise | 13.8 | 13.1 | 71.94 nV/√Hz in both |
+| hd3 | 178 | 157 | -62.262 and -62.268 dBc at 398 mVpp |
+| stability | 140 | 160 | every figure equal |
+| unit | 12.7 | 11.6 | every figure equal |
+| supply | 30 | 38 | 1.9602 mA in both |
+| function | 322 | 224 | gain 0.69575 and 0.69582 dB, rejection 15.714 dB in both |
+| model | 149 | 141 | fc_err_max_pct 0.6899 and 0.6890, fc_err_code16_pct 0.4667 and 0.4668 |
+
+The function bench was also run at ss_hot, where vtune settles slowest after power-up: it took 302 s before and 199 s after, with gain 0.53892 and 0.53827 dB and rejection 17.329 and 17.311 dB (0.3% of the rejection's margin to 12 dB). At tt the largest change against a margin is the centre gain, 0.0026 dB of its 0.27 dB margin to the 1 dB limit (1%), and the centre moved by 0.002% of its 2.76% margin.
+
+The model bench hardly gained, because its time goes to the 32 operating points that follow each `reset`, not to the sweeps. Each of them starts with a failed direct Newton solution and converges by gmin stepping. With `.option noopiter` the same deck took 90 s against 103 s under the same load, and the centre frequencies agreed within 2e-7%, but that option was not adopted.
+
+## CI time
+
+Counting each run of a bench in CI at its tt time above, and an unchanged bench at its before time in both columns, the benches sum to about 10800 s before and 9030 s after, 16% less. The bench sum sets most of CI, so about 25 minutes on 8 idle cores becomes about 21. This is an estimate: no CI run was made with this change.
