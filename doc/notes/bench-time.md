@@ -32,7 +32,7 @@ Each bench was run alone with `signoff sim signoff/aarband.toml BENCH --corner t
 | function | 322 | 224 | gain 0.69575 and 0.69582 dB, rejection 15.714 dB in both |
 | model | 149 | 141 | fc_err_max_pct 0.6899 and 0.6890, fc_err_code16_pct 0.4667 and 0.4668 |
 
-The function bench was also run at ss_hot, where vtune settles slowest after power-up: it took 302 s before and 199 s after, with gain 0.53892 and 0.53827 dB and rejection 17.329 and 17.311 dB (0.3% of the rejection's margin to 12 dB). At tt the largest change against a margin is the centre gain, 0.0026 dB of its 0.27 dB margin to the 1 dB limit (1%), and the centre moved by 0.002% of its 2.76% margin.
+The function bench was also run at ss_hot, where vtune settles slowest after power-up: it took 302 s before and 199 s after, with gain 0.53892 and 0.53827 dB and rejection 17.329 and 17.311 dB (0.3% of the rejection's margin to 12 dB). The ac bench was run once more at ff_cold with two mismatch samples (`--samples 2`), before and after, to show that a sample keeps its draw when both codes share one run. The samples' vtune, bridge and common-mode figures are equal, and their centre errors read 0.1653 and 3.9975% before and 0.1663 and 4.0001% after. At tt the largest change against a margin is the centre gain, 0.0026 dB of its 0.27 dB margin to the 1 dB limit (1%), and the centre moved by 0.002% of its 2.76% margin.
 
 The model bench hardly gained, because its time goes to the 32 operating points that follow each `reset`, not to the sweeps. Each of them starts with a failed direct Newton solution and converges by gmin stepping. With `.option noopiter` the same deck took 90 s against 103 s under the same load, and the centre frequencies agreed within 2e-7%, but that option was not adopted.
 
