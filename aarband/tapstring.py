@@ -14,18 +14,18 @@ units of 1/Ru at that balance, at 27 C.
 import sys
 
 STRING_UNITS = 400
-CODE_ZERO_TAP = 295
+CODE_ZERO_TAP = 293
 ARM_PARALLEL = 4
 CODES = 32
 BITS = 5
 
-STRING_W = 2.85
-STRING_L = 2.0
+STRING_W = 5.7
+STRING_L = 5.25
 PASS_W = 1.0
 PASS_L = 0.5
 
 # one string unit against Ru, from the kit's res_high_po model at 27 C
-STRING_UNIT = 0.02787
+STRING_UNIT = 0.02795
 # ptat reference at 27 C, its current against the sink's and the resistor that it crosses against Ru
 REFERENCE_CURRENT = 0.0129
 REFERENCE_RESISTOR = 0.409

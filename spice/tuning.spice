@@ -35,7 +35,12 @@ XRT1 top arm vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
 XRT2 top arm vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
 XRT3 top arm vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
 XRT4 top arm vss sky130_fd_pr__res_high_po W=1.41 L=56.6 mult=1
-Xreplica arm lower vtune vss rtune
+* replica of four units, two in series twice, so its threshold spread is half a unit's and each unit
+* carries half the replica's voltage, nearer the units at rest
+Xreplica1 arm replica_a vtune vss rtune
+Xreplica2 replica_a lower vtune vss rtune
+Xreplica3 arm replica_b vtune vss rtune
+Xreplica4 replica_b lower vtune vss rtune
 * reference resistor: the servo cell's ptat current enters at upper, so the servo balances
 * arm plus about 2 mV against the tap; same units as the servo cell's ptat resistor
 XRX1 upper arm vss sky130_fd_pr__res_high_po W=0.69 L=33.6 mult=1

@@ -49,8 +49,8 @@ C {lab_pin.sym} 280 -300 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 320 -300 0 0 {name=l8 lab=vdd}
 T {tail 2 uA, low saturation voltage for input range} 340 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3
-L=1
-W=160
+L=2
+W=640
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,8 +68,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=tail}
 T {input pair 160 um2 each for sub-mV offset; L = 1 and body on tail keep 0.38 V inputs in range at ss, -40 C} 40 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M4
-L=1
-W=160
+L=2
+W=640
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,8 +86,8 @@ C {lab_pin.sym} 320 30 0 0 {name=l14 lab=mirror}
 C {lab_pin.sym} 280 0 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5
-L=4
-W=4
+L=20
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,8 +105,8 @@ C {lab_pin.sym} -20 300 0 0 {name=l19 lab=mirror}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
 T {long mirror keeps its offset share small} 40 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M6
-L=4
-W=4
+L=20
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 280 300 0 0 {name=l23 lab=mirror}
 C {lab_pin.sym} 320 300 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M7
 L=4
-W=16
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,7 +160,7 @@ C {lab_pin.sym} 620 -270 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 580 -300 0 0 {name=l31 lab=ibias}
 C {lab_pin.sym} 620 -300 0 0 {name=l32 lab=vdd}
 T {output load 4 uA in weak inversion so out reaches vdd - 0.1 V; sets the vtune slew} 640 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 600 30 0 0 {name=l34 lab=zero}
 T {miller cap 2.45 pF; the middle loop, the only one this amplifier closes, crosses at 1.0 to 1.5 MHz with 100 to 110 deg} 620 -40 0 0 0.2 0.2 {}

@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
 T {bias diode, 2 uA when two amplifiers share one ibias; weak inversion so every mirror saturates near 0.1 V} 40 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M2
 L=1
-W=20
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,11 +49,11 @@ C {lab_pin.sym} 320 -330 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 -270 0 0 {name=l6 lab=tail}
 C {lab_pin.sym} 280 -300 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 320 -300 0 0 {name=l8 lab=vdd}
-T {tail 2 uA, low saturation voltage for input range} 340 -340 0 0 0.2 0.2 {}
+T {tail 4 uA, so the pair's gm keeps the mirror's share of the offset small} 340 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3
-L=1
-W=320
-nf=1
+L=5
+W=2000
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,11 +68,11 @@ C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=first}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=tail}
-T {input pair 320 um2 each: 1 mV is 3% of conductance at this bridge's sensitivity; L = 1 and body on tail keep 0.4 V inputs in range at ss, -40 C} 40 -40 0 0 0.2 0.2 {}
+T {input pair 10000 um2 each for about 0.1 mV of sigma; its 20 pF of gate on the tap is why the miller cap is large. Body on tail keeps 0.4 V inputs in range at ss, -40 C} 40 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M4
-L=1
-W=320
-nf=1
+L=5
+W=2000
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -88,8 +88,8 @@ C {lab_pin.sym} 320 30 0 0 {name=l14 lab=mirror}
 C {lab_pin.sym} 280 0 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5
-L=8
-W=8
+L=20
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,13 +102,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=first}
-C {lab_pin.sym} 20 330 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 20 330 0 0 {name=l18 lab=stack5a}
 C {lab_pin.sym} -20 300 0 0 {name=l19 lab=mirror}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-T {mirror 64 um2, long, so its share of the offset stays near the pair's} 40 260 0 0 0.2 0.2 {}
+T {mirror of four 10/20 in series a side: its offset referred to the input falls with the stacked length, which one device cannot reach} 40 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M6
-L=8
-W=8
+L=20
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,12 +121,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 270 0 0 {name=l21 lab=mirror}
-C {lab_pin.sym} 320 330 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 320 330 0 0 {name=l22 lab=stack6a}
 C {lab_pin.sym} 280 300 0 0 {name=l23 lab=mirror}
 C {lab_pin.sym} 320 300 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M7
-L=4
-W=34
+L=5
+W=9.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -139,10 +139,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 620 270 0 0 {name=l25 lab=out}
-C {lab_pin.sym} 620 330 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 620 330 0 0 {name=l26 lab=stack7a}
 C {lab_pin.sym} 580 300 0 0 {name=l27 lab=first}
 C {lab_pin.sym} 620 300 0 0 {name=l28 lab=vss}
-T {8 uA; width set for zero bridge error at vtune near 1.3 V, so the output stage's finite gain leaves under 0.05 mV at every corner and code in use} 640 260 0 0 0.2 0.2 {}
+T {8 uA in four 9.5/5 in series, stacked like the mirror so the bridge error tracks over process and temperature; 9.5 rather than 10 centres it between -0.06 mV and the +0.06 mV that the loop's lost gain leaves with vtune 80 mV under vdd} 640 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M8
 L=1
 W=80
@@ -162,10 +162,10 @@ C {lab_pin.sym} 620 -270 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 580 -300 0 0 {name=l31 lab=ibias}
 C {lab_pin.sym} 620 -300 0 0 {name=l32 lab=vdd}
 T {output load 8 uA in weak inversion; slews vtune at 0.4 V/us into the filter's 21 pF, so start-up does not wind vtune up to vdd} 640 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=90 L=90 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 600 30 0 0 {name=l34 lab=zero}
-T {miller cap 2.2 pF: crossover 30 to 210 kHz over corners and codes, below the replica's gate pole near 470 kHz} 620 -40 0 0 0.2 0.2 {}
+T {miller cap 16 pF: crossover 16 to 55 kHz over corners and codes, below the pole of the pair's gate on the tap and the stacked mirror's pole} 620 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R1
 W=0.35
 L=60
@@ -570,8 +570,8 @@ C {lab_pin.sym} 1800 2070 0 0 {name=l138 lab=w12}
 C {lab_pin.sym} 1800 2130 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1780 2100 0 0 {name=l140 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M17
-L=4
-W=10
+L=16
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -588,8 +588,8 @@ C {lab_pin.sym} 20 2430 0 0 {name=l142 lab=copy}
 C {lab_pin.sym} -20 2400 0 0 {name=l143 lab=copy}
 C {lab_pin.sym} 20 2400 0 0 {name=l144 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2400 0 0 {name=M18
-L=4
-W=10
+L=16
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -606,3 +606,165 @@ C {lab_pin.sym} 320 2430 0 0 {name=l146 lab=ptat}
 C {lab_pin.sym} 280 2400 0 0 {name=l147 lab=copy}
 C {lab_pin.sym} 320 2400 0 0 {name=l148 lab=vdd}
 T {copies the ptat current into the upper servo input} 340 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 300 0 0 {name=M20
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -980 270 0 0 {name=l200 lab=stack5a}
+C {lab_pin.sym} -980 330 0 0 {name=l201 lab=stack5b}
+C {lab_pin.sym} -1020 300 0 0 {name=l202 lab=mirror}
+C {lab_pin.sym} -980 300 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 500 0 0 {name=M21
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -980 470 0 0 {name=l204 lab=stack5b}
+C {lab_pin.sym} -980 530 0 0 {name=l205 lab=stack5c}
+C {lab_pin.sym} -1020 500 0 0 {name=l206 lab=mirror}
+C {lab_pin.sym} -980 500 0 0 {name=l207 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 700 0 0 {name=M22
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -980 670 0 0 {name=l208 lab=stack5c}
+C {lab_pin.sym} -980 730 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} -1020 700 0 0 {name=l210 lab=mirror}
+C {lab_pin.sym} -980 700 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -700 300 0 0 {name=M23
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -680 270 0 0 {name=l212 lab=stack6a}
+C {lab_pin.sym} -680 330 0 0 {name=l213 lab=stack6b}
+C {lab_pin.sym} -720 300 0 0 {name=l214 lab=mirror}
+C {lab_pin.sym} -680 300 0 0 {name=l215 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -700 500 0 0 {name=M24
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -680 470 0 0 {name=l216 lab=stack6b}
+C {lab_pin.sym} -680 530 0 0 {name=l217 lab=stack6c}
+C {lab_pin.sym} -720 500 0 0 {name=l218 lab=mirror}
+C {lab_pin.sym} -680 500 0 0 {name=l219 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -700 700 0 0 {name=M25
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -680 670 0 0 {name=l220 lab=stack6c}
+C {lab_pin.sym} -680 730 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} -720 700 0 0 {name=l222 lab=mirror}
+C {lab_pin.sym} -680 700 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 300 0 0 {name=M26
+L=5
+W=9.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -380 270 0 0 {name=l230 lab=stack7a}
+C {lab_pin.sym} -380 330 0 0 {name=l231 lab=stack7b}
+C {lab_pin.sym} -420 300 0 0 {name=l232 lab=first}
+C {lab_pin.sym} -380 300 0 0 {name=l233 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 500 0 0 {name=M27
+L=5
+W=9.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -380 470 0 0 {name=l234 lab=stack7b}
+C {lab_pin.sym} -380 530 0 0 {name=l235 lab=stack7c}
+C {lab_pin.sym} -420 500 0 0 {name=l236 lab=first}
+C {lab_pin.sym} -380 500 0 0 {name=l237 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 700 0 0 {name=M28
+L=5
+W=9.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -380 670 0 0 {name=l238 lab=stack7c}
+C {lab_pin.sym} -380 730 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} -420 700 0 0 {name=l240 lab=first}
+C {lab_pin.sym} -380 700 0 0 {name=l241 lab=vss}

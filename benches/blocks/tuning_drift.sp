@@ -24,11 +24,12 @@ vrest_a rest_a probe_a -0.5m
 vrest_b probe_b rest_b -0.5m
 xrest probe_a probe_b vtune 0 rtune
 
-* copy of the replica at the replica's own terminal voltages
+* one of the replica's two series branches at the replica's own terminal voltages
 ecopy_a copy_a 0 xtuning.xbridge.arm 0 1
 ecopy_b copy_b 0 xtuning.xbridge.lower 0 1
 vcopy copy_a copy_top 0
-xcopy copy_top copy_b vtune 0 rtune
+xcopy1 copy_top copy_middle vtune 0 rtune
+xcopy2 copy_middle copy_b vtune 0 rtune
 
 .control
 set num_threads=1
@@ -42,12 +43,13 @@ foreach code 2 16 29
       op
       let g_rest_us = 1e9*i(vrest_a)
       let v_rep = v(xtuning.xbridge.arm) - v(xtuning.xbridge.lower)
-      let g_rep_us = 1e6*i(vcopy)/v_rep
+      let i_rep = 2*i(vcopy)
+      let g_rep_us = 1e6*i_rep/v_rep
       let span = v(xtuning.xbridge.top) - v(xtuning.bottom)
-      let arm_top = (v(xtuning.xbridge.top) - v(xtuning.xbridge.arm))/i(vcopy)
-      let arm_bottom = (v(xtuning.xbridge.lower) - v(xtuning.bottom))/i(vcopy)
+      let arm_top = (v(xtuning.xbridge.top) - v(xtuning.xbridge.arm))/i_rep
+      let arm_bottom = (v(xtuning.xbridge.lower) - v(xtuning.bottom))/i_rep
       let arm = (arm_top + arm_bottom)/2
-      let r_rep = v_rep/i(vcopy)
+      let r_rep = v_rep/i_rep
       let s_mv_pct = 10*span*arm*r_rep/((2*arm + r_rep)*(2*arm + r_rep))
       let error_mv = 1e3*(v(xtuning.upper) - v(xtuning.tap))
       let middle_mv = 1e3*(v(xtuning.middle) - v(vcm))
