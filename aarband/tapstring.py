@@ -14,7 +14,7 @@ units of 1/Ru at that balance, at 27 C.
 import sys
 
 STRING_UNITS = 400
-CODE_ZERO_TAP = 293
+CODE_ZERO_TAP = 294
 ARM_PARALLEL = 4
 CODES = 32
 BITS = 5

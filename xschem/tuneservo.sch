@@ -126,7 +126,7 @@ C {lab_pin.sym} 280 300 0 0 {name=l23 lab=mirror}
 C {lab_pin.sym} 320 300 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M7
 L=5
-W=9.5
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,7 +142,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 620 330 0 0 {name=l26 lab=stack7a}
 C {lab_pin.sym} 580 300 0 0 {name=l27 lab=first}
 C {lab_pin.sym} 620 300 0 0 {name=l28 lab=vss}
-T {8 uA in four 9.5/5 in series, stacked like the mirror so the bridge error tracks over process and temperature; 9.5 rather than 10 centres it between -0.06 mV and the +0.06 mV that the loop's lost gain leaves with vtune 80 mV under vdd} 640 260 0 0 0.2 0.2 {}
+T {8 uA in four 10/5 in series, at the mirror's current density and stacked like it, so the bridge error stays within -0.03 to +0.07 mV at the codes in use. At 85 C the error moves by about 0.1 mV per 0.5 um of width} 640 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M8
 L=1
 W=80
@@ -716,7 +716,7 @@ C {lab_pin.sym} -720 700 0 0 {name=l222 lab=mirror}
 C {lab_pin.sym} -680 700 0 0 {name=l223 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -400 300 0 0 {name=M26
 L=5
-W=9.5
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -734,7 +734,7 @@ C {lab_pin.sym} -420 300 0 0 {name=l232 lab=first}
 C {lab_pin.sym} -380 300 0 0 {name=l233 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -400 500 0 0 {name=M27
 L=5
-W=9.5
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -752,7 +752,7 @@ C {lab_pin.sym} -420 500 0 0 {name=l236 lab=first}
 C {lab_pin.sym} -380 500 0 0 {name=l237 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -400 700 0 0 {name=M28
 L=5
-W=9.5
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
