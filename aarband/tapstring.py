@@ -1,8 +1,8 @@
 """Geometry of the tuning string, its ratio table and the netlist of its tap tree.
 
 The replica branch runs from the top of the bridge through an arm of
-ARM_PARALLEL units Ru in parallel, the replica rtune and a second such arm
-to the bottom.  The string of STRING_UNITS identical units spans the same
+ARM_PARALLEL units Ru in parallel, the replica (four rtune, two in series
+twice, which conduct as one) and a second such arm to the bottom.  The string of STRING_UNITS identical units spans the same
 two nodes, and the code picks the tap CODE_ZERO_TAP - code units above the
 bottom.  The bridge is fed by a current sink at the bottom.  The servo cell
 drives a small ptat current into the upper servo input, which reaches the

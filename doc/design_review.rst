@@ -195,7 +195,7 @@ Three means that the plan did not hold (the bridge's temperature reference as a 
 Cases of the review of the model landing
 ----------------------------------------
 
-The landed filter with its model and its drawn section was reviewed by rerunning its CI, by reading its netlists, benches, layout and extraction, and by a study of the noise with the project's synthesis model; the revised plan was then read by arithmetic. The cases below are those that the noise work answers, numbered as in that review, each with what the design now does and the row, test or run that covers it. Figures name their run and whether lowpass_high_q was extracted; the other cells are from their schematics.
+The landed filter with its model and its drawn section was reviewed by rerunning its CI, by reading its netlists, benches, layout and extraction, and by a study of the noise with the project's synthesis model; the revised plan was then read by arithmetic. The cases below are those that the noise work and the tuning work answer, numbered as in that review, each with what the design now does and the row, test or run that covers it. Figures name their run and whether lowpass_high_q was extracted; the other cells are from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +225,15 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - The plan named a reference that the kit cannot hold without lvt devices; the follower cut off at ss, -40 °C, 1.62 V.
      - The reference is built as in case 24, with the common-source M11 into the pfet_01v8 mirror; the reference loop reads 65.0 to 77.4° over the five corners, and start-up settles within 28 µs at ss_hot (same design note).
      - The tuning drift testbench at ss, -40 °C, 1.62 and 1.98 V; ``centre_frequency`` at ss_cold.
+   * - 28
+     - The codes in use sat at the range's ends (tt 18, ss 29, ff 6), and code 31 at ss, 85 °C and 1.62 V left 35 mV of vtune headroom with the bridge unbalanced.
+     - The string's code-zero tap moved to unit 294, and the nominal corners trim to codes 4, 17 and 27 (``signoff sim`` of the ac bench, section extracted). Code 31 at ss, 85 °C, 1.62 V still reaches 32 mV of headroom with +0.6 mV of bridge error, because the part's conductance, not its code, sets vtune; a 4.6 µm rtune FET would give 0.117 V there (design note "Tuning reference", section "Trim range"). Open.
+     - ``code`` of the ac bench at every corner; ``benches/blocks/tuning_overdrive.sp``; ``tuning_headroom`` and ``bridge_balance``.
+   * - 31
+     - The trim budget counted the servo's offset as cancelled, though S moves with temperature and code.
+     - The servo's pair is 10000 µm² a side, its mirror and output stage are stacked, and its Miller capacitor is 16 pF: 0.36 mV at 3σ against 1.90 mV, and the bridge error of the 30 samples at ff_cold spans -0.22 to +0.13 mV against -2.38 to +0.93 mV. The samples still spread over -1.34 to +4.45% at ff_cold, set by the sections' common-mode offsets (design notes "Tuning reference", section "Servo offset", and "Trim under mismatch at the fast cold corner").
+     - ``benches/blocks/servo_mismatch.py``; ``centre_frequency_mismatch`` at every corner.
+   * - 34
+     - Range and prediction pull the FET width apart.
+     - Not changed: the least rest overdrive at the lowest code in use (ff_cold, code 4) is 0.182 V with the 4 µm FET, and would be 0.156 V with the 4.6 µm FET that the range at ss_hot needs (design note "Tuning reference", section "Trim range").
+     - ``benches/blocks/tuning_overdrive.sp``; ``trim_prediction`` and ``tuning_unit_hd3``.

@@ -6,8 +6,17 @@
 
 ## Cause
 
-Not analysed yet. The spread of the bridge error points at the servo's input offset, which the design review (case 25) expects to stop cancelling in the trim between code 16 at 27 °C and code 2 at -40 °C, and codes 0 to 6 lie where it also finds the trim step and the drift adding up (case 24). That case asked for a mismatch run at ff_cold, and this is the first one.
+The servo's input offset was the first suspect, since it stops cancelling in the trim between code 16 at 27 °C and the low codes at -40 °C. With the servo's offset brought to 0.36 mV at 3σ (design note "Tuning reference", section "Servo offset"), the same run (`signoff sim signoff/aarband.toml ac --corner ff_cold -j 2`, lowpass_high_q extracted, run `build/signoff/mm_ff_cold`) gives:
+
+| figure over the 30 samples | before | after |
+|---|---|---|
+| codes in use | 0 to 6 | 2 to 5 |
+| bridge error at the code in use | -2.38 to +0.93 mV | -0.22 to +0.13 mV (σ 0.087) |
+| trimmed centre | -1.90 to +3.87% (5 outside ±3%) | -1.34 to +4.45% (6 outside ±3%) |
+| trim_prediction_err_pct | | -1.34 to +0.95% (σ 0.59) |
+
+The bridge error no longer explains the spread: the trimmed centre correlates with it by 0.07, and with the mean of the three sections' output common-mode offsets by -0.76. Those offsets spread over -34 to +23 mV in these samples, against the 5 mV of the common-mode budget, and a common mode that moves the signal units off vcm moves their conductance by a share that grows as the overdrive falls at the cold, fast corner. The samples with the largest negative common mode (samples 1, 4, 8, 25) land at +3.5 to +4.5%.
 
 ## Fix
 
-None yet. No locked row covers mismatch outside tt, so the case is not in `signoff/pending`; it is kept here and in the datasheet's list of open items.
+The servo's share is done. The rest needs the sections' common mode within its budget under mismatch (larger bias references and CMFB sense pairs), which is the common-mode work's. The row stands in `signoff/pending`.

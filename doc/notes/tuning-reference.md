@@ -32,7 +32,7 @@ Devices of `tuneservo` (the schematic carries the reason for each size beside th
 | M2 | pfet_01v8 40/1 | 4 µA | tail |
 | M3, M4 | pfet_01v8 2000/5, ten fingers | 2 µA each | input pair, 10000 µm² each |
 | M5, M20 to M22 and M6, M23 to M25 | nfet_01v8 10/20, four in series a side | 2 µA each | mirror load |
-| M7, M26 to M28 | nfet_01v8 9.5/5, four in series | 8 µA | output stage, stacked like the mirror |
+| M7, M26 to M28 | nfet_01v8 10/5, four in series | 8 µA | output stage, at the mirror's current density and stacked like it |
 | M8 | pfet_01v8 80/1 | 8 µA | output load, slews vtune at about 0.4 V/µs |
 | C1, R1 | cap_mim_m3_1 90 × 90 µm, res_high_po 0.35 × 60 µm | | Miller capacitor 16 pF and nulling resistor |
 | M9 | pfet_01v8 10/1 | 1 µA | bias of M10 |
@@ -58,14 +58,14 @@ Changes to `tuning_bridge`:
 | foot | five Ru in parallel to vss | `bottom` taken by the sink in `tuneservo` |
 | arms | six Ru in parallel each (a = 1/3) | four Ru in parallel each (a = 1/2) |
 | Rx | none | three res_high_po 0.69 × 33.6 µm in parallel between `upper` and `arm` |
-| string | 380 units, code c taps unit 296 - c | 400 units of 5.7 × 5.25 µm, code c taps unit 293 - c |
+| string | 380 units, code c taps unit 296 - c | 400 units of 5.7 × 5.25 µm, code c taps unit 294 - c |
 | replica | one rtune | four rtune, two in series twice |
 
 `tuning_servo` takes `bottom` as a port as well. The cell draws 59.9 µA at tt (50.7 to 72.9 µA over the corners), of which 28 µA is the bridge.
 
 ## Ratio table and trim
 
-`aarband.tapstring.ratio(code)` solves the bridge for the replica conductance in units of 1/Ru at 27 °C, with the sink current, Ip (1.29% of the sink current) and Rx (0.409 Ru) included. S(code) is held in the table in this way, so `aarband.trim.code_for` needs no change. The table agrees with the tuning drift testbench's replica conductance within 0.2% at codes 2, 16 and 29. Code 1 reaches 0.727 and code 30 reaches 1.379 times code 16, which covers the passives' spread of -25% to +37% with a code to spare at each end. The steps are 2.09% at code 0 and rise to 2.47% at code 31, because the reference adds more at high codes, where S is smallest.
+`aarband.tapstring.ratio(code)` solves the bridge for the replica conductance in units of 1/Ru at 27 °C, with the sink current, Ip (1.29% of the sink current) and Rx (0.409 Ru) included. S(code) is held in the table in this way, so `aarband.trim.code_for` needs no change. The table agrees with the tuning drift testbench's replica conductance within 0.2% at codes 2, 16 and 29. Code 1 reaches 0.726 and code 30 reaches 1.383 times code 16, which covers the passives' spread of -25% to +37% with a code to spare at each end. The steps are 2.10% at code 0 and rise to 2.49% at code 31, because the reference adds more at high codes, where S is smallest.
 
 ## Testbenches
 
@@ -225,14 +225,14 @@ The ratio table from the units at rest moved by -0.008 to -0.024%, and the centr
 
 ## Servo offset
 
-The trim at code 16, 27 °C and 1.8 V absorbs the servo's offset only where the bridge sensitivity S is what it was at the trim. S falls with the span as the temperature rises and with the code, so an offset Vos leaves Vos·|1/S(code, T) - 1/S(16, 27 °C)| after the trim, about 1% of conductance per mV at the corners' codes. The bridge error (upper minus tap) under mismatch is the servo amplifier's own offset. The offset was brought from 1.9 to 0.36 mV at 3σ by these changes:
+The trim at code 16, 27 °C and 1.8 V absorbs the servo's offset only where the bridge sensitivity S is what it was at the trim. S falls with the span as the temperature rises and with the code, so an offset Vos leaves Vos·|1/S(code, T) - 1/S(16, 27 °C)| after the trim, about 1% of conductance per mV at the corners' codes. The bridge error (upper minus tap) under mismatch is the servo amplifier's own offset. It was brought from 1.90 to 0.36 mV at 3σ by these changes:
 
 - The input pair is 2000/5 µm in ten fingers (10000 µm² each) on a 4 µA tail. Fingers of 250 µm made one mismatch sample at tt fail for want of a model bin, and 200 µm fingers do not.
-- The mirror is four 10/20 µm nfets in series a side. Its share of the input-referred offset falls with the stacked length, and one device cannot be longer than 20 µm in the kit.
-- The output stage M7 is four 9.5/5 µm in series, at the mirror's current density and stacking, so the bridge error tracks over process and temperature. A single 2/4 µm M7 at the same density left -0.10 to +0.18 mV over the corners.
-- The Miller capacitor is 16 pF (90 × 90 µm), because the pair puts some 20 pF of gate on the tap and the stacked mirror's pole sits near 175 kHz. With the 6.3 pF capacitor the vtune loop read 21° at ff_cold.
+- The mirror is four 10/20 µm nfets in series a side. Its share of the input-referred offset falls with the stacked length, and the kit's nfet_01v8 is not binned beyond L = 20 µm.
+- The output stage M7 is four 10/5 µm in series, at the mirror's current density and stacked like it, so the bridge error stays within -0.03 to +0.07 mV at the codes in use. A single 2/4 µm M7 at the same density left -0.10 to +0.18 mV over the corners, and the error at 85 °C moves by about 0.1 mV for 0.5 µm of M7's width.
+- The Miller capacitor is 16 pF (90 × 90 µm), because the pair puts some 20 pF of gate on the tap and the stacked mirror's pole sits near 175 kHz. With the 6.3 pF capacitor the vtune loop read 21° at ff_cold and code 4, and with the committed mirror and the large pair alone it read 38°.
 - The replica is four rtune, two in series twice, so its threshold spread is half a unit's and each unit carries half the replica's voltage. The string units are 5.7 × 5.25 µm, so the tap fraction's own mismatch falls about 2.3 times.
-- The middle servo's `tuneamp` has a 640/2 µm pair and a 10/20 µm mirror. Its offset moves the replica's common mode, at about 0.3% of conductance per mV at ff_cold.
+- The middle servo's `tuneamp` has a 640/2 µm pair and a 10/20 µm mirror. Its offset (0.33 mV σ) moves the replica's common mode, at about 0.3% of conductance per mV at ff_cold.
 
 `benches/blocks/servo_mismatch.py` runs the tuning cell with the kit's mismatch models for 30 fixed seeds. Each sample is read at code 16, 27 °C and 1.8 V and at the corner's code, temperature and supply, and the move of eight units at rest between the two points is taken against the same move without mismatch. Its runs are folders under `build/work-reference/mismatch`, schematic throughout.
 
@@ -241,29 +241,65 @@ The trim at code 16, 27 °C and 1.8 V absorbs the servo's offset only where the 
 | committed (320/1 pair, 8/8 mirror) | `head` | 1.90 (σ 0.64) | | |
 | 3000 µm² pair, 10/20 mirror | `wip` | 0.88 | ff_cold, 4 | 0.91 |
 | | | | ss_hot, 27 | 0.80 |
-| 10000 µm² pair, stacked mirror, stacked M7 | `final` | 0.36 (σ 0.12) | ff_cold, 4 | 0.61 |
+| 10000 µm² pair, stacked mirror, stacked M7 of 9.5/5 | `final` | 0.36 (σ 0.12) | ff_cold, 4 | 0.61 |
 | | | | ss_hot, 27 | 0.52 |
 
-The moved figure holds every mismatch of the cell, the eight units at rest against the replica included. A fit over the samples of the 3000 µm² design at ff_cold gave 0.7 to 1.4% per mV of servo offset and 0.3% per mV of middle offset, and left 0.14 to 0.18% (σ) that follows neither, which the units at rest against the replica make. The servo's own share is therefore about 0.35% at 3σ, within the plan's share, but every mismatch term together still reads 0.52 to 0.61% against the ±0.6% of the trim budget. The filter's mismatch bench (30 samples) was not run with this change.
-
-Block testbenches with the final cell, schematic, runs `blocks/final2` (vtune loop by double injection, the filter's 46 units on vtune, the drift testbench's corner lines):
-
-| corner | code | vtune (V) | bridge error (mV) | DC loop gain | crossover | phase margin |
-|---|---|---|---|---|---|---|
-| tt | 16 | 1.335 | -0.053 | 60.4 dB | 18.7 kHz | 76.6° |
-| ss_cold | 16 | 1.221 | -0.056 | 67.4 dB | 38.6 kHz | 64.2° |
-| ss_hot | 27 | 1.539 | +0.069 | 13.0 dB | 3.9 kHz | 99.7° |
-| ff_cold | 4 | 1.237 | -0.048 | 71.1 dB | 54.2 kHz | 59.3° |
-| ff_hot | 16 | 1.522 | -0.054 | 52.1 dB | 10.2 kHz | 82.3° |
-
-The bridge error at ss_hot and code 27 comes from the loop's lost gain with vtune 81 mV below VDD, where the output load M8 leaves saturation. M7's width of 9.5 µm rather than 10 µm centres the error between that point and the rest. The middle loop reads 82° and more at tt, ss_cold and ff_cold in a copy of the vtune loop testbench opened at the follower's gate.
+The moved figure holds every mismatch of the cell, the eight units at rest against the replica included. A fit over the samples of the 3000 µm² design at ff_cold gave 0.7 to 1.4% per mV of servo offset and 0.3% per mV of middle offset, and left 0.14 to 0.18% (σ) that follows neither, which the units at rest against the replica make. The servo's own share is therefore about 0.35% at 3σ, within the plan's share, but every mismatch term of the cell together still reads 0.52 to 0.61% against the ±0.6% of the trim budget. The last run had M7 at 9.5 µm, which moves the bridge error by a constant and leaves the spread as it is. The filter's mismatch bench (30 samples) was not run with this change.
 
 ## Trim range
 
-The string's code-zero tap moved from unit 295 to unit 293, so every code now selects the conductance that the code two above it selected before, and the nominal corners' codes move from 18, 29 and 6 to about 16, 27 and 4. The conductance that a part needs is set by its passives, so the move gains no headroom: the ss part needs vtune 1.539 V at 85 °C and 1.62 V (81 mV of headroom), as before, and code 31 at that corner reaches VDD and does not balance (17 mV of headroom at code 31, 85 °C, 1.62 V in the drift testbench, run `drift/v1`). The 0.1 V asked at code 31 therefore stays open. It needs a stronger FET at that corner (a wider FET, a smaller res_high_po share in the unit, or a coarse static step), none of which is in the tuning cell.
+The string's code-zero tap moved from unit 295 to unit 294, and with the four-unit replica the nominal corners trim to codes 4 (ff), 17 (tt) and 27 (ss) against 6, 18 and 29 before. The ss and ff parts lie 23 codes apart, which fills 4 to 27 exactly, so a part two steps out at either end leaves the range by a code. The steps of the units at rest are 2.24 to 2.55% (tuning codes deck, tt, schematic). Steps of 2.1% cannot span the 1.70:1 that the ss and ff parts need within 4 to 27, so the string keeps uniform taps.
 
-The steps of the units at rest are 2.24 to 2.52% (tuning codes deck, schematic). Steps of 2.1% cannot span the 1.70:1 that the ss and ff parts need between codes 4 and 27, so the string keeps uniform taps. The least rest overdrive at the lowest code in use (ff_cold, code 4) is that of code 6 before, since the part's conductance is unchanged; it was not run again.
+The conductance that a part needs is set by its passives, so re-centring gains no headroom. `benches/blocks/tuning_overdrive.sp` prints the rest overdrive of a unit (vgs less vth), the vtune headroom and the bridge error at chosen codes. Run with the drift testbench's corner lines (runs `blocks/ov4`, `ov4.6`, `ov5`, schematic), with the rtune FET at its own width and at two wider ones in copies of the unit's netlist:
+
+| rtune FET W | ss_hot, code 27: headroom, bridge error | ss_hot, code 31: headroom, bridge error | ff_cold, rest overdrive at code 4 | ff_cold, rest overdrive at code 0 |
+|---|---|---|---|---|
+| 4 µm (as built) | 0.103 V, +0.072 mV | 0.032 V, +0.605 mV | 0.182 V | 0.157 V |
+| 4.6 µm | 0.195 V, -0.006 mV | 0.117 V, +0.049 mV | 0.156 V | 0.134 V |
+| 5 µm | 0.243 V, -0.019 mV | 0.172 V, +0.003 mV | 0.142 V | 0.121 V |
+
+Code 31 at ss, 85 °C and 1.62 V therefore keeps 32 mV with the bridge unbalanced, and the 0.1 V asked there stays open. A FET of 4.6 µm would meet it and lower the least rest overdrive at the lowest code in use (ff_cold, code 4) from 0.182 to 0.156 V, which the trim prediction and the unit's HD3 at ff_cold would pay for. rtune was not changed here, because it sets every unit of the filter and its networks and centre curve would follow. A smaller res_high_po share in the unit or a coarse static step were not tried.
+
+Whole filter with the final tuning cell, `signoff sim signoff/aarband.toml ac --corner C --samples 0` (lowpass_high_q extracted, every other cell from its schematic, runs `build/signoff/ac_C`):
+
+| corner | code | fc_err_pct | trim_prediction_err_pct | vtune headroom (V) | bridge error (mV) |
+|---|---|---|---|---|---|
+| tt | 17 | +0.53 | -0.00 | 0.466 to 0.478 | -0.018 to -0.017 |
+| ss_cold | 27 | +0.93 | +0.02 | 0.319 to 0.406 | -0.028 to -0.024 |
+| ss_hot | 27 | -2.25 | -0.62 | 0.103 to 0.296 | -0.027 to +0.073 |
+| ff_cold | 4 | +1.00 | -0.61 | 0.661 to 0.750 | -0.021 to -0.019 |
+| ff_hot | 4 | -0.97 | +0.27 | 0.480 to 0.670 | -0.015 to -0.006 |
+
+The stability bench, run the same way, reads 57.3 to 66.6° on the tuning loop and 79.7 to 81.2° on the middle loop at ff_cold, and 78.9 to 89.9° and 83.0 to 83.2° at ss_hot. The function bench at ss_hot, which starts from the supply ramp, reads a channel gain of +0.49 dB and 18.31 dB of rejection. trim_prediction misses its ±0.5% at ss_hot (-0.62%, against -0.60% before) and at ff_cold (-0.61%, against -0.46% before with the section extracted and -0.85% with its schematic); the earlier figures are those of `signoff/pending`. The stability bench at tt, ss_cold and ff_hot, the function bench at the other corners, and the noise, hd3, unit and supply benches were not run with this change, nor were the crossings.
+
+Block testbenches with the final cell (vtune loop by double injection with the filter's 46 units on vtune, the drift testbench's corner lines, schematic, runs `blocks/final3`):
+
+| corner | code | vtune (V) | bridge error (mV) | DC loop gain | crossover | phase margin | start-up settled |
+|---|---|---|---|---|---|---|---|
+| tt | 17 | 1.334 | -0.017 | 60.7 dB | 18.7 kHz | 76.7° | 35.5 µs |
+| tt | 16 | 1.322 | -0.018 | 61.1 dB | 19.5 kHz | 76.2° | |
+| ss_cold | 27 | 1.301 | -0.024 | 63.3 dB | 27.2 kHz | 71.8° | 40.3 µs |
+| ss_cold | 16 | 1.213 | -0.028 | 67.9 dB | 39.9 kHz | 63.7° | |
+| ss_hot | 27 | 1.517 | +0.072 | 21.2 dB | 5.6 kHz | 90.1° | not within 60 µs |
+| ss_hot | 16 | 1.324 | -0.027 | 48.4 dB | 11.9 kHz | 79.6° | |
+| ff_cold | 4 | 1.230 | -0.021 | 71.5 dB | 55.7 kHz | 58.8° | 30.9 µs |
+| ff_cold | 16 | 1.319 | -0.019 | 67.8 dB | 39.0 kHz | 67.8° | |
+| ff_hot | 4 | 1.310 | -0.015 | 59.4 dB | 17.6 kHz | 77.1° | 31.6 µs |
+| ff_hot | 16 | 1.500 | -0.006 | 53.4 dB | 10.7 kHz | 82.0° | |
+
+Start-up is taken in `benches/blocks/tuning_startup.sp` at the code in use (runs `blocks/final3`). It is about twice as slow as with the committed servo (15.9, 18.4, 28.0, 12.4 and 11.3 µs), because the 16 pF Miller capacitor and the stacked output stage's lower transconductance lower the crossover. At ss_hot and code 27 vtune sits 0.103 V below VDD, the output load M8 is near the edge of saturation, the loop gain is 21 dB and the loop crosses at 5.6 kHz, so the bridge error is still 0.74 mV at the end of the 60 µs run. Smaller Miller capacitors do not help there: with 10.4 pF the case settles in 50.4 µs and ff_cold at code 4 falls to 41°, with 8.2 pF 56.6 µs and 31° (runs `blocks/cc72`, `blocks/cc64`). The middle loop (`benches/blocks/middle_loop.sp`) reads 82° and more at tt, ss_cold and ff_cold, and the stability bench of the filter reads 79.7 to 81.2° at ff_cold and 83.0 to 83.2° at ss_hot.
 
 ## Temperature slope for the filter's centre
 
-The filter's centre moves by +1.2 to +1.8% at -40 °C and -0.8 to -1.2% at 85 °C with a flat tuned conductance, because the buffers' bandwidth does not scale with the conductance. A reference with about 1.45 times the slope (Rw of nine units and M16 of 460 µm) was tried. It tilted the tuned conductance at code 16 to -1.00% at -40 °C and +1.12% at 85 °C at tt (-1.05% and +1.08% at ss, -0.91% and +1.12% at ff, run `drift/wip`), close to what the centre needs. At ss, 85 °C and 1.62 V the part then needs vtune 24 mV below VDD, and the bridge error reaches +0.19 mV at the ss part's code, so the tuning_headroom and bridge_balance rows would fail at ss_hot. The reference therefore keeps its committed slope, and the filter's drift stays as listed in "Results". The slope can only be raised once the FET has the range at ss_hot. The model's allocation of the drift by cause was not run.
+The filter's centre moves by about +1.2 to +1.8% at -40 °C and -0.8 to -1.5% at 85 °C with a flat tuned conductance, because the buffers' bandwidth does not scale with the conductance. A reference with about 1.45 times the slope (Rw of nine units and M16 of 460 µm) was tried. It tilted the tuned conductance at code 16 to -1.00% at -40 °C and +1.12% at 85 °C at tt (-1.05% and +1.08% at ss, -0.91% and +1.12% at ff, drift testbench, run `drift/wip`), close to what the centre needs. At ss, 85 °C and 1.62 V the ss part then needs vtune 24 mV below VDD, and the bridge error reaches +0.19 mV at its code, so the tuning_headroom and bridge_balance rows would fail at ss_hot. The reference therefore keeps its committed slope. The slope can be raised once the FET has the range at ss_hot (a 4.6 µm FET leaves 0.195 V at the ss part's code, above).
+
+The error and noise model's allocation of the trimmed error at the two corners where the drift is largest (`signoff sim signoff/aarband.toml model --corner C --samples 0`, lowpass_high_q extracted, the committed design in an export of its commit run the same way; `allocation.csv` of each run). Each cause is the move from 27 °C and 1.8 V to the corner, in percent of centre frequency:
+
+| cause | ss_hot, committed | ss_hot, this design | ff_cold, committed | ff_cold, this design |
+|---|---|---|---|---|
+| trim step | -0.21 | -0.11 | +1.69 | +0.36 |
+| resistor (tuned conductance) | -0.05 | -0.39 | -0.08 | +0.12 |
+| buffer gain | -1.36 | -1.36 | +1.36 | +1.34 |
+| parasitics | -0.04 | -0.04 | +0.05 | +0.05 |
+
+The buffers' share is unchanged, since the reference's slope is. The tuned conductance at ss_hot now falls by 0.39%, because the bridge error rises from -0.02 mV at the trim to +0.07 mV with vtune 0.1 V below VDD. The trim step differs because the codes moved. The model agrees with the transistors within 0.43% at ss_hot and 0.98% at ff_cold (0.45% and 1.02% for the committed design).
