@@ -244,11 +244,13 @@ The trim at code 16, 27 °C and 1.8 V absorbs the servo's offset only where the 
 | 10000 µm² pair, stacked mirror, stacked M7 of 9.5/5 | `final` | 0.36 (σ 0.12) | ff_cold, 4 | 0.61 |
 | | | | ss_hot, 27 | 0.52 |
 
-The moved figure holds every mismatch of the cell, the eight units at rest against the replica included. A fit over the samples of the 3000 µm² design at ff_cold gave 0.7 to 1.4% per mV of servo offset and 0.3% per mV of middle offset, and left 0.14 to 0.18% (σ) that follows neither, which the units at rest against the replica make. The servo's own share is therefore about 0.35% at 3σ, within the plan's share, but every mismatch term of the cell together still reads 0.52 to 0.61% against the ±0.6% of the trim budget. The last run had M7 at 9.5 µm, which moves the bridge error by a constant and leaves the spread as it is. The filter's mismatch bench (30 samples) was not run with this change.
+The moved figure holds every mismatch of the cell, the eight units at rest against the replica included. A fit over the samples of the 3000 µm² design at ff_cold gave 0.7 to 1.4% per mV of servo offset and 0.3% per mV of middle offset, and left 0.14 to 0.18% (σ) that follows neither, which the units at rest against the replica make. The servo's own share is therefore about 0.35% at 3σ, within the plan's share, but every mismatch term of the cell together still reads 0.52 to 0.61% against the ±0.6% of the trim budget. The last run had M7 at 9.5 µm, which moves the bridge error by a constant and leaves the spread as it is. The filter's mismatch bench at ff_cold and tt is given below under "Trim range" and in the design note "Trim under mismatch at the fast cold corner".
 
 ## Trim range
 
 The string's code-zero tap moved from unit 295 to unit 294, and with the four-unit replica the nominal corners trim to codes 4 (ff), 17 (tt) and 27 (ss) against 6, 18 and 29 before. The ss and ff parts lie 23 codes apart, which fills 4 to 27 exactly, so a part two steps out at either end leaves the range by a code. The steps of the units at rest are 2.24 to 2.55% (tuning codes deck, tt, schematic). Steps of 2.1% cannot span the 1.70:1 that the ss and ff parts need within 4 to 27, so the string keeps uniform taps.
+
+The 30 mismatch samples of the ac bench (`signoff sim signoff/aarband.toml ac --corner C -j 2`, lowpass_high_q extracted, runs `build/signoff/mm_tt` and `mm_ff_cold`) use codes 15 to 18 at tt (σ 0.86 code, against 15 to 20 before) and 2 to 5 at ff_cold (against 0 to 6), with bridge errors of -0.22 to +0.13 mV at the code in use at both corners (σ 0.086 mV). Their trimmed centre spans -0.93 to +1.02% at tt and -1.34 to +4.45% at ff_cold, where 6 of 30 lie beyond +3% because of the sections' common-mode offsets (design note "Trim under mismatch at the fast cold corner").
 
 The conductance that a part needs is set by its passives, so re-centring gains no headroom. `benches/blocks/tuning_overdrive.sp` prints the rest overdrive of a unit (vgs less vth), the vtune headroom and the bridge error at chosen codes. Run with the drift testbench's corner lines (runs `blocks/ov4`, `ov4.6`, `ov5`, schematic), with the rtune FET at its own width and at two wider ones in copies of the unit's netlist:
 
@@ -287,7 +289,7 @@ Block testbenches with the final cell (vtune loop by double injection with the f
 | ff_hot | 4 | 1.310 | -0.015 | 59.4 dB | 17.6 kHz | 77.1° | 31.6 µs |
 | ff_hot | 16 | 1.500 | -0.006 | 53.4 dB | 10.7 kHz | 82.0° | |
 
-Start-up is taken in `benches/blocks/tuning_startup.sp` at the code in use (runs `blocks/final3`). It is about twice as slow as with the committed servo (15.9, 18.4, 28.0, 12.4 and 11.3 µs), because the 16 pF Miller capacitor and the stacked output stage's lower transconductance lower the crossover. At ss_hot and code 27 vtune sits 0.103 V below VDD, the output load M8 is near the edge of saturation, the loop gain is 21 dB and the loop crosses at 5.6 kHz, so the bridge error is still 0.74 mV at the end of the 60 µs run. Smaller Miller capacitors do not help there: with 10.4 pF the case settles in 50.4 µs and ff_cold at code 4 falls to 41°, with 8.2 pF 56.6 µs and 31° (runs `blocks/cc72`, `blocks/cc64`). The middle loop (`benches/blocks/middle_loop.sp`) reads 82° and more at tt, ss_cold and ff_cold, and the stability bench of the filter reads 79.7 to 81.2° at ff_cold and 83.0 to 83.2° at ss_hot.
+Start-up is taken in `benches/blocks/tuning_startup.sp` at the code in use (runs `blocks/final3`). It is about twice as slow as with the committed servo (15.9, 18.4, 28.0, 12.4 and 11.3 µs), because the 16 pF Miller capacitor and the stacked output stage's lower transconductance lower the crossover. At ss_hot and code 27 vtune sits 0.103 V below VDD, the output load M8 is near the edge of saturation, the loop gain is 21 dB and the loop crosses at 5.6 kHz, so the bridge error is still 0.74 mV at the end of the 60 µs run. Smaller Miller capacitors do not help there: with 10.4 pF the case settles in 50.4 µs and ff_cold at code 4 falls to 41°, with 8.2 pF 56.6 µs and 31° (runs `blocks/cc72`, `blocks/cc64`). The middle loop (`benches/blocks/middle_loop.sp`) reads 81° and more at tt, ss_cold and ff_cold, and the stability bench of the filter reads 79.7 to 81.2° at ff_cold and 83.0 to 83.2° at ss_hot.
 
 ## Temperature slope for the filter's centre
 
