@@ -234,6 +234,8 @@ The trim at code 16, 27 °C and 1.8 V absorbs the servo's offset only where the 
 - The replica is four rtune, two in series twice, so its threshold spread is half a unit's and each unit carries half the replica's voltage. The string units are 5.7 × 5.25 µm, so the tap fraction's own mismatch falls about 2.3 times.
 - The middle servo's `tuneamp` has a 640/2 µm pair and a 10/20 µm mirror. Its offset (0.33 mV σ) moves the replica's common mode, at about 0.3% of conductance per mV at ff_cold.
 
+These changes add about 0.041 mm² of device area to the tuning cell, counted as gate, resistor and MIM area: 0.019 mm² in the servo's pair, 0.010 mm² in the string, 0.008 mm² in the two Miller capacitors and 0.004 mm² in the rest. The datasheet's area estimate was not updated.
+
 `benches/blocks/servo_mismatch.py` runs the tuning cell with the kit's mismatch models for 30 fixed seeds. Each sample is read at code 16, 27 °C and 1.8 V and at the corner's code, temperature and supply, and the move of eight units at rest between the two points is taken against the same move without mismatch. Its runs are folders under `build/work-reference/mismatch`, schematic throughout.
 
 | design | run | bridge error at the trim, 3σ (mV) | corner, code | conductance moved from the trim, 3σ (%) |
