@@ -1,8 +1,8 @@
 """Geometry of the tuning string, its ratio table and the netlist of its tap tree.
 
 The replica branch runs from the top of the bridge through an arm of
-ARM_PARALLEL units Ru in parallel, the replica rtune and a second such arm
-to the bottom.  The string of STRING_UNITS identical units spans the same
+ARM_PARALLEL units Ru in parallel, the replica (four rtune, two in series
+twice, which conduct as one) and a second such arm to the bottom.  The string of STRING_UNITS identical units spans the same
 two nodes, and the code picks the tap CODE_ZERO_TAP - code units above the
 bottom.  The bridge is fed by a current sink at the bottom.  The servo cell
 drives a small ptat current into the upper servo input, which reaches the
@@ -14,18 +14,18 @@ units of 1/Ru at that balance, at 27 C.
 import sys
 
 STRING_UNITS = 400
-CODE_ZERO_TAP = 295
+CODE_ZERO_TAP = 294
 ARM_PARALLEL = 4
 CODES = 32
 BITS = 5
 
-STRING_W = 2.85
-STRING_L = 2.0
+STRING_W = 5.7
+STRING_L = 5.25
 PASS_W = 1.0
 PASS_L = 0.5
 
 # one string unit against Ru, from the kit's res_high_po model at 27 C
-STRING_UNIT = 0.02787
+STRING_UNIT = 0.02795
 # ptat reference at 27 C, its current against the sink's and the resistor that it crosses against Ru
 REFERENCE_CURRENT = 0.0129
 REFERENCE_RESISTOR = 0.409
