@@ -195,7 +195,7 @@ Three means that the plan did not hold (the bridge's temperature reference as a 
 Cases of the review of the model landing
 ----------------------------------------
 
-The landed filter with its model and its drawn section was reviewed by rerunning its CI, by reading its netlists, benches, layout and extraction, and by a study of the noise with the project's synthesis model; the revised plan was then read by arithmetic. The cases below are those that the noise work answers, numbered as in that review, each with what the design now does and the row, test or run that covers it. Figures name their run and whether lowpass_high_q was extracted; the other cells are from their schematics.
+The landed filter with its model and its drawn section was reviewed by rerunning its CI, by reading its netlists, benches, layout and extraction, and by a study of the noise with the project's synthesis model; the revised plan was then read by arithmetic. The cases below are those that the noise and common-mode work answers, numbered as in that review, each with what the design now does and the row, test or run that covers it. Figures name their run and whether lowpass_high_q was extracted; the other cells are from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -217,10 +217,18 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - Magic extracts every metal4 over metal3 overlap above a MIM as wiring capacitance, 4.2% over the device between its plates.
      - The filter is judged on the extraction as it is, and nothing is subtracted. A one-unit bench draws one C1 unit with the section's own procedures, extracts it and sets the capacitance between its plates beside the kit's model: 42.45 fF, +4.40% over the model's 965.4 fF (design note "Wiring capacitance over a MIM unit"). The datasheet and the layout note say which figures carry it: every figure of the filter's configuration, since lowpass_high_q runs extracted in every bench.
      - ``make mim-unit``, run by ``make check`` in CI; ``tests/test_mim_unit.py`` for the runner's reading.
+   * - 27
+     - The output common mode under mismatch was six times its budget: 30 samples at tt spread over -34.7 to +23.1 mV (σ 11.4 mV) against 5 mV at 3σ.
+     - The cmfb drives cmc from a mirror load (M5 gated from M6), so the current ratios of the references and tails no longer set the offset; R5 with 6.1 pF from cmc to vss holds the common-mode crossover near 14 MHz. The samples now spread over -7.4 to +1.2 mV at tt (σ 1.63 mV), about a systematic -2.6 mV from the drain voltages of the new mirror (design note "Output common mode of the sections", section "Offset under mismatch").
+     - The ac bench's mismatch run prints each section's output common mode and its drift from 27 °C (``cm_offset_mv``, ``cm_drift_mv``); ``output_common_mode`` and ``common_mode_drift``.
    * - 30
      - The noise target did not give the stated margin: 85 nV/√Hz at tt times 1.177 reaches 100 at ff_hot.
      - The synthesis aims at 76 nV/√Hz at tt and holds ff, 85 °C with the capacitors 11% low in its objective (68.6 and 79.9 in the model); the highpass is quieter too, with its buffer's 132 fF of input capacitance in the fit. The worst corner reads 83.9 nV/√Hz (ff_hot, section extracted, same run as case 23).
      - ``input_noise`` at every corner, the worst at most 95 by the figures in the README.
+   * - 32
+     - References of tens of µm² could not reach the common-mode budget, and the 8 µm² cmfb pair alone took 6.3 mV at 3σ.
+     - The pair is 64/0.5 µm (32 µm², σ 1.1 mV) with its bypass capacitors at 338 fF. References of 200 µm² were not built: a long reference does not mirror into the 0.35 µm tails, which the input stack needs, and the tails themselves would still leave about 4 mV (same design note). The lowpass_high_q common-mode loop reads 50.2° at ff_cold, its worst corner, in the section's own configuration with the section extracted.
+     - The ac bench's mismatch run; ``phase_margin_lowpass_high_q_cm``.
    * - 33
      - The plan named a reference that the kit cannot hold without lvt devices; the follower cut off at ss, -40 °C, 1.62 V.
      - The reference is built as in case 24, with the common-source M11 into the pfet_01v8 mirror; the reference loop reads 65.0 to 77.4° over the five corners, and start-up settles within 28 µs at ss_hot (same design note).

@@ -165,7 +165,7 @@ C {lab_pin.sym} 1300 270 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=cmc_filtered}
 C {lab_pin.sym} 1300 330 0 1 {name=l39 lab=sp}
 C {lab_pin.sym} 1300 300 0 1 {name=l40 lab=vss}
-T {fixed share at the cm crossover, 8.25x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1220 200 0 0 0.25 0.25 {}
+T {fixed share, gate on cmc through a 0.3 mhz low pass, so it holds still at the cm crossover} 1220 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=M11
 L=0.5
 W=66
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1660 270 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=cmc_filtered}
 C {lab_pin.sym} 1660 330 0 1 {name=l43 lab=sn}
 C {lab_pin.sym} 1660 300 0 1 {name=l44 lab=vss}
-T {fixed share at the cm crossover, 8.25x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1580 200 0 0 0.25 0.25 {}
+T {fixed share, gate on cmc through a 0.3 mhz low pass, so it holds still at the cm crossover} 1580 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M12
 L=0.5
 W=16
@@ -203,7 +203,7 @@ C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=cmc}
 C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=scp}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
-T {fast cmc share, 2x the cmfb diode, sets the cm loop gain; with the fixed share the load is 10.25x the diode at dc} 1940 200 0 0 0.25 0.25 {}
+T {fast cmc share, sets the cm loop gain at crossover with the cmfb's r5} 1940 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13
 L=0.5
 W=16
@@ -222,7 +222,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l49 lab=xn}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 220 630 0 1 {name=l51 lab=scn}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
-T {fast cmc share, 2x the cmfb diode, sets the cm loop gain; with the fixed share the load is 10.25x the diode at dc} 140 500 0 0 0.25 0.25 {}
+T {fast cmc share, sets the cm loop gain at crossover with the cmfb's r5} 140 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=M14
 L=0.3
 W=40
@@ -384,7 +384,7 @@ mult=1}
 C {lab_pin.sym} 1640 1170 0 0 {name=l98 lab=scp}
 C {lab_pin.sym} 1640 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l100 lab=vss}
-T {the cmfb diode resistor over 4 like the widths} 1580 1100 0 0 0.25 0.25 {}
+T {degeneration of the fast share} 1580 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R9
 W=1.41
 L=42.5
@@ -394,7 +394,7 @@ mult=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=l101 lab=scn}
 C {lab_pin.sym} 2000 1230 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1980 1200 0 0 {name=l103 lab=vss}
-T {the cmfb diode resistor over 4 like the widths} 1940 1100 0 0 0.25 0.25 {}
+T {degeneration of the fast share} 1940 1100 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1280 1200 0 0 {name=R7
 W=0.35

@@ -165,7 +165,7 @@ C {lab_pin.sym} 1300 270 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=cmc_filtered}
 C {lab_pin.sym} 1300 330 0 1 {name=l39 lab=sp}
 C {lab_pin.sym} 1300 300 0 1 {name=l40 lab=vss}
-T {fixed share, 16.5x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1220 200 0 0 0.25 0.25 {}
+T {fixed share, gate on cmc through a 0.3 mhz low pass, so it holds still at the cm crossover} 1220 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 300 0 0 {name=M11
 L=0.5
 W=132
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1660 270 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=cmc_filtered}
 C {lab_pin.sym} 1660 330 0 1 {name=l43 lab=sn}
 C {lab_pin.sym} 1660 300 0 1 {name=l44 lab=vss}
-T {fixed share, 16.5x the cmfb diode, gate on cmc through a 0.3 mhz low pass} 1580 200 0 0 0.25 0.25 {}
+T {fixed share, gate on cmc through a 0.3 mhz low pass, so it holds still at the cm crossover} 1580 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M12
 L=0.5
 W=32
@@ -203,7 +203,7 @@ C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=cmc}
 C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=scp}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
-T {fast cmc share, 4x the cmfb diode; the load is 20.5x the diode at dc for the doubled tails} 1940 200 0 0 0.25 0.25 {}
+T {fast cmc share, twice fdbuf's for the doubled tails} 1940 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13
 L=0.5
 W=32
@@ -222,7 +222,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l49 lab=xn}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 220 630 0 1 {name=l51 lab=scn}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
-T {fast cmc share, 4x the cmfb diode; the load is 20.5x the diode at dc for the doubled tails} 140 500 0 0 0.25 0.25 {}
+T {fast cmc share, twice fdbuf's for the doubled tails} 140 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=M14
 L=0.3
 W=80

@@ -27,3 +27,79 @@ When every load device follows cmc, the balance is a ratio of like nfet mirrors 
 Because the low-passed fixed share sets the balance at DC, the fast cmc share only has to close the loop. The last arrangement halves it (16/0.5 µm, 2x the cmfb diode) and widens the fixed share to keep the load, which halves the common-mode loop gain at crossover. The lowpass_high_q common-mode loop, the one with the least margin, then has 75° at tt and 72° at ff_cold instead of 55° and 49° (schematic, stability bench through `signoff sim`), which leaves room for the parasitics of its drawn section. The fixed-share resistor is set so that, heads included, it and the cmc share's resistor in parallel are the whole-load value.
 
 With the kept circuit every section's output common mode lies within -0.4 and +2.7 mV of vcm at the five corners (schematic, ac bench through `signoff sim`). The drift against the 27 °C value at the same supply is within 0.6 mV except at ss_cold, where it reads -1.6 mV against the project's 1 mV row, and that row is listed in `signoff/pending`.
+
+## Offset under mismatch
+
+The kept circuit centred the common mode at the typical corner, but not under device mismatch. The ac bench's 30 fixed-seed samples at tt spread each section's output common mode from -34.7 to +23.1 mV about vcm (σ 11.4 mV over the three sections), against the plan's budget of 5 mV at 3σ (`signoff sim signoff/aarband.toml ac --corner tt`, lowpass_high_q extracted, before this change).
+
+| section | least | greatest | σ |
+|---|---|---|---|
+| highpass | -34.7 mV | +20.6 mV | 12.3 mV |
+| lowpass_low_q | -19.6 mV | +16.7 mV | 9.9 mV |
+| lowpass_high_q | -30.2 mV | +23.1 mV | 12.2 mV |
+
+### Cause
+
+The cmfb pair steered its tail current into a degenerated diode (M5), and the buffer's load mirrored that diode. The balance was therefore a ratio of currents from two bias chains: the buffer's tails from its own reference (8/0.35 µm), and the cmfb tail from the cmfb's own reference (8/0.35 µm). Every current error had to be carried by the pair as a difference of its two halves, which costs 2ΔI/gm at its input. These pfet mirrors run near weak inversion (gm/I about 13.5 /V at tt, set by the 0.1 V tail headroom at ss, -40 °C, 1.62 V), so one millivolt of threshold mismatch is 1.35% of current, and with the 16/0.5 µm pair (gm/I 13.6 /V) each 1% of current was 1.5 mV at the output. A 40-device Monte Carlo of single diodes at tt gives the threshold spread behind each term:
+
+| device | area | σ(Vgs) | current error | output common mode |
+|---|---|---|---|---|
+| buffer reference, 8/0.35 µm at 10 µA | 2.8 µm² | 4.0 mV | 5.4% | 7.9 mV |
+| cmfb reference, 8/0.35 µm at 10 µA | 2.8 µm² | 4.0 mV | 5.4% | 7.9 mV |
+| cmfb tail, 24/0.35 µm at 26 µA | 8.4 µm² | 1.7 mV | 2.3% | 3.4 mV |
+| buffer tail, 104/0.35 µm at 120 µA (two) | 36 µm² | 0.87 mV | 1.2% each | 1.3 mV |
+| cmfb pair, 16/0.5 µm | 8 µm² | 2.0 mV | | 2.0 mV |
+
+Their sum in quadrature is 12 mV, close to what the samples show.
+
+References of about 200 µm² would take the first two rows to about 1 mV each, but they cannot serve as mirrors for the short tails. The tails must stay near L = 0.35 µm and 0.1 V of saturation voltage for the input stack at ss, -40 °C, so a long reference differs from them in threshold by the channel-length effect, and the tail current would move with process and temperature. A 20/10 µm diode at 10 µA sits at a source-gate voltage of 1.43 V, where the 8/0.35 µm diode sits at 1.02 V. Shared references in the bias cell would remove the first two rows, but the cmfb tail and the buffer tails would still leave about 4 mV, because at this inversion level a current source needs hundreds of µm² for 0.5% of current.
+
+### Fix
+
+The cmfb was made a high-gain amplifier, so that no current ratio sets the offset. M5 now mirrors M6, the diode on the vcm side of the pair, and cmc becomes a high-impedance node whose voltage the loop sets. Any current error in the tails, the references or the load then moves cmc, and reaches the input only divided by the pair's voltage gain onto cmc. The offset that remains is that of the pair and of the M5 and M6 mirror.
+
+| device | before | now | reason |
+|---|---|---|---|
+| M3, M4 (pair) | 16/0.5 µm | 64/0.5 µm, 32 µm² | offset σ 1.1 mV, and its lower source-gate voltage keeps the tail saturated at ss, -40 °C |
+| M5, M6 (mirror) | 8/0.5 µm, M5 a diode on cmc | 16/1 µm, M5 gated from M6 | the mirror's offset, with the 0.13 V across R3 and R4 |
+| M2 (tail) | 24/0.35 µm, 26 µA | 12/0.35 µm, 13 µA | more current only raises the common-mode crossover |
+| C1, C2 (bypass) | 7 µm, 98 fF | 13 µm, 338 fF | with the wider pair, so that the sense node follows the outputs at the crossover |
+| R5, C3, C4 (new) | | 11.8 kΩ in series with 6.1 pF from cmc to vss | cmc impedance at the crossover, zero near 2.2 MHz |
+
+With a high-impedance cmc the common-mode loop has a second integrator. R5 sets the impedance of cmc above the zero, and with it the loop's crossover, which sits at 11 to 14 MHz at ff_cold. The capacitor is split in two halves, drawn on either side of the cmc lane, so that no met3 bottom plate lies under that lane. The first trial, with 28.5 kΩ and 2 pF, crossed over at 48 MHz with 25° in the highpass loop (schematic, stability bench at ff_cold). A 4 pF capacitor left 55° to 66°, and the 6.1 pF of the kept circuit 61° to 72° (schematic). The fdbuf, fdbuf_double and bias cells are unchanged, and every port list stays as it was.
+
+### Results
+
+Output common mode under mismatch with the kept circuit (`signoff sim -j 2 signoff/aarband.toml ac`, lowpass_high_q extracted, 30 samples each):
+
+| corner | section | nominal | least | greatest | σ |
+|---|---|---|---|---|---|
+| tt | highpass | -2.61 mV | -5.01 mV | +0.75 mV | 1.47 mV |
+| tt | lowpass_low_q | -2.61 mV | -5.97 mV | +1.24 mV | 1.79 mV |
+| tt | lowpass_high_q | -2.61 mV | -7.35 mV | -0.20 mV | 1.66 mV |
+| ff_cold | highpass | -1.78 mV | -4.18 mV | +1.55 mV | 1.47 mV |
+| ff_cold | lowpass_low_q | -1.79 mV | -5.11 mV | +1.93 mV | 1.75 mV |
+| ff_cold | lowpass_high_q | -1.81 mV | -6.54 mV | +0.56 mV | 1.62 mV |
+
+At ff_cold every sample's drift from its own 27 °C value lies within +0.42 and +0.72 mV (nominal +0.56 to +0.57 mV), inside the project's 1 mV row. Before this change the same run at tt read σ 11.4 mV, and the trimmed centre frequency of the tt samples now spreads over -0.91 to +0.97% (-1.09 to +0.97% before). The filter draws 1.92 mA at tt (1.96 mA before), and reads 72.2 nV/√Hz at tt and 83.6 nV/√Hz at ff_hot (`signoff sim` of the supply and noise benches, lowpass_high_q extracted).
+
+The spread about the mean is now within the 5 mV budget at 3σ (σ 1.63 mV over the three sections at tt), but the three sections share a systematic offset of -2.6 mV, so the extreme samples reach -7.4 mV. It comes from the drain voltages of the new mirror: at tt cmc sits at 0.99 V and M6's diode at 0.78 V, and the difference of 0.21 V across the pair and the mirror is seen through their output conductance. A longer or narrower M5 and M6, or longer R3 and R4, that lifts M6's diode to the cmc voltage will remove it. That change has not been made or run.
+
+Stability with the kept circuit at ff_cold, the worst of the code in use and codes 0 and 31 (`signoff sim signoff/aarband.toml stability --corner ff_cold`, lowpass_high_q extracted):
+
+| loop | differential | common mode |
+|---|---|---|
+| highpass | 82.5° | 61.5° |
+| lowpass_low_q | 66.7° | 68.3° |
+| lowpass_high_q | 52.9° | 51.5° |
+
+The mismatch, supply, noise and filter stability runs above were made with the lowpass_high_q network of the previous synthesis. The wider bypass capacitors load the buffer outputs more, so `make generated` refitted that network to the buffer's open loop (C1 146 units of 23.36 µm a side, against 145 of 23.39 µm, and C2 of 23.36 µm units), and the section was redrawn from it. The section's own configuration then passes DRC, LVS and its planted layout fault, and meets both loops at every corner with the section extracted (`signoff run signoff/lowpass_high_q.toml`, worst of the code in use and codes 0 and 31):
+
+| loop | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| differential | 56.2° | 53.8° | 59.1° | 52.4° | 58.1° |
+| common mode | 54.9° | 52.2° | 56.4° | 50.2° | 54.9° |
+
+With the refitted network the ac bench at tt still reads a trimmed centre of +0.90% at code 18, 1.18 MHz of bandwidth and +0.73 dB at the centre, with every section at -2.61 mV (`signoff sim --samples 0 signoff/aarband.toml ac --corner tt`, section extracted). At ss, -40 °C and 1.62 V with high passives the cmfb tail has 0.25 V across it against a saturation voltage of 0.10 V (0.15 V with the 16/0.5 µm pair), from an operating point of the filter with the section's schematic outside signoff.
+
+The mismatch run at the other three corners, the crossings and the whole filter configuration were not run with this circuit.

@@ -4,7 +4,7 @@
 
 The section is drawn in Magic by `layout/lowpass_high_q.tcl` with the kit's device generators. The sizes and counts at the top of the script must follow the schematics, and LVS names the device that no longer does. Every port is labelled on metal in the top cell.
 
-The script reads the network from the synthesis netlist (`spice/lph_network.spice`): the unit side, the C1 units a side and the floating C2 units a half, so a new synthesis is drawn without editing the script. With the network of the noise placement (design note "Input noise above the row", attempt 7) the C1 arrays hold 145 units of 23.39 µm a side, with their met3 bottom plates on outp and outn, and C2 is four floating units of the same size, two a half. The section measures 0.378 mm² (lowpass_high_q.area_um2 from `signoff run signoff/lowpass_high_q.toml --only drc,lvs`, which passes DRC and LVS on this drawing); the arrays take most of it, which is why the section stays above the 0.12 mm² budget. The first draw, with the first network, had 143 units of 21.82 µm and measured 610 × 589 µm (0.359 mm²).
+The script reads the network from the synthesis netlist (`spice/lph_network.spice`): the unit side, the C1 units a side and the floating C2 units a half, so a new synthesis is drawn without editing the script. With the network of the noise placement (design note "Input noise above the row", attempt 7) the C1 arrays hold 145 units of 23.39 µm a side, with their met3 bottom plates on outp and outn, and C2 is four floating units of the same size, two a half. The section measures 0.378 mm² (lowpass_high_q.area_um2 from `signoff run signoff/lowpass_high_q.toml --only drc,lvs`, which passes DRC and LVS on this drawing); the arrays take most of it, which is why the section stays above the 0.12 mm² budget. The first draw, with the first network, had 143 units of 21.82 µm and measured 610 × 589 µm (0.359 mm²). With the high-gain cmfb (design note "Output common mode of the sections", section "Offset under mismatch") the section measures 0.411 mm² (`signoff run signoff/lowpass_high_q.toml`), because the cmfb grew from its wider pair, its larger bypass capacitors and the 6.1 pF of its cmc zero.
 
 | block | place | reason |
 |---|---|---|
@@ -12,6 +12,7 @@ The script reads the network from the synthesis netlist (`spice/lph_network.spic
 | C2 halves | next to the axis in the first row of the arrays | short bufp and bufn connections to the strip at the top |
 | rtune rows | top, two rows of p and n units interleaved between dummies | the network's own nodes are the only wiring under the arrays |
 | cmfb | on the axis below the rtune rows, in the gap between the two arrays | no array over its sense node or its output |
+| cmfb's cmc zero (R5, C3, C4) | a row of its own at the bottom of the cmfb, the capacitor in two halves on either side of the cmc lane | no met3 bottom plate under that lane |
 | fdbuf | on the axis at the bottom, in a hole of the arrays that is as wide as the cell | no array over xp, xn, the tails, cmc or cmc_filtered |
 
 In the fdbuf each of the four input devices (XM6 to XM9, 500/0.3 µm) is split into two halves of 25 fingers at 10 µm, one in each of two rows, placed point-symmetrically so that all four share one centroid. The rest of the buffer and the cmfb are mirrored about the section's axis, with the unpaired devices on it.
