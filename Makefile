@@ -10,7 +10,7 @@ PLOTS := response_corners hd3_spectrum
 SYNTHESIS_BLOCKS := --unit build/generated/rtune_ac.log --buffer fdbuf=build/generated/fdbuf_open.data \
 	--buffer fdbuf_double=build/generated/fdbuf_double_open.data
 
-.PHONY: all netlists generated filter check test pending signoff plots placement sweep clean
+.PHONY: all netlists generated filter check test pending signoff plots placement sweep supply-terms clean
 
 all: netlists filter
 
@@ -50,6 +50,11 @@ placement: generated
 # six runs of the filter, two ngspice at a time); its result is kept in doc/notes/step-sweep.txt
 sweep: netlists build/extracted/lowpass_high_q.spice
 	$(PYTHON) benches/sweep.py --output doc/notes/step-sweep.txt
+
+# the supply term of the trimmed centre by cause at tt, ss and ff, 27 C, outside CI (nine block sets,
+# shared with make sweep under build/sweep)
+supply-terms: netlists build/extracted/lowpass_high_q.spice
+	$(PYTHON) benches/supply_terms.py
 
 filter: netlists
 	$(PYTHON) benches/ac.py

@@ -72,6 +72,7 @@ The project needs ngspice, xschem and Magic with the SKY130 PDK under `$PDK_ROOT
 | `make placement` | walks the synthesis over the grid of section placements, units and buffer cells with the noise in its objective and writes the ranked table to `doc/notes/placement.txt`, outside CI |
 | `make crossings` | runs the ac, unit and stability benches at the seven crossings of process, passives, temperature and supply, outside CI |
 | `make sweep` | runs the error and noise model over the passives across several trim steps at tt, ss and ff, trims every point at 27 °C and 1.8 V, judges it at both ends of temperature and supply, confirms the worst point of each process on transistors and writes `doc/notes/step-sweep.txt`, outside CI |
+| `make supply-terms` | runs the error and noise model at 1.62, 1.8 and 1.98 V at tt, ss and ff, 27 °C, and prints the supply term of the trimmed centre by cause (design note "Supply term of the trimmed centre"), outside CI |
 | `make layout-plot` | writes the layout picture |
 | `make mim-unit` | extracts one 21.82 µm cap_mim_m3_1 unit in Magic and writes its wiring capacitance between the plates beside the model value to `build/layout/mim_unit.txt` |
 | `make plots` | runs the ac bench at the five corners with lowpass_high_q from its schematic and extracted, and the hd3 bench at its worst corner, and writes their pictures to `doc/plots/` |
