@@ -36,8 +36,10 @@ def main():
     figure("vtune_v", rest(log, "vtune_rest"))
     for run in (log16, log):
         figure("vtune_headroom_v", filter.supply() - rest(run, "vtune_rest"))
-    figure("bridge_error_mv", rest(log16, "bridge_rest_mv"))
-    figure("bridge_error_mv", rest(log, "bridge_rest_mv"))
+    bridge16, bridge = rest(log16, "bridge_rest_mv"), rest(log, "bridge_rest_mv")
+    figure("bridge_error_mv", bridge16)
+    figure("bridge_error_mv", bridge)
+    print(f"trim: code {code}, bridge error {bridge16:+.4f} mV at code 16 and {bridge:+.4f} mV at the code in use")
 
     # each section's output common mode against vcm, and its move from 27 C at the corner's own supply
     here = common_modes(log)

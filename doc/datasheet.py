@@ -264,6 +264,56 @@ def area():
     return "\n".join(lines)
 
 
+def mismatch(samples=30):
+    """Each corner's mismatch samples of the ac bench: the trimmed centre, the code, the bridge error at
+    the code in use, each section's output common mode and its drift, and the centre gain."""
+    runs = FILTER / "spec" / "ac"
+    lines = ["| corner | trimmed centre (%) least / mean / σ / greatest | outside ±3% | code, nominal part | "
+             "codes of the samples | bridge error at the code in use (mV) | output common mode (mV) | "
+             "common-mode drift from 27 °C (mV) | centre gain, greatest (dB) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        logs = sorted(runs.glob(f"{corner}_sample_*/command.log"))
+        if len(logs) != samples:
+            sys.exit(f"datasheet: {shown(runs)} holds {len(logs)} mismatch samples at {corner}, not {samples}")
+        centre = [printed(log, "fc_err_pct")[-1] for log in logs]
+        codes = [printed(log, "code")[-1] for log in logs]
+        bridge = [printed(log, "bridge_error_mv")[-1] for log in logs]
+        common = [value for log in logs for value in printed(log, "cm_offset_mv")]
+        drift = [value for log in logs for value in printed(log, "cm_drift_mv")]
+        gain = [printed(log, "gain_db")[-1] for log in logs]
+        nominal = printed(runs / corner / "command.log", "code")[-1]
+        mean = sum(centre) / len(centre)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in centre) / (len(centre) - 1))
+        outside = sum(1 for value in centre if abs(value) > 3)
+        lines.append(f"| {corner} | {min(centre):+.2f} / {mean:+.2f} / {sigma:.2f} / {max(centre):+.2f} | "
+                     f"{outside} of {len(centre)} | {nominal:.0f} | {min(codes):.0f} to {max(codes):.0f} | "
+                     f"{min(bridge):+.3f} to {max(bridge):+.3f} | {min(common):+.2f} to {max(common):+.2f} | "
+                     f"{min(drift):+.2f} to {max(drift):+.2f} | {max(gain):+.2f} |")
+    return "\n".join(lines)
+
+
+def sweep(path=ROOT / "doc" / "notes" / "step-sweep.txt"):
+    """The worst trimmed centre of each process over the model's sweep across trim steps, with its
+    confirmation on transistors, from the file that make sweep writes."""
+    text = need(path).read_text()
+    parts = re.split(r"^## ", text, flags=re.M)[1:]
+    if not parts:
+        sys.exit(f"datasheet: {shown(path)} has no process")
+    lines = ["| process | worst trimmed centre, model | where | transistors at that point | quantisation | prediction | drift |",
+             "|---|---|---|---|---|---|---|"]
+    for part in parts:
+        process = part.split(",", 1)[0]
+        worst = re.search(r"^worst: (\S+) at .*?\(reading .*?, code (\d+)\) at (.*)$", part, re.M)
+        confirmed = re.search(r"^transistors, .*: (\S+) \(model", part, re.M)
+        terms = re.search(r"^terms: quantisation (\S+), prediction (\S+), drift (\S+)$", part, re.M)
+        if not (worst and confirmed and terms):
+            sys.exit(f"datasheet: {shown(path)} lacks the worst point, its transistor run or its terms for {process}")
+        lines.append(f"| {process} | {worst[1]} | code {worst[2]}, {worst[3]} | {confirmed[1]} | {terms[1]} | "
+                     f"{terms[2]} | {terms[3]} |")
+    return "\n".join(lines)
+
+
 def pending():
     lines = ["| item | reason and best figure |", "|---|---|"]
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
@@ -342,7 +392,8 @@ def main():
               "untrimmed": allocation(results, "allocation_untrimmed_pct", "untrimmed error, model",
                                       "untrimmed_centre_frequency"),
               "trimmed": allocation(results, "allocation_trimmed_pct", "trimmed error, model", "centre_frequency"),
-              "noise": noise_table(results), "area": area(), "pending": pending()}
+              "noise": noise_table(results), "area": area(), "mismatch": mismatch(), "sweep": sweep(),
+              "pending": pending()}
     text = fill(DATASHEET.read_text(), tables)
     DATASHEET.write_text(text)
     plots(results)
