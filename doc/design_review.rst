@@ -217,10 +217,18 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - Magic extracts every metal4 over metal3 overlap above a MIM as wiring capacitance, 4.2% over the device between its plates.
      - The filter is judged on the extraction as it is, and nothing is subtracted. A one-unit bench draws one C1 unit with the section's own procedures, extracts it and sets the capacitance between its plates beside the kit's model: 42.45 fF, +4.40% over the model's 965.4 fF (design note "Wiring capacitance over a MIM unit"). The datasheet and the layout note say which figures carry it: every figure of the filter's configuration, since lowpass_high_q runs extracted in every bench.
      - ``make mim-unit``, run by ``make check`` in CI; ``tests/test_mim_unit.py`` for the runner's reading.
+   * - 26
+     - The mismatch row could not fail: its 30 samples were trimmed and judged at 27 °C and 1.8 V, where the trim absorbs the mismatch.
+     - The locked row judges every sample at every corner after its own trim at 27 °C and 1.8 V, and the ac bench reads each sample at code 16 with the same draw as the trimmed run. The first such run put 4 of 30 samples outside ±3% at ff_cold (to +4.58%) and 3 at ss_hot (to -3.48%) (CI of commit 173958c). The project adds the same 30 samples at every corner to its common-mode rows, and the datasheet gives the statistics of the trimmed centre, the code, the bridge error and the common mode at each corner.
+     - ``centre_frequency_mismatch``, ``output_common_mode_mismatch`` and ``common_mode_drift_mismatch`` at every corner.
    * - 27
      - The output common mode under mismatch was six times its budget: 30 samples at tt spread over -34.7 to +23.1 mV (σ 11.4 mV) against 5 mV at 3σ.
      - The cmfb drives cmc from a mirror load (M5 gated from M6), so the current ratios of the references and tails no longer set the offset; R5 with 6.1 pF from cmc to vss holds the common-mode crossover near 14 MHz. The samples now spread over -7.4 to +1.2 mV at tt (σ 1.63 mV), about a systematic -2.6 mV from the drain voltages of the new mirror (design note "Output common mode of the sections", section "Offset under mismatch").
      - The ac bench's mismatch run prints each section's output common mode and its drift from 27 °C (``cm_offset_mv``, ``cm_drift_mv``); ``output_common_mode`` and ``common_mode_drift``.
+   * - 28
+     - The codes in use sat at the range's ends (tt 18, ss 29, ff 6), and code 31 at ss, 85 °C and 1.62 V left 35 mV of vtune headroom with the bridge unbalanced.
+     - The string's code-zero tap moved to unit 294, and the nominal corners trim to codes 4, 17 and 27 (``signoff sim`` of the ac bench, section extracted). Code 31 at ss, 85 °C, 1.62 V still reaches 32 mV of headroom with +0.6 mV of bridge error, because the part's conductance, not its code, sets vtune; a 4.6 µm rtune FET would give 0.117 V there (design note "Tuning reference", section "Trim range"). Open.
+     - ``code`` of the ac bench at every corner; ``benches/blocks/tuning_overdrive.sp``; ``tuning_headroom`` and ``bridge_balance``.
    * - 29
      - One trim is thin at a step's edge: a reading just past an edge lands +1.0 to +1.2% at 27 °C, and the cold drift adds +1.2 to +1.45%.
      - ``make sweep`` moves the passives continuously across two to seven steps at tt, ss and ff in the model, trims every point at 27 °C and 1.8 V and judges it at -40 and 85 °C, 1.62 and 1.98 V. The worst points read +2.62% (tt), -2.75% (ss) and +2.84% (ff) in the model and +2.18%, -3.20% and +2.37% on transistors at the model's code, with the section extracted. The drift after the trim (+1.38 to +1.60% cold, -1.55% hot) is twice its share, and the case stands open (design note "Trim across a step").
@@ -229,6 +237,10 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - The noise target did not give the stated margin: 85 nV/√Hz at tt times 1.177 reaches 100 at ff_hot.
      - The synthesis aims at 76 nV/√Hz at tt and holds ff, 85 °C with the capacitors 11% low in its objective (68.6 and 79.9 in the model); the highpass is quieter too, with its buffer's 132 fF of input capacitance in the fit. The worst corner reads 83.9 nV/√Hz (ff_hot, section extracted, same run as case 23).
      - ``input_noise`` at every corner, the worst at most 95 by the figures in the README.
+   * - 31
+     - The trim budget counted the servo's offset as cancelled, though S moves with temperature and code.
+     - The servo's pair is 10000 µm² a side, its mirror and output stage are stacked, and its Miller capacitor is 16 pF: 0.36 mV at 3σ against 1.90 mV, and the bridge error of the 30 samples at ff_cold spans -0.22 to +0.13 mV against -2.38 to +0.93 mV. The samples still spread over -1.34 to +4.45% at ff_cold, set by the sections' common-mode offsets (design notes "Tuning reference", section "Servo offset", and "Trim under mismatch at the fast cold corner").
+     - ``benches/blocks/servo_mismatch.py``; ``centre_frequency_mismatch`` at every corner.
    * - 32
      - References of tens of µm² could not reach the common-mode budget, and the 8 µm² cmfb pair alone took 6.3 mV at 3σ.
      - The pair is 64/0.5 µm (32 µm², σ 1.1 mV) with its bypass capacitors at 338 fF. References of 200 µm² were not built: a long reference does not mirror into the 0.35 µm tails, which the input stack needs, and the tails themselves would still leave about 4 mV (same design note). The lowpass_high_q common-mode loop reads 50.2° at ff_cold, its worst corner, in the section's own configuration with the section extracted.
@@ -237,14 +249,6 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - The plan named a reference that the kit cannot hold without lvt devices; the follower cut off at ss, -40 °C, 1.62 V.
      - The reference is built as in case 24, with the common-source M11 into the pfet_01v8 mirror; the reference loop reads 65.0 to 77.4° over the five corners, and start-up settles within 28 µs at ss_hot (same design note).
      - The tuning drift testbench at ss, -40 °C, 1.62 and 1.98 V; ``centre_frequency`` at ss_cold.
-   * - 28
-     - The codes in use sat at the range's ends (tt 18, ss 29, ff 6), and code 31 at ss, 85 °C and 1.62 V left 35 mV of vtune headroom with the bridge unbalanced.
-     - The string's code-zero tap moved to unit 294, and the nominal corners trim to codes 4, 17 and 27 (``signoff sim`` of the ac bench, section extracted). Code 31 at ss, 85 °C, 1.62 V still reaches 32 mV of headroom with +0.6 mV of bridge error, because the part's conductance, not its code, sets vtune; a 4.6 µm rtune FET would give 0.117 V there (design note "Tuning reference", section "Trim range"). Open.
-     - ``code`` of the ac bench at every corner; ``benches/blocks/tuning_overdrive.sp``; ``tuning_headroom`` and ``bridge_balance``.
-   * - 31
-     - The trim budget counted the servo's offset as cancelled, though S moves with temperature and code.
-     - The servo's pair is 10000 µm² a side, its mirror and output stage are stacked, and its Miller capacitor is 16 pF: 0.36 mV at 3σ against 1.90 mV, and the bridge error of the 30 samples at ff_cold spans -0.22 to +0.13 mV against -2.38 to +0.93 mV. The samples still spread over -1.34 to +4.45% at ff_cold, set by the sections' common-mode offsets (design notes "Tuning reference", section "Servo offset", and "Trim under mismatch at the fast cold corner").
-     - ``benches/blocks/servo_mismatch.py``; ``centre_frequency_mismatch`` at every corner.
    * - 34
      - Range and prediction pull the FET width apart.
      - Not changed: the least rest overdrive at the lowest code in use (ff_cold, code 4) is 0.182 V with the 4 µm FET, and would be 0.156 V with the 4.6 µm FET that the range at ss_hot needs (design note "Tuning reference", section "Trim range").
