@@ -56,8 +56,9 @@ Only the 5 µm FET with the steeper reference keeps code 31 at ss, 85 °C and 1.
 | ac, ss_hot | code 25, centre +0.14% (-2.25% committed), trim_prediction -0.63%, headroom 0.234 V, bridge -0.037 to -0.017 mV, output common mode -9.4 mV and its drift from 27 °C -6.4 mV, both missed |
 | unit, ss_cold | tuning_unit_hd3 -70.9 dBc |
 | unit, ff_cold | code 3, tuning_unit_hd3 -57.7 dBc, missed against -60 |
+| function, ss_hot | code 25, channel gain +0.49 dB, rejection 16.6 dB |
 
-The steeper reference raises the replica's conductance at 27 °C by about 3.8% (266.3 against 256.4 µS at rest at code 16), so every part trims two codes lower, and the fast part reaches code 3, below the 4 to 27 that the plan asks. There the lower rest overdrive of the wider FET costs the unit's HD3 4.5 dB beyond its row. The centre at ss_hot shows what the steeper slope buys: the drift from 27 °C that left -2.25% there is nulled to +0.14%. The common-mode miss at ss_hot was not traced. The string would have to move its code-zero tap two units up to bring the codes back, and the FET's width would have to come down to about 4.6 µm to keep the unit's HD3 at ff_cold, where code 31 at ss_hot keeps only 0.066 V. The change was therefore withdrawn, and the other levers of the plan (a smaller share of res_high_po in the unit, a coarse static step) were not tried. ac at ff_cold, ss_cold and ff_hot, function, stability and model were not run with it.
+The steeper reference raises the replica's conductance at 27 °C by about 3.8% (266.3 against 256.4 µS at rest at code 16), so every part trims two codes lower, and the fast part reaches code 3, below the 4 to 27 that the plan asks. There the lower rest overdrive of the wider FET costs the unit's HD3 4.5 dB beyond its row. The centre at ss_hot shows what the steeper slope buys: the drift from 27 °C that left -2.25% there is nulled to +0.14%. The common-mode miss at ss_hot was not traced. The string would have to move its code-zero tap two units up to bring the codes back, and the FET's width would have to come down to about 4.6 µm to keep the unit's HD3 at ff_cold, where code 31 at ss_hot keeps only 0.066 V. The change was therefore withdrawn, and the other levers of the plan (a smaller share of res_high_po in the unit, a coarse static step) were not tried. ac at ff_cold, ss_cold and ff_hot, function at ss_cold, stability and model were not run with it.
 
 ## Trim prediction
 
