@@ -124,19 +124,11 @@ proc draw_cmfb {} {
 
     set mirror [fet nfet {*}$m5]
     lay::row [list \
-        [list XM5 $mirror {sd {sc cmc} g ref ring vss}] \
+        [list XM5 $mirror {sd {sc cmc} g cmc ring vss}] \
         [list XM6 $mirror {sd {sr ref} g ref ring vss} 1]] 1.0
 
-    # the cmc zero sits below the mirror, where the cmc lane already runs; its capacitor is
-    # split so that no bottom plate lies under that metal3 lane
-    set zero_cap [mim $c3]
-    lay::row [list \
-        [list XC3 $zero_cap {top cz bottom vss}] \
-        [list XR5 [res {*}$r5] {ends {cmc cz} ring vss}] \
-        [list XC4 $zero_cap {top cz bottom vss} 1]] 2.0
-
     lay::sides {
-        vss both vdd both tail both sc left sr right ref right cz left ibias both vcm right
+        vss both vdd both tail both sc left sr right ref right ibias both vcm right
     }
     # cmc and the outputs leave at the lower edge, toward the fdbuf, so that the channel that
     # takes the bias and the reference out carries no output

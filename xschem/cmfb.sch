@@ -32,8 +32,8 @@ C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
 T {reference diode, unit 4/0.35} 140 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M2
 L=0.35
-W=12
-nf=3
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,11 +48,11 @@ C {lab_pin.sym} 580 30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 540 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 580 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
-T {tail, 1.5x reference; more current only raises the cm crossover} 500 -100 0 0 0.25 0.25 {}
+T {tail, 3x reference, 15 uA a side keeps the cmc node fast} 500 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 0 0 0 {name=M3
 L=0.5
-W=64
-nf=16
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,11 @@ C {lab_pin.sym} 940 30 0 1 {name=l9 lab=cmc}
 C {lab_pin.sym} 900 0 0 0 {name=l10 lab=sense}
 C {lab_pin.sym} 940 -30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 940 0 0 1 {name=l12 lab=tail}
-T {32 um2 for offset; wide, so its low vsg keeps the tail saturated at ss, -40 c} 860 -100 0 0 0.25 0.25 {}
+T {16/0.5, long enough to stay saturated at ss, 85 c, 1.62 v and short of vsg so the tail stays saturated at ss, -40 c} 860 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4
 L=0.5
-W=64
-nf=16
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,11 +86,11 @@ C {lab_pin.sym} 1300 30 0 1 {name=l13 lab=ref}
 C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=vcm}
 C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=tail}
-T {32 um2 for offset; wide, so its low vsg keeps the tail saturated at ss, -40 c} 1220 -100 0 0 0.25 0.25 {}
+T {16/0.5, long enough to stay saturated at ss, 85 c, 1.62 v and short of vsg so the tail stays saturated at ss, -40 c} 1220 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=M5
-L=1
-W=16
-nf=4
+L=0.5
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -102,14 +102,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1660 -30 0 1 {name=l17 lab=cmc}
-C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=ref}
+C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=cmc}
 C {lab_pin.sym} 1660 30 0 1 {name=l19 lab=sc}
 C {lab_pin.sym} 1660 0 0 1 {name=l20 lab=vss}
-T {mirror load, so cmc is a high-gain node and the bias currents no longer set the offset} 1580 -100 0 0 0.25 0.25 {}
+T {mirror master for the buffer's whole load, 1:4 fast and 1:10.25 at dc, degenerated like it by r3} 1580 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M6
-L=1
-W=16
-nf=4
+L=0.5
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 220 270 0 1 {name=l21 lab=ref}
 C {lab_pin.sym} 180 300 0 0 {name=l22 lab=ref}
 C {lab_pin.sym} 220 330 0 1 {name=l23 lab=sr}
 C {lab_pin.sym} 220 300 0 1 {name=l24 lab=vss}
-T {mirror diode, long and degenerated for matching} 140 200 0 0 0.25 0.25 {}
+T {keeps the pair drains equal, matched to the cmc diode} 140 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 560 300 0 0 {name=R1
 W=0.35
 L=215
@@ -145,14 +145,14 @@ C {lab_pin.sym} 920 270 0 0 {name=l28 lab=outn}
 C {lab_pin.sym} 920 330 0 0 {name=l29 lab=sense}
 C {lab_pin.sym} 900 300 0 0 {name=l30 lab=vss}
 T {sensing, 200 kohm keeps the output load light} 860 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 300 0 0 {name=C1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 300 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 270 0 0 {name=l31 lab=outp}
 C {lab_pin.sym} 1280 330 0 0 {name=l32 lab=sense}
-T {bypass, keeps the sense node on the outputs at the cm crossover} 1220 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 300 0 0 {name=C2 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+T {bypass, cancels the sensing pole} 1220 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 300 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 270 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 1640 330 0 0 {name=l34 lab=sense}
-T {bypass, keeps the sense node on the outputs at the cm crossover} 1580 200 0 0 0.25 0.25 {}
+T {bypass, cancels the sensing pole} 1580 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=R3
 W=1.41
 L=85
@@ -162,7 +162,7 @@ mult=1}
 C {lab_pin.sym} 2000 270 0 0 {name=l35 lab=sc}
 C {lab_pin.sym} 2000 330 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1980 300 0 0 {name=l37 lab=vss}
-T {degeneration, 0.13 v at 6.5 ua} 1940 200 0 0 0.25 0.25 {}
+T {0.27 v at 13 uA, like the load resistors in the buffer over their widths} 1940 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=R4
 W=1.41
 L=85
@@ -172,22 +172,4 @@ mult=1}
 C {lab_pin.sym} 200 570 0 0 {name=l38 lab=sr}
 C {lab_pin.sym} 200 630 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 180 600 0 0 {name=l40 lab=vss}
-T {degeneration, matches r3} 140 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 560 600 0 0 {name=R5
-W=0.35
-L=12
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 560 570 0 0 {name=l41 lab=cmc}
-C {lab_pin.sym} 560 630 0 0 {name=l42 lab=cz}
-C {lab_pin.sym} 540 600 0 0 {name=l43 lab=vss}
-T {sets cmc's impedance, and so the cm crossover near 14 mhz} 500 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 600 0 0 {name=C3 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l44 lab=cz}
-C {lab_pin.sym} 920 630 0 0 {name=l45 lab=vss}
-T {half of 6 pF, zero near 2.2 mhz, well below the cm crossover} 860 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 600 0 0 {name=C4 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1280 570 0 0 {name=l46 lab=cz}
-C {lab_pin.sym} 1280 630 0 0 {name=l47 lab=vss}
-T {other half, drawn on the far side of the cmc lane} 1220 500 0 0 0.25 0.25 {}
+T {matches r3, so the pair sees equal drains} 140 500 0 0 0.25 0.25 {}
