@@ -30,7 +30,7 @@ With the kept circuit every section's output common mode lies within -0.4 and +2
 
 ## Offset under mismatch
 
-The kept circuit centred the common mode at the typical corner, but not under device mismatch. The ac bench's 30 fixed-seed samples at tt spread each section's output common mode from -34.7 to +23.1 mV about vcm (σ 11.4 mV over the three sections), against the plan's budget of 5 mV at 3σ (`signoff sim signoff/aarband.toml ac --corner tt`, lowpass_high_q extracted, before this change).
+The kept circuit centred the common mode at the typical corner, but not under device mismatch. The three attempts below made the cmfb a high-gain amplifier, and all three were withdrawn, so the circuit in use is still the one of the section "Fix" above (section "Decision" at the end). The ac bench's 30 fixed-seed samples at tt spread each section's output common mode from -34.7 to +23.1 mV about vcm (σ 11.4 mV over the three sections), against the plan's budget of 5 mV at 3σ (`signoff sim signoff/aarband.toml ac --corner tt`, lowpass_high_q extracted, before this change).
 
 | section | least | greatest | σ |
 |---|---|---|---|
@@ -83,7 +83,7 @@ Output common mode under mismatch with the kept circuit (`signoff sim -j 2 signo
 
 At ff_cold every sample's drift from its own 27 °C value lies within +0.42 and +0.72 mV (nominal +0.56 to +0.57 mV), inside the project's 1 mV row. Before this change the same run at tt read σ 11.4 mV, and the trimmed centre frequency of the tt samples now spreads over -0.91 to +0.97% (-1.09 to +0.97% before). The filter draws 1.92 mA at tt (1.96 mA before), and reads 72.2 nV/√Hz at tt and 83.6 nV/√Hz at ff_hot (`signoff sim` of the supply and noise benches, lowpass_high_q extracted).
 
-The spread about the mean is now within the 5 mV budget at 3σ (σ 1.63 mV over the three sections at tt), but the three sections share a systematic offset of -2.6 mV, so the extreme samples reach -7.4 mV. It comes from the drain voltages of the new mirror: at tt cmc sits at 0.99 V and M6's diode at 0.78 V, and the difference of 0.21 V across the pair and the mirror is seen through their output conductance. A longer or narrower M5 and M6, or longer R3 and R4, that lifts M6's diode to the cmc voltage will remove it. That change has not been made or run.
+The spread about the mean is now within the 5 mV budget at 3σ (σ 1.63 mV over the three sections at tt), but the three sections share a systematic offset of -2.6 mV, so the extreme samples reach -7.4 mV. It comes from the drain voltages of the new mirror: at tt cmc sits at 0.99 V and M6's diode at 0.78 V, and the difference of 0.21 V across the pair and the mirror is seen through their output conductance. The next section removes it.
 
 Stability with the kept circuit at ff_cold, the worst of the code in use and codes 0 and 31 (`signoff sim signoff/aarband.toml stability --corner ff_cold`, lowpass_high_q extracted):
 
@@ -103,3 +103,117 @@ The mismatch, supply, noise and filter stability runs above were made with the l
 With the refitted network the ac bench at tt still reads a trimmed centre of +0.90% at code 18, 1.18 MHz of bandwidth and +0.73 dB at the centre, with every section at -2.61 mV (`signoff sim --samples 0 signoff/aarband.toml ac --corner tt`, section extracted). At ss, -40 °C and 1.62 V with high passives the cmfb tail has 0.25 V across it against a saturation voltage of 0.10 V (0.15 V with the 16/0.5 µm pair), from an operating point of the filter with the section's schematic outside signoff.
 
 The mismatch run at the other three corners, the crossings and the whole filter configuration were not run with this circuit.
+
+## Systematic offset of the mirror
+
+### Failure
+
+With the mirror load every section's output common mode sat 2.6 mV below vcm at tt, and the three sections' samples reached -7.4 mV. An operating point of the filter at code 16 over the five corners (lowpass_high_q from its schematic, outside signoff) showed a worse case at ss_hot, -9.1 mV, with a drift of -6.2 mV from 27 °C.
+
+### Cause
+
+Two drain voltages differ. cmc is held by the fdbuf's load at one gate-source voltage of a 16/0.5 µm nfet at about 26 µA plus the 0.26 V drop on its 42.5 µm resistor (0.99 V at tt), while M6's diode sat at the gate-source voltage of a 16/1 µm nfet at 6.5 µA plus 0.13 V (0.78 V). The pair's halves and the mirror's halves then carry unequal currents through their output conductance, and the pair's input takes the difference. At ss_hot the pair's source falls with its threshold (1.12 V) while cmc stays at 1.04 V, so M3 had 0.08 V across it and left saturation, which raised the error fourfold.
+
+### Fix
+
+M6 and R4 are made a scaled copy of the fdbuf's cmc share (M12 and R8) at the cmfb's own current, so that the diode's voltage follows cmc over process, temperature and supply, and M5 and R3 match them. The pair is lengthened from 64/0.5 µm to 32/1 µm, the same area, so that its higher threshold lifts its source and keeps 0.2 V across M3 and M4 at ss_hot. The following arrangements were run as operating points of the filter at code 16 with lowpass_high_q from its schematic (outside signoff). The figures are lowpass_high_q's offset, the other two sections lie within 0.25 mV of it, and the drift is the worst over the corners against 27 °C.
+
+| M5, M6 | R3, R4 | pair | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst drift | M3 at ss_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| 16/1 µm | 85 µm | 64/0.5 µm | -2.61 mV | -2.02 mV | -9.14 mV | -1.79 mV | -3.16 mV | -6.19 mV | 0.08 V |
+| 16/1 µm | 220 µm | 64/0.5 µm | +0.60 mV | +0.42 mV | +17.7 mV | +0.28 mV | +0.72 mV | +16.8 mV | 0.10 V |
+| 4.25/0.5 µm | 163 µm | 64/0.5 µm | -0.04 mV | -0.03 mV | -0.72 mV | -0.02 mV | -0.07 mV | -0.66 mV | 0.09 V |
+| 4.25/0.5 µm | 163 µm | 64/0.5 µm, body on vdd | -0.14 mV | -0.10 mV | -0.29 mV | -0.08 mV | -0.16 mV | -0.14 mV | 0.18 V |
+| 4.25/0.5 µm | 163 µm | 32/1 µm | -0.07 mV | -0.06 mV | -0.24 mV | -0.04 mV | -0.10 mV | -0.14 mV | 0.21 V |
+| 8.5/1 µm | 163 µm | 32/1 µm | -0.22 mV | -0.19 mV | -0.58 mV | -0.14 mV | -0.27 mV | -0.30 mV | 0.21 V |
+| 8/1 µm | 200 µm | 64/0.5 µm, body on vdd | +0.35 mV | +0.28 mV | +1.12 mV | +0.14 mV | +0.30 mV | +0.63 mV | 0.18 V |
+| 8/1 µm | 190 µm | 32/1 µm | +0.06 mV | +0.01 mV | +0.25 mV | +0.02 mV | +0.08 mV | +0.18 mV | 0.21 V |
+
+A longer R3 and R4 alone lift M6's diode at tt, but the diode then follows cmc with neither the fdbuf's channel length nor its current density, and at ss_hot the pair leaves saturation on the other side. The exact copy at the fdbuf's density (4.25/0.5 µm, 2.1 µm²) tracks cmc within 5 mV at every corner, but its threshold mismatch is three times that of the 16/1 µm mirror. An 8/1 µm mirror (8 µm²) keeps the tracking within 45 mV of a constant lift, and R3 and R4 of 185 µm (41.9 kΩ, 0.27 V at 6.5 µA) remove that lift. Of the two ways to keep M3 saturated at ss_hot, the pair's well on vdd leaves M2 0.21 V at ss, -40 °C, 1.62 V and the 32/1 µm pair 0.17 V, against a saturation voltage of 0.10 V. The longer pair was kept because it needs no change to the drawn well ties and lowers the pair's transconductance, and with it the common-mode crossover.
+
+| device | before | now | reason |
+|---|---|---|---|
+| M3, M4 (pair) | 64/0.5 µm | 32/1 µm | the same 32 µm², with 0.2 V across each half at ss_hot |
+| M5, M6 (mirror) | 16/1 µm | 8/1 µm | about half the fdbuf's cmc share in density, so that the diode follows cmc |
+| R3, R4 | 85 µm, 19.4 kΩ | 185 µm, 41.9 kΩ | the diode's voltage at cmc |
+
+The section was redrawn with these sizes (`make layout`), and DRC and LVS of its configuration pass (`signoff run signoff/lowpass_high_q.toml --only drc,lvs`). The networks that `make netlists` fits are unchanged, and the centre curve moved by less than 0.01%, so the curve was copied from that run.
+
+### Results
+
+With the section extracted, the nominal part's output common mode and its drift from 27 °C read as follows (`signoff sim --samples 0 signoff/aarband.toml ac --corner X`):
+
+| corner | code | offset, three sections | drift from 27 °C |
+|---|---|---|---|
+| tt | 17 | +0.011 to +0.034 mV | 0 |
+| ss_cold | 27 | -0.028 to -0.002 mV | -0.044 to -0.025 mV |
+| ff_cold | 4 | -0.007 to +0.002 mV | -0.016 to -0.011 mV |
+
+The drift at ss_cold read -1.60 mV in the CI of the noise placement, before the mirror load. The trimmed centre frequency at tt reads +0.81% at code 17 (+0.90% at code 18 before), because the signal units no longer sit 2.6 mV low, which had raised their conductance by about 0.4%.
+
+The 30 mismatch samples at tt (`signoff sim -j 2 signoff/aarband.toml ac --corner tt`, section extracted) spread as follows:
+
+| section | least | greatest | mean | σ |
+|---|---|---|---|---|
+| highpass | -2.35 mV | +3.28 mV | +0.09 mV | 1.46 mV |
+| lowpass_low_q | -3.21 mV | +3.59 mV | +0.21 mV | 1.70 mV |
+| lowpass_high_q | -2.87 mV | +2.54 mV | +0.25 mV | 1.38 mV |
+
+Every sample lies within ±3.6 mV of vcm (σ 1.50 mV over the three sections), against -7.4 to +1.2 mV before. The samples' trimmed centre frequency spreads over -0.91 to +1.02% at codes 16 and 17, and their centre gain over +0.64 to +0.82 dB, so none reads above the centre_gain row's +1 dB at tt. The mismatch runs at ff_cold and ss_cold, and every run at ss_hot and ff_hot, were not made with this circuit.
+
+### Stability
+
+The DC gain around each common-mode loop rose with the longer pair and the degenerated mirror: the first pole of cmc now lies below 10 kHz, so the loop gain at the stability bench's first point (10 kHz) was 99 to 123 dB at -91 to -126°, and the bench counted all nine common-mode loops at ff_cold as unmeasured. The bench's sweep now starts at 1 Hz, below every loop's first pole. At ff_cold, the worst of codes 0, 4 and 31, the common-mode loops read 63.7° (highpass), 68.9° (lowpass_low_q) and 52.5° (lowpass_high_q, extracted), against 61.5°, 68.3° and 51.5° before, and every differential loop is unchanged (`signoff sim signoff/aarband.toml stability --corner ff_cold`). Between 10 kHz and the crossover near 10 MHz the phase of each common-mode loop falls to -189° to -218° while its gain is far above 1, so every loop is conditionally stable.
+
+## Start-up from the supply ramp
+
+The function bench fails at ss_cold with the high-gain cmfb: the channel reads -71.1 dB of gain and -5.5 dB of rejection at code 27 (`signoff sim signoff/aarband.toml function --corner ss_cold`, section extracted). A transient of the same deck without the tones shows every section's outputs swinging from rail to rail together with a period of about 10 µs, cmc between 0.31 and 1.37 V, and vcm dragged between -0.22 and 0.75 V by the outputs through the networks. The cmfb of the previous change, before the mirror's sizes above, does the same in that deck at ss_cold, so the limit cycle comes with the mirror load and not with these sizes. A conditionally stable loop that saturates at power-up can settle into such a cycle, because its gain falls while it is clipped and its crossover moves to where the phase is below -180°. It needs either a common-mode loop whose phase stays above -180° below its crossover, or a clamp on cmc that keeps the loop out of saturation at power-up. The function bench at ss_hot and ff_cold was not run with this circuit.
+
+### Where the phase is lost
+
+Each common-mode loop is the product of two integrators: the cmfb's high-impedance cmc node, loaded by R5 and C3 with C4, and the fdbuf's own path from cmc to its output common mode. The fixed share of the fdbuf load follows cmc through its 0.3 MHz low pass, while the cmc share follows at once. Between the low pass and about five times its frequency the two shares form a pole-zero doublet, and its lag of up to 40° falls on top of the two integrators. The phase minimum therefore lies between 180 and 450 kHz in every run below, far below the crossover and where the loop gain is still 60 to 80 dB.
+
+### Gain cap on cmc
+
+A resistor (RG) from cmc to the mirror diode (ref) was tried as the cap on the cmfb's DC gain. At balance both ends sit at the same voltage, so it carries no current and adds no systematic offset. A current through it also flows into M6 and is mirrored by M5, so cmc sees about half of RG plus the diode's impedance.
+
+The runs below were made outside signoff, with lowpass_high_q from its schematic. The loop figures come from a copy of the stability bench reduced to the three common-mode injections (code 0 at ff_cold, code 27 at ss_cold, code 16 at tt), swept from 1 Hz with 20 points a decade. The cmfb gain is the shift of the output common mode for a 10 mV source in series with cmc between the cmfb and the fdbuf (operating point of the filter at code 16), so that it measures how far a current error in the fdbuf reaches the input. The diode load (M5 with its gate on cmc, every other size as now) reads 3.2 to 3.3 mV for 10 mV at ff_cold and tt, that is a gain of about 3, and it was that arrangement that let the bias currents spread the output common mode by σ 11.4 mV.
+
+| RG | R5 | C3, C4 | corner | loop gain at 1 Hz | least phase above 0 dB (hp, lpl, lph) | phase margin (hp, lpl, lph) | cmfb gain |
+|---|---|---|---|---|---|---|---|
+| none (kept circuit) | 12 µm | 39 µm | ff_cold | 118.6 dB | -189°, -211°, -211° | 63.3°, 70.3°, 66.4° | 280 |
+| none (kept circuit) | 12 µm | 39 µm | ss_cold | 117.3 dB | -195°, -211°, -211° | 71.1°, 72.7°, 71.7° | |
+| 100 kΩ ideal | 12 µm | 39 µm | ff_cold | 85.4 dB | -157°, -173°, -174° | 58.2°, 63.4°, 60.5° | 6.1 |
+| 200 kΩ ideal | 12 µm | 39 µm | ff_cold | 91.3 dB | -165°, -183°, -183° | 64.3°, 68.9°, 65.9° | 12 |
+| 200 kΩ ideal | 24 µm | 39 µm | ff_cold | 91.3 dB | -159°, -178°, -178° | 65.5°, 79.1°, 75.1° | 12 |
+| 200 kΩ ideal | 24 µm | 39 µm | ss_cold | 90.3 dB | -166°, -179°, -179° | 78.0°, 84.6°, 84.3° | |
+| 150 kΩ ideal | 24 µm | 39 µm | ss_cold | 87.9 dB | -164°, -175°, -175° | 82.4°, 84.3°, 84.6° | |
+| 300 kΩ ideal | 12 µm | 39 µm | ff_cold | 94.6 dB | -169°, -189°, -189° | 64.8°, 69.9°, 66.6° | 18 |
+| 300 kΩ ideal | 24 µm | 39 µm | ff_cold | 94.6 dB | -164°, -184°, -183° | 61.3°, 76.6°, 72.2° | 18 |
+| 300 kΩ ideal | 24 µm | 55 µm | ff_cold | 94.6 dB | -165°, -187°, -186° | 63.3°, 78.7°, 74.4° | 18 |
+| 1 MΩ ideal | 12 µm | 39 µm | ff_cold | 103.9 dB | -181°, -202°, -201° | 64.7°, 71.3°, 67.6° | 51 |
+| 1 MΩ ideal | 24 µm | 39 µm | ff_cold | 103.9 dB | -175°, -197°, -197° | 50.7°, 73.2°, 64.1° | 51 |
+| 1 MΩ ideal | 48 µm | 55 µm | ff_cold | 103.9 dB | -162°, -187°, -186° | 26.7°, 50.8°, 35.7° | 51 |
+| 215/0.35 µm res_high_po | 24 µm | 39 µm | tt | 88.5 dB | -163°, -180°, -180° | 76.5°, 88.8°, 84.5° | 10.5 |
+
+A larger R5 raises the impedance of cmc at the crossover, so the crossover moves up and the highpass margin falls quickly. A larger C3 and C4 move the cmc pole and zero down together and leave the dip where it is. The dip only clears -180° when the gain cap brings the cmc pole up into the doublet, which happens below a cmfb gain of about 12.
+
+A transient of the function deck at code 27 without the tones (40 µs, the same supply and bench-current ramps, outputs read from 30 to 40 µs) shows the effect at start-up:
+
+| circuit | corner | output common mode, 30 to 40 µs | highpass cmc |
+|---|---|---|---|
+| kept circuit | ss_cold | 0 to 1.62 V, limit cycle | 0.29 to 1.36 V |
+| RG 200 kΩ ideal, R5 24 µm | ss_cold | 0.2939 to 0.2940 V (vcm 0.2945 V) | 1.039 V |
+| RG 200 kΩ ideal, R5 24 µm | ss_hot | 0.2954 to 0.2957 V (vcm 0.2950 V) | 1.038 V |
+| RG 200 kΩ ideal, R5 24 µm | ff_cold | 0.3597 to 0.3598 V (vcm 0.3599 V) | 0.951 V |
+
+So a capped gain of about 12 removes the limit cycle, but it is not kept. It leaves the lowpass loops at -178° to -180°, with no room for the section's parasitics, and a cmfb gain of 10 to 12 against about 3 for the diode load cuts the bias current errors only by a factor of 3 to 4. Scaled from the 11.4 mV of the diode load, the output common mode would then spread by about 3 mV σ, which the 30 samples at tt cannot hold within ±5 mV (an estimate, the mismatch run was not made). Capping the gain alone therefore cannot meet both the offset and unconditional stability, because the doublet's lag sits where any useful cmfb gain is still rolling off.
+
+### Open
+
+The cmfb schematic and the drawn section are unchanged. The ways left are outside the cmfb: moving the fixed share's low pass in the fdbuf well away from the band where the cmc integrator rolls off, or a clamp on cmc that keeps the loop out of saturation during the supply ramp. Neither was tried. The function bench was not run at ss_hot, ff_cold or tt with any of the arrangements above, and no signoff run was made with them.
+
+## Decision
+
+The mirror-loaded cmfb is withdrawn, and the diode-loaded cmfb of the section "Fix" (16/0.5 µm pair, 98 fF bypass capacitors) is in use, because a common-mode loop that cycles after the supply ramp loses the channel at ss_cold. With it and the low-offset tuning servo the function bench reads +0.73 dB of channel gain and 15.3 dB of rejection at ss_cold (`signoff sim signoff/aarband.toml function --corner ss_cold --samples 0`, section extracted). The output common mode under mismatch therefore keeps the spread of the diode load, and the mismatch rows of the common mode stand in `signoff/pending` with the three attempts recorded above: the mirror load, the mirror with its systematic offset removed, and the mirror with its gain capped at cmc. The next attempt is the fdbuf's fixed-share low pass, moved away from the band where the cmc integrator rolls off.
+
