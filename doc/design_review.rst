@@ -223,8 +223,8 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - ``centre_frequency_mismatch``, ``output_common_mode_mismatch`` and ``common_mode_drift_mismatch`` at every corner.
    * - 27
      - The output common mode under mismatch was six times its budget: 30 samples at tt spread over -34.7 to +23.1 mV (σ 11.4 mV) against 5 mV at 3σ.
-     - The cmfb drives cmc from a mirror load (M5 gated from M6), so the current ratios of the references and tails no longer set the offset; R5 with 6.1 pF from cmc to vss holds the common-mode crossover near 14 MHz. The samples now spread over -7.4 to +1.2 mV at tt (σ 1.63 mV), about a systematic -2.6 mV from the drain voltages of the new mirror (design note "Output common mode of the sections", section "Offset under mismatch").
-     - The ac bench's mismatch run prints each section's output common mode and its drift from 27 °C (``cm_offset_mv``, ``cm_drift_mv``); ``output_common_mode`` and ``common_mode_drift``.
+     - Open. The cause is the current ratio of the buffers' and the cmfb's bias chains, which the diode-loaded cmfb turns into an input offset (design note "Output common mode of the sections", section "Offset under mismatch"). Three attempts made the cmfb a high-gain amplifier with a mirror load: the first spread the samples over -7.4 to +1.2 mV at tt, the second, with the mirror's systematic offset removed, over -3.2 to +3.6 mV, and both locked into a rail-to-rail cycle after the supply ramp at ss_cold (channel gain -71.1 dB); the third capped the gain at cmc and removed the cycle but left the lowpass loops with their phase at -178 to -180° below crossover. The diode-loaded cmfb stays in use, and the mismatch rows stand in ``signoff/pending``.
+     - ``output_common_mode_mismatch`` and ``common_mode_drift_mismatch`` at every corner; the function bench at every corner for start-up.
    * - 28
      - The codes in use sat at the range's ends (tt 18, ss 29, ff 6), and code 31 at ss, 85 °C and 1.62 V left 35 mV of vtune headroom with the bridge unbalanced.
      - The string's code-zero tap moved to unit 294, and the nominal corners trim to codes 4, 17 and 27 (``signoff sim`` of the ac bench, section extracted). Code 31 at ss, 85 °C, 1.62 V still reaches 32 mV of headroom with +0.6 mV of bridge error, because the part's conductance, not its code, sets vtune; a 4.6 µm rtune FET would give 0.117 V there (design note "Tuning reference", section "Trim range"). Open.
@@ -243,8 +243,8 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - ``benches/blocks/servo_mismatch.py``; ``centre_frequency_mismatch`` at every corner.
    * - 32
      - References of tens of µm² could not reach the common-mode budget, and the 8 µm² cmfb pair alone took 6.3 mV at 3σ.
-     - The pair is 64/0.5 µm (32 µm², σ 1.1 mV) with its bypass capacitors at 338 fF. References of 200 µm² were not built: a long reference does not mirror into the 0.35 µm tails, which the input stack needs, and the tails themselves would still leave about 4 mV (same design note). The lowpass_high_q common-mode loop reads 50.2° at ff_cold, its worst corner, in the section's own configuration with the section extracted.
-     - The ac bench's mismatch run; ``phase_margin_lowpass_high_q_cm``.
+     - Open. References of 200 µm² were not built: a long reference does not mirror into the 0.35 µm tails that the input stack needs (a 20/10 µm diode sits at 1.43 V against 1.02 V for the 8/0.35 µm one), and the tails themselves would still leave about 4 mV. The 32 µm² pair with 338 fF of bypass was built only inside the mirror-loaded cmfb of case 27, where the lowpass_high_q common-mode loop read 50.2 to 52.5° at ff_cold extracted, and was withdrawn with it (same design note).
+     - ``output_common_mode_mismatch``; ``phase_margin_lowpass_high_q_cm``.
    * - 33
      - The plan named a reference that the kit cannot hold without lvt devices; the follower cut off at ss, -40 °C, 1.62 V.
      - The reference is built as in case 24, with the common-source M11 into the pfet_01v8 mirror; the reference loop reads 65.0 to 77.4° over the five corners, and start-up settles within 28 µs at ss_hot (same design note).

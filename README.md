@@ -56,9 +56,7 @@ The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a
 
 Each phase margin is taken at the code in use and at codes 0 and 31 (the tuning loops at code 16 and at the code in use), and the worst is shown. The rows marked project are the project's own: the bootstrapped unit's linearity from its block testbench, vtune's distance from VDD, the bridge balance at code 16 and at the code in use, each section's output common mode and its drift from 27 °C, the trim's prediction of the step, and the second servo of the tuning bridge.
 
-The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, its planted layout fault is caught, and its own configuration meets both of its loops extracted (52.4° differential and 50.2° common mode at ff_cold, the worst corner, with the high-gain cmfb). Its area is 0.411 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.60 mm² from the earlier drawing.
-
-The cmfb drives cmc from a mirror load, so that the bias currents no longer set the output common mode. Under mismatch the three sections' output common modes spread over -7.4 to +1.2 mV at tt and -6.5 to +1.9 mV at ff_cold (σ 1.6 mV, 30 samples), where they spread over -34.7 to +23.1 mV at tt before (design note "Output common mode of the sections"). The table above predates that change. The filter's configuration runs the section extracted in every bench (design note "Layout of the high-Q lowpass section").
+The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, its planted layout fault is caught, and its own configuration meets both of its loops extracted (52.7° differential and 61.2° common mode at ff_cold, the worst corner, in the same CI run). Its area is 0.378 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.61 mm². The filter's configuration runs the section extracted in every bench (design note "Layout of the high-Q lowpass section").
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. Design failures and their fixes are in `doc/notes/`, and the review findings in `doc/design_review.rst`.
 
