@@ -14,7 +14,7 @@ units of 1/Ru at that balance, at 27 C.
 import sys
 
 STRING_UNITS = 400
-CODE_ZERO_TAP = 294
+CODE_ZERO_TAP = 295
 ARM_PARALLEL = 4
 CODES = 32
 BITS = 5
@@ -27,7 +27,7 @@ PASS_L = 0.5
 # one string unit against Ru, from the kit's res_high_po model at 27 C
 STRING_UNIT = 0.02795
 # ptat reference at 27 C, its current against the sink's and the resistor that it crosses against Ru
-REFERENCE_CURRENT = 0.0129
+REFERENCE_CURRENT = 0.01525
 REFERENCE_RESISTOR = 0.409
 
 

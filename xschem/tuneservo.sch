@@ -434,7 +434,7 @@ C {lab_pin.sym} 320 1700 0 0 {name=l97 lab=vss}
 T {bridge sink, 8 times M14 (28 uA at tt); wide, so it holds its current with 0.12 V at foot (ss, -40 C, 1.62 V, code 2). L = 2 lets the span rise with vdd about as the ptat current does, whose M16 drain follows vdd} 340 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M16
 L=2
-W=320
+W=378
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -450,7 +450,7 @@ C {lab_pin.sym} 20 2070 0 0 {name=l98 lab=copy}
 C {lab_pin.sym} 20 2130 0 0 {name=l99 lab=w0}
 C {lab_pin.sym} -20 2100 0 0 {name=l100 lab=g}
 C {lab_pin.sym} 20 2100 0 0 {name=l101 lab=vss}
-T {4 times M10 at 0.36 uA: the gate-source difference n kT/q ln(11) falls across R12 to R24} 40 2060 0 0 0.2 0.2 {}
+T {378/80 of M10 at 0.42 uA, the density ratio 11: the gate-source difference n kT/q ln(11) falls across R12 to R22} 40 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 2100 0 0 {name=R12
 W=0.69
 L=33.6
@@ -460,7 +460,7 @@ mult=1}
 C {lab_pin.sym} 600 2070 0 0 {name=l102 lab=w0}
 C {lab_pin.sym} 600 2130 0 0 {name=l103 lab=w1}
 C {lab_pin.sym} 580 2100 0 0 {name=l104 lab=vss}
-T {thirteen units of the bridge's reference resistor, so the ptat voltage in the bridge is a ratio of counts} 620 2060 0 0 0.2 0.2 {}
+T {eleven units of the bridge's reference resistor, so the ptat voltage in the bridge is a ratio of counts. Eleven rather than thirteen makes it 1.18 times as steep, which takes about a third off the filter's drift after the trim (the buffers' bandwidth) while the ss part keeps 0.1 V below vdd at 85 C} 620 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 2100 0 0 {name=R13
 W=0.69
 L=33.6
@@ -549,26 +549,8 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1600 2070 0 0 {name=l132 lab=w10}
-C {lab_pin.sym} 1600 2130 0 0 {name=l133 lab=w11}
+C {lab_pin.sym} 1600 2130 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 1580 2100 0 0 {name=l134 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1700 2100 0 0 {name=R23
-W=0.69
-L=33.6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1700 2070 0 0 {name=l135 lab=w11}
-C {lab_pin.sym} 1700 2130 0 0 {name=l136 lab=w12}
-C {lab_pin.sym} 1680 2100 0 0 {name=l137 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 2100 0 0 {name=R24
-W=0.69
-L=33.6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1800 2070 0 0 {name=l138 lab=w12}
-C {lab_pin.sym} 1800 2130 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} 1780 2100 0 0 {name=l140 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M17
 L=16
 W=20

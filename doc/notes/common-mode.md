@@ -103,3 +103,7 @@ The mismatch, supply, noise and filter stability runs above were made with the l
 With the refitted network the ac bench at tt still reads a trimmed centre of +0.90% at code 18, 1.18 MHz of bandwidth and +0.73 dB at the centre, with every section at -2.61 mV (`signoff sim --samples 0 signoff/aarband.toml ac --corner tt`, section extracted). At ss, -40 °C and 1.62 V with high passives the cmfb tail has 0.25 V across it against a saturation voltage of 0.10 V (0.15 V with the 16/0.5 µm pair), from an operating point of the filter with the section's schematic outside signoff.
 
 The mismatch run at the other three corners, the crossings and the whole filter configuration were not run with this circuit.
+
+## Slow hot corner
+
+The nominal part at ss_hot reads -9.37, -9.14 and -8.65 mV against vcm in the three sections, and -6.40 to -5.73 mV from its own 27 °C value, against the 5 mV and 1 mV rows (`signoff sim signoff/aarband.toml ac --corner ss_hot --samples 0`, lowpass_high_q extracted, with the same figures before and after the reference slope of the design note "Tuning range, drift and start-up" was raised). At 85 °C and 1.62 V the tail of the sense pair falls to 1.116 V (1.229 V at 27 °C) while cmc stays near 1.04 V, so the sense device on cmc keeps 77 mV of drain-source voltage against a saturation voltage of 74 mV, and its partner on the mirror diode keeps 327 mV. The cmfb must give that device more drain-source voltage at 85 °C and 1.62 V. No fix has been made.
