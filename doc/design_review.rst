@@ -227,11 +227,11 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - ``output_common_mode_mismatch`` and ``common_mode_drift_mismatch`` at every corner; the function bench at every corner for start-up.
    * - 28
      - The codes in use sat at the range's ends (tt 18, ss 29, ff 6), and code 31 at ss, 85 °C and 1.62 V left 35 mV of vtune headroom with the bridge unbalanced.
-     - The string's code-zero tap moved to unit 294, and the nominal corners trim to codes 4, 17 and 27 (``signoff sim`` of the ac bench, section extracted). Code 31 at ss, 85 °C, 1.62 V still reaches 32 mV of headroom with +0.6 mV of bridge error, because the part's conductance, not its code, sets vtune; a 4.6 µm rtune FET would give 0.117 V there (design note "Tuning reference", section "Trim range"). Open.
+     - Open. The string's code-zero tap moved, and the nominal corners trim to codes 4, 17 and 27 (``signoff sim`` of the ac bench, section extracted, with the reference of case 29). Code 31 at ss, 85 °C, 1.62 V keeps 32 mV of headroom with +0.6 mV of bridge error, because the part's conductance, not its code, sets vtune. A 4.6 µm rtune FET gives 0.066 V there with the steeper reference, and a 5 µm FET 0.120 V, but the 5 µm FET lowers the least rest overdrive at ff_cold to 0.148 V, where the unit reads -57.7 dBc against the -60 dBc row, so both were withdrawn (design notes "Tuning reference", section "Trim range", and "Tuning range, drift and start-up").
      - ``code`` of the ac bench at every corner; ``benches/blocks/tuning_overdrive.sp``; ``tuning_headroom`` and ``bridge_balance``.
    * - 29
      - One trim is thin at a step's edge: a reading just past an edge lands +1.0 to +1.2% at 27 °C, and the cold drift adds +1.2 to +1.45%.
-     - ``make sweep`` moves the passives continuously across two to seven steps at tt, ss and ff in the model, trims every point at 27 °C and 1.8 V and judges it at -40 and 85 °C, 1.62 and 1.98 V. The worst points read +2.62% (tt), -2.75% (ss) and +2.84% (ff) in the model and +2.18%, -3.20% and +2.37% on transistors at the model's code, with the section extracted. The drift after the trim (+1.38 to +1.60% cold, -1.55% hot) is twice its share, and the case stands open (design note "Trim across a step").
+     - Open. ``make sweep`` moves the passives continuously across two to seven steps at tt, ss and ff in the model, trims every point at 27 °C and 1.8 V and judges it at -40 and 85 °C, 1.62 and 1.98 V. On the circuit before the low-offset servo its worst points read +2.62% (tt), -2.75% (ss) and +2.84% (ff) in the model and +2.18%, -3.20% and +2.37% on transistors at the model's code, with the section extracted, and the drift after the trim (+1.38 to +1.60% cold, -1.55% hot) was twice its share (design note "Trim across a step"). The bridge reference is now 1.18 times steeper, the steepest whole count of its resistor that keeps the bridge row at ss_hot with the 4 µm FET, which moves the tuned conductance by about -0.45% at -40 °C and +0.5% at 85 °C and removes about a third of the drift (design note "Tuning range, drift and start-up", section "Reference slope"). The sweep was not rerun on this circuit.
      - ``make sweep``, outside CI, with its result in ``doc/notes/step-sweep.txt``; ``tests/test_sweep.py`` for the interpolation, the step edges, the worst and the terms.
    * - 30
      - The noise target did not give the stated margin: 85 nV/√Hz at tt times 1.177 reaches 100 at ff_hot.
@@ -251,5 +251,5 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - The tuning drift testbench at ss, -40 °C, 1.62 and 1.98 V; ``centre_frequency`` at ss_cold.
    * - 34
      - Range and prediction pull the FET width apart.
-     - Not changed: the least rest overdrive at the lowest code in use (ff_cold, code 4) is 0.182 V with the 4 µm FET, and would be 0.156 V with the 4.6 µm FET that the range at ss_hot needs (design note "Tuning reference", section "Trim range").
+     - Open. The FET stays at 4 µm, where the least rest overdrive at the lowest code in use (ff_cold, code 4) is 0.182 V and the unit reads -67 dBc there. A 5 µm FET would give code 31 at ss_hot its 0.1 V but lowers that overdrive to 0.148 V and the unit to -57.7 dBc at code 3, below the -60 dBc row (design note "Tuning range, drift and start-up"). The coarse static step and a smaller res_high_po share in the unit were not tried.
      - ``benches/blocks/tuning_overdrive.sp``; ``trim_prediction`` and ``tuning_unit_hd3``.
