@@ -62,7 +62,7 @@ The steeper reference raises the replica's conductance at 27 °C by about 3.8% (
 
 ## Reference slope
 
-The reference now has Rw of eleven units (R12 to R22) and M16 of 378 µm, so M16 stays at one eleventh of the current density of M10 and Vx is 1.18 times as steep (2.354 mV against 1.996 mV at tt, 27 °C and code 16, `tuning_overdrive.sp` with Vx printed). The string's code-zero tap moved from unit 294 to unit 295, so the nominal corners keep codes 4, 17 and 27. rtune keeps its 4 µm FET, so the section's layout and the networks are unchanged. `make netlists` rewrote the string, the rest table and the centre curve, and after they were copied it reproduced the string and the table at once and the curve on the second pass.
+The reference now has Rw of eleven units (R12 to R22) and M16 of 378 µm, so M16 stays at one eleventh of the current density of M10 and Vx is 1.18 times as steep (2.354 mV against 1.996 mV at tt, 27 °C and code 16, from a copy of `tuning_overdrive.sp` that prints Vx). The string's code-zero tap moved from unit 294 to unit 295, so the nominal corners keep codes 4, 17 and 27. rtune keeps its 4 µm FET, so the section's layout and the networks are unchanged. `make netlists` rewrote the string, the rest table and the centre curve, and after they were copied it reproduced the string and the table at once and the curve on the second pass.
 
 ### Choice of the slope
 
@@ -99,7 +99,9 @@ The tuning drift testbench (`python3 benches/blocks/tuning_drift.py --corners tt
 | ss, high | -0.42% | +0.31% | +0.03% | -0.21% | -0.08 to +0.11% | -0.07 to +0.10% |
 | ff, low | -0.25% | +0.27% | +0.20% | -0.27% | -0.14 to +0.13% | -0.13 to +0.12% |
 
-The slope moves the conductance by about -0.45% at -40 °C and +0.5% at 85 °C, against the +1.2 to +1.8% and -0.8 to -1.5% of the centre's drift, so it removes about a third of that drift rather than half. The 30 mismatch samples were not run with this change.
+The slope moves the conductance by about -0.45% at -40 °C and +0.5% at 85 °C, against the +1.2 to +1.8% and -0.8 to -1.5% of the centre's drift, so it removes about a third of that drift rather than half.
+
+The 30 mismatch samples at ff_cold (`signoff sim signoff/aarband.toml ac --corner ff_cold -j 2`, run `build/signoff/rw11_mm_ff_cold`) now lie within +0.26 to +2.53% of centre (mean +1.37%, σ 0.49%) at codes 3 to 5, with bridge errors of -0.20 to +0.23 mV at code 16 and at the code in use, so centre_frequency_mismatch is met at that corner. Their output common mode spans -5.11 to +1.93 mV (2 of 90 section values beyond -5 mV) and its drift +0.42 to +0.74 mV, which belong to the CMFB. The committed design was not rerun with samples here.
 
 | bench, corner | result | committed |
 |---|---|---|
