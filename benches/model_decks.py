@@ -151,7 +151,7 @@ vsense_o_{tag}n out_o_{tag}n load_o_{tag}n dc 0
 einp_o_{tag} in_o_{tag}p vcm drive 0 0.5
 einn_o_{tag} in_o_{tag}n vcm drive 0 -0.5
 xbuf_o_{tag} in_o_{tag}p in_o_{tag}n fb_o_{tag}p fb_o_{tag}n out_o_{tag}p out_o_{tag}n cmc_o_{tag} ib_{tag} vdd 0 {cell}
-xcm_o_{tag} out_o_{tag}p out_o_{tag}n vcm cmc_o_{tag} ib_cm_{tag} vdd 0 cmfb
+xcm_o_{tag} out_o_{tag}p out_o_{tag}n vcm cmc_o_{tag} ib_{tag} vdd 0 cmfb
 lfb_o_{tag}p out_o_{tag}p fb_o_{tag}p 1g
 lfb_o_{tag}n out_o_{tag}n fb_o_{tag}n 1g
 cfb_o_{tag}p fb_o_{tag}p 0 1
@@ -165,16 +165,17 @@ vin_f_{tag}n in_f_{tag}n buf_f_{tag}n dc 0
 einp_f_{tag} in_f_{tag}p vcm drive 0 0.5
 einn_f_{tag} in_f_{tag}n vcm drive 0 -0.5
 xbuf_f_{tag} buf_f_{tag}p buf_f_{tag}n out_f_{tag}p out_f_{tag}n out_f_{tag}p out_f_{tag}n cmc_f_{tag} ib_f_{tag} vdd 0 {cell}
-xcm_f_{tag} out_f_{tag}p out_f_{tag}n vcm cmc_f_{tag} ib_cm_f_{tag} vdd 0 cmfb
+xcm_f_{tag} out_f_{tag}p out_f_{tag}n vcm cmc_f_{tag} ib_f_{tag} vdd 0 cmfb
 """
 
 BUFFER = """vdd vdd 0 dc {{vdd}}
 
-* every buffer takes its own bias line, so the open and closed copies have a bias cell each
+* every buffer takes its own bias line, so the open and closed copies have a bias cell each; as in
+* the filter, each buffer shares its bias net with its cmfb
 ibench vdd ibias dc 10u
-xbias ibias vcm ib_hp ib_lpl ib_lph ib_cm_hp ib_cm_lpl ib_cm_lph vdd vdd 0 bias
+xbias ibias vcm ib_hp ib_lpl ib_lph ib_hp ib_lpl ib_lph vdd vdd 0 bias
 ibench_f vdd ibias_f dc 10u
-xbias_f ibias_f vcm_f ib_f_hp ib_f_lpl ib_f_lph ib_cm_f_hp ib_cm_f_lpl ib_cm_f_lph vdd vdd 0 bias
+xbias_f ibias_f vcm_f ib_f_hp ib_f_lpl ib_f_lph ib_f_hp ib_f_lpl ib_f_lph vdd vdd 0 bias
 .include {root}/spice/hp_network.spice
 .include {root}/spice/lpl_network.spice
 .include {root}/spice/lph_network.spice

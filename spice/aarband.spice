@@ -7,11 +7,14 @@
 * the sections with each buffer's drive apart from the net that it drives, and vtune from outside,
 * so that the stability bench opens every loop on the same netlist that the filter runs
 .subckt aarband_core inp inn hpdp hpdn hpp hpn lpldp lpldn lplp lpln lphdp lphdn outp outn vtune vcm ib_tune ibias vdd vss
-xbias ibias vcm ib_hp ib_lpl ib_lph ib_cm_hp ib_cm_lpl ib_cm_lph ib_tune vdd vss bias
+* each section's buffer and cmfb share one bias net: their reference diodes (equal sizes, equal
+* currents) sit in parallel, so the buffer's tails and the cmfb tail mirror one gate voltage and the
+* diodes' and the bias cell's current mismatch no longer has to be carried by the cmfb pair
+xbias ibias vcm ib_hp ib_lpl ib_lph ib_hp ib_lpl ib_lph ib_tune vdd vss bias
 
-xhp inp inn hpdp hpdn hpp hpn vtune vcm ib_hp ib_cm_hp vdd vss highpass
-xlpl hpp hpn lpldp lpldn lplp lpln vtune vcm ib_lpl ib_cm_lpl vdd vss lowpass_low_q
-xlph lplp lpln lphdp lphdn outp outn vtune vcm ib_lph ib_cm_lph vdd vss lowpass_high_q
+xhp inp inn hpdp hpdn hpp hpn vtune vcm ib_hp ib_hp vdd vss highpass
+xlpl hpp hpn lpldp lpldn lplp lpln vtune vcm ib_lpl ib_lpl vdd vss lowpass_low_q
+xlph lplp lpln lphdp lphdn outp outn vtune vcm ib_lph ib_lph vdd vss lowpass_high_q
 
 * estimated wire loads of the shared nets
 cwire_vtune vtune vss 200f
