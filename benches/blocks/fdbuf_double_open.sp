@@ -11,7 +11,8 @@ fdbuf_double open loop, output impedance, input capacitance and noise under the 
 vdd vdd 0 {vdd}
 vbuf vddbuf vdd 0
 ibench vdd ibias 10u
-xbias ibias vcm vdd vdd ib_buf vdd vdd ib_cm vdd vdd 0 bias
+* the buffer and its cmfb share one bias net, as in the filter
+xbias ibias vcm vdd vdd ib_buf vdd vdd ib_buf vdd vdd 0 bias
 
 * inputs at vcm, driven differentially in the first run
 vinp inp vcm dc 0 ac 0.5
@@ -19,7 +20,7 @@ vinn inn vcm dc 0 ac 0.5 180
 
 * the feedback pins follow the outputs at DC and are held still at AC, which opens the loop
 xbuf inp inn fbp fbn outp outn cmc ib_buf vddbuf 0 fdbuf_double
-xcm outp outn vcm cmc ib_cm vdd 0 cmfb
+xcm outp outn vcm cmc ib_buf vdd 0 cmfb
 lfbp outp fbp 1g
 lfbn outn fbn 1g
 cfbp fbp 0 1

@@ -9,7 +9,8 @@ fdbuf open loop and output impedance under a section load, for the synthesis mod
 
 vdd vdd 0 {vdd}
 ibench vdd ibias 10u
-xbias ibias vcm vdd vdd ib_buf vdd vdd ib_cm vdd vdd 0 bias
+* the buffer and its cmfb share one bias net, as in the filter
+xbias ibias vcm vdd vdd ib_buf vdd vdd ib_buf vdd vdd 0 bias
 
 * inputs at vcm, driven differentially in the first run
 vinp inp vcm dc 0 ac 0.5
@@ -17,7 +18,7 @@ vinn inn vcm dc 0 ac 0.5 180
 
 * the feedback pins follow the outputs at DC and are held still at AC, which opens the loop
 xbuf inp inn fbp fbn outp outn cmc ib_buf vdd 0 fdbuf
-xcm outp outn vcm cmc ib_cm vdd 0 cmfb
+xcm outp outn vcm cmc ib_buf vdd 0 cmfb
 lfbp outp fbp 1g
 lfbn outn fbn 1g
 cfbp fbp 0 1

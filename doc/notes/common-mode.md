@@ -217,3 +217,19 @@ The cmfb schematic and the drawn section are unchanged. The ways left are outsid
 
 The mirror-loaded cmfb is withdrawn, and the diode-loaded cmfb of the section "Fix" (16/0.5 µm pair, 98 fF bypass capacitors) is in use, because a common-mode loop that cycles after the supply ramp loses the channel at ss_cold. With it and the low-offset tuning servo the function bench reads +0.73 dB of channel gain and 15.3 dB of rejection at ss_cold (`signoff sim signoff/aarband.toml function --corner ss_cold --samples 0`, section extracted). The output common mode under mismatch therefore keeps the spread of the diode load, and the mismatch rows of the common mode stand in `signoff/pending` with the three attempts recorded above: the mirror load, the mirror with its systematic offset removed, and the mirror with its gain capped at cmc. The next attempt is the fdbuf's fixed-share low pass, moved away from the band where the cmc integrator rolls off.
 
+
+## Shared bias net
+
+The diode-loaded cmfb sets the output common mode by a ratio of currents, so the way left without a high-gain loop was to make the ratio depend on fewer devices. Each section's buffer and its cmfb now take one bias net: the bias cell's two outputs for the section are joined in the filter's top level, and the two reference diodes (pfet 8/0.35 µm, two fingers, equal currents) sit in parallel. The buffer's tails and the cmfb tail then mirror one gate voltage, and the error of either diode or of the bias cell's output stacks moves every tail by the same fraction, which the balance does not see. The nominal operating point is unchanged (the centre curve moved by 1 ppm), and the drawn section keeps its two bias pins, joined outside it.
+
+The terms left are the cmfb tail (24/0.35 µm), the cmfb pair (16/0.5 µm), the buffer tails and the nfet load against the cmfb diode, about 4.5 mV σ in quadrature from the table in the section "Cause" above.
+
+| corner | output common mode, 30 samples | outside ±5 mV | drift from 27 °C | trimmed centre, 30 samples |
+|---|---|---|---|---|
+| ff_cold, before | -34.1 to +23.1 mV | 64 of 90 | -0.75 to +0.36 mV | -1.28 to +4.41%, 4 outside ±3% |
+| ff_cold, shared | -11.65 to +13.38 mV (σ 5.3) | 35 of 90 | -0.24 to +0.37 mV | -0.49 to +2.69%, none outside |
+| ss_hot, shared | -12.96 to +12.77 mV (σ 5.7) | 32 of 90 | -0.17 to +1.91 mV (7 of 90 above 1 mV) | -2.70 to -0.26%, none outside |
+
+The runs were `signoff sim signoff/aarband.toml ac --corner C -j 4` with lowpass_high_q extracted and the other cells from their schematics; the ff_cold row "before" is the same run on the circuit without the shared net. With the shared net the function bench at ss_cold reads +0.78 dB of channel gain and 15.7 dB of rejection, and the stability bench at ff_cold 61.7° in the weakest common-mode loop (lowpass_high_q) and 53.7° in the weakest differential loop (`signoff sim ... --samples 0`).
+
+The common mode still spreads three times beyond its budget, so its mismatch rows stay in `signoff/pending` with this fourth attempt. Holding the rest within ±5 mV for 30 samples needs about 1.7 mV σ, which the cmfb pair alone (2.0 mV) exceeds, and a current-ratio term of the diode load falls only with area at the same current density, that is, with current. Because the fdbuf and the cmfb tails now share a gate across two cells, a difference in their vdd is a tail-ratio error of about 2 mV of output common mode per mV. In the drawn section both cells take vdd from one rail, and the extraction holds capacitance only, so that drop is not simulated.

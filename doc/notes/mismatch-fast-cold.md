@@ -19,4 +19,4 @@ The bridge error no longer explains the spread: the trimmed centre correlates wi
 
 ## Fix
 
-The servo's share is done. The rest needs the sections' common mode within its budget under mismatch (larger bias references and CMFB sense pairs), which is the common-mode work's. The row stands in `signoff/pending`.
+The servo's share is done. The common mode's share was cut by a shared bias net for each section's buffer and cmfb (design note "Output common mode of the sections", section "Shared bias net"). The same ac run at ff_cold then reads -0.49 to +2.69% over the 30 samples (σ 0.77%), none outside ±3%, and at ss_hot -2.70 to -0.26%, with the output common mode spread over -11.7 to +13.4 mV (σ 5.3 mV), still beyond its 5 mV budget.
