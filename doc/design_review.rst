@@ -253,3 +253,33 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - Range and prediction pull the FET width apart.
      - Open. The FET stays at 4 µm, where the least rest overdrive at the lowest code in use (ff_cold, code 4) is 0.182 V and the unit reads -67 dBc there. A 5 µm FET would give code 31 at ss_hot its 0.1 V but lowers that overdrive to 0.148 V and the unit to -57.7 dBc at code 3, below the -60 dBc row (design note "Tuning range, drift and start-up"). The coarse static step and a smaller res_high_po share in the unit were not tried.
      - ``benches/blocks/tuning_overdrive.sp``; ``trim_prediction`` and ``tuning_unit_hd3``.
+
+Review of the shared bias net
+-----------------------------
+
+Joining each section's buffer and cmfb bias nets (design note "Output common mode of the sections", section "Shared bias net") is a change of means in the bias distribution. It was read by one reviewer who had no part in it, from the change, the four leaf schematics, the section netlists, the section's layout script, the common-mode note and the plan. Nothing was simulated for the review. Its verdict was to accept with changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - What was done
+     - Covered by
+   * - 35
+     - The two reference diodes are equal (pfet 8/0.35 µm, two fingers) in fdbuf, fdbuf_double and cmfb, and every bias output is the same stack, so the operating point is unchanged and the diodes' and bias stacks' errors cancel in the balance. The cmfb tail, the cmfb pair, the buffer tails and the nfet load against the cmfb diode are left, about 4.5 mV σ.
+     - Nothing to change. The ac bench with 30 samples reads σ 5.3 mV at ff_cold and 5.7 mV at ss_hot, so the mismatch rows stay open.
+     - ``output_common_mode_mismatch`` at every corner.
+   * - 36
+     - The buffer's tails and the cmfb tail now mirror one gate across two cells, so a vdd difference between the cells is a tail-ratio error of about 2 mV of output common mode per mV, which a capacitance-only extraction cannot show.
+     - Open. Both cells take vdd from one rail in the drawn section, and the drop was not computed.
+     - Not covered by a run.
+   * - 37
+     - The open-loop block decks still gave the buffer and the cmfb separate bias nets.
+     - They now share one net as in the filter, and ``make netlists`` reproduces every generated file with them.
+     - ``make netlists``.
+   * - 38
+     - The change needed its own stability and start-up runs.
+     - The stability bench at ff_cold reads 61.7° in the weakest common-mode loop and the function bench at ss_cold +0.78 dB and 15.7 dB (``signoff sim``, section extracted). The change's first commit message says that the mismatch "no longer reaches" the common mode, which holds for the diodes and the bias stacks only.
+     - ``phase_margin_*_cm`` and the function rows at every corner in CI.
