@@ -223,7 +223,7 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - ``centre_frequency_mismatch``, ``output_common_mode_mismatch`` and ``common_mode_drift_mismatch`` at every corner.
    * - 27
      - The output common mode under mismatch was six times its budget: 30 samples at tt spread over -34.7 to +23.1 mV (σ 11.4 mV) against 5 mV at 3σ.
-     - Open. The cause is the current ratio of the buffers' and the cmfb's bias chains, which the diode-loaded cmfb turns into an input offset (design note "Output common mode of the sections", section "Offset under mismatch"). Three attempts made the cmfb a high-gain amplifier with a mirror load: the first spread the samples over -7.4 to +1.2 mV at tt, the second, with the mirror's systematic offset removed, over -3.2 to +3.6 mV, and both locked into a rail-to-rail cycle after the supply ramp at ss_cold (channel gain -71.1 dB); the third capped the gain at cmc and removed the cycle but left the lowpass loops with their phase at -178 to -180° below crossover. The diode-loaded cmfb stays in use, and the mismatch rows stand in ``signoff/pending``.
+     - Open. The cause is the current ratio of the buffers' and the cmfb's bias chains, which the diode-loaded cmfb turns into an input offset (design note "Output common mode of the sections", section "Offset under mismatch"). Three attempts made the cmfb a high-gain amplifier with a mirror load: the first spread the samples over -7.4 to +1.2 mV at tt, the second, with the mirror's systematic offset removed, over -3.2 to +3.6 mV, and both locked into a rail-to-rail cycle after the supply ramp at ss_cold (channel gain -71.1 dB); the third capped the gain at cmc and removed the cycle but left the lowpass loops with their phase at -178 to -180° below crossover. The diode-loaded cmfb stays in use. A fourth attempt gave each section's buffer and cmfb one bias net, so that the reference diodes and the bias cell's stacks cancel in the balance: the 30 samples spread over -11.65 to +13.38 mV (σ 5.3 mV) at ff_cold and -12.96 to +12.77 mV (σ 5.7 mV) at ss_hot (``signoff sim`` of the ac bench, section extracted; section "Shared bias net" of the same note). The terms left (cmfb tail and pair, buffer tails, nfet load) are about 4.5 mV σ, and the mismatch rows stand in ``signoff/pending``.
      - ``output_common_mode_mismatch`` and ``common_mode_drift_mismatch`` at every corner; the function bench at every corner for start-up.
    * - 28
      - The codes in use sat at the range's ends (tt 18, ss 29, ff 6), and code 31 at ss, 85 °C and 1.62 V left 35 mV of vtune headroom with the bridge unbalanced.
@@ -239,11 +239,11 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - ``input_noise`` at every corner, the worst at most 95 by the figures in the README.
    * - 31
      - The trim budget counted the servo's offset as cancelled, though S moves with temperature and code.
-     - The servo's pair is 10000 µm² a side, its mirror and output stage are stacked, and its Miller capacitor is 16 pF: 0.36 mV at 3σ against 1.90 mV, and the bridge error of the 30 samples at ff_cold spans -0.22 to +0.13 mV against -2.38 to +0.93 mV. The samples still spread over -1.34 to +4.45% at ff_cold, set by the sections' common-mode offsets (design notes "Tuning reference", section "Servo offset", and "Trim under mismatch at the fast cold corner").
+     - The servo's pair is 10000 µm² a side, its mirror and output stage are stacked, and its Miller capacitor is 16 pF: 0.36 mV at 3σ against 1.90 mV, and the bridge error of the 30 samples at ff_cold spans -0.22 to +0.13 mV against -2.38 to +0.93 mV. The samples still spread over -1.34 to +4.45% at ff_cold, set by the sections' common-mode offsets (design notes "Tuning reference", section "Servo offset", and "Trim under mismatch at the fast cold corner"). With the shared bias net of case 27 the same 30 samples read -0.49 to +2.69% at ff_cold and -2.70 to -0.26% at ss_hot, none outside ±3% (``signoff sim`` of the ac bench, section extracted).
      - ``benches/blocks/servo_mismatch.py``; ``centre_frequency_mismatch`` at every corner.
    * - 32
      - References of tens of µm² could not reach the common-mode budget, and the 8 µm² cmfb pair alone took 6.3 mV at 3σ.
-     - Open. References of 200 µm² were not built: a long reference does not mirror into the 0.35 µm tails that the input stack needs (a 20/10 µm diode sits at 1.43 V against 1.02 V for the 8/0.35 µm one), and the tails themselves would still leave about 4 mV. The 32 µm² pair with 338 fF of bypass was built only inside the mirror-loaded cmfb of case 27, where the lowpass_high_q common-mode loop read 50.2 to 52.5° at ff_cold extracted, and was withdrawn with it (same design note).
+     - Open. References of 200 µm² were not built: a long reference does not mirror into the 0.35 µm tails that the input stack needs (a 20/10 µm diode sits at 1.43 V against 1.02 V for the 8/0.35 µm one), and the tails themselves would still leave about 4 mV. The 32 µm² pair with 338 fF of bypass was built only inside the mirror-loaded cmfb of case 27, where the lowpass_high_q common-mode loop read 50.2 to 52.5° at ff_cold extracted, and was withdrawn with it (same design note). Instead the buffer and the cmfb of each section share one bias net (case 27), which removes the diodes' and the bias stacks' share without a long reference; a 64/0.5 µm pair with its tail doubled was drawn and not run.
      - ``output_common_mode_mismatch``; ``phase_margin_lowpass_high_q_cm``.
    * - 33
      - The plan named a reference that the kit cannot hold without lvt devices; the follower cut off at ss, -40 °C, 1.62 V.

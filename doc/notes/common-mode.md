@@ -233,3 +233,5 @@ The terms left are the cmfb tail (24/0.35 µm), the cmfb pair (16/0.5 µm), the 
 The runs were `signoff sim signoff/aarband.toml ac --corner C -j 4` with lowpass_high_q extracted and the other cells from their schematics; the ff_cold row "before" is the same run on the circuit without the shared net. With the shared net the function bench at ss_cold reads +0.78 dB of channel gain and 15.7 dB of rejection, and the stability bench at ff_cold 61.7° in the weakest common-mode loop (lowpass_high_q) and 53.7° in the weakest differential loop (`signoff sim ... --samples 0`).
 
 The common mode still spreads three times beyond its budget, so its mismatch rows stay in `signoff/pending` with this fourth attempt. Holding the rest within ±5 mV for 30 samples needs about 1.7 mV σ, which the cmfb pair alone (2.0 mV) exceeds, and a current-ratio term of the diode load falls only with area at the same current density, that is, with current. Because the fdbuf and the cmfb tails now share a gate across two cells, a difference in their vdd is a tail-ratio error of about 2 mV of output common mode per mV. In the drawn section both cells take vdd from one rail, and the extraction holds capacitance only, so that drop is not simulated.
+
+A fifth attempt, the cmfb pair at 64/0.5 µm (32 µm²) with its tail at six times the reference (52 µA), was drawn into the cmfb schematic and the section's network and was not run to the end: no figure of it exists, and the filter does not use it. At the same current density it would halve the pair's offset and the tail's ratio error at twice the cmfb tail current.

@@ -22,32 +22,35 @@ Each printed figure is judged against the rows of the locked limits and the proj
 
 ## Results
 
-Schematic, with the lowpass_high_q section from its schematic, `make crossings` after the temperature reference, the trim table from the units at rest and the common-mode repair. All 21 bench runs completed. The worst value of each row is given, and a missed row is marked. Stretch rows gate nothing.
+Schematic, with the lowpass_high_q section from its schematic, `make crossings` on the circuit with the noise placement, the low-offset servo, the reference 1.18 times steeper, the diode-loaded cmfb and the shared bias net of each section (commit 48a03ce plus this note). All 21 bench runs completed. The codes in use were 3 (ff_hot_low_supply), 27 (ff_hot_low_supply_high_passives, ff_high_passives_cold, ff_high_passives_hot), 26 (ss_cold_high_supply) and 2 (ss_low_passives_cold, ss_low_passives_hot). The worst value of each row is given, and a missed row is marked. Stretch rows gate nothing.
 
 | row | limit | ff_hot_low_supply | ff_hot_low_supply_high_passives | ss_cold_high_supply | ss_low_passives_cold | ss_low_passives_hot | ff_high_passives_cold | ff_high_passives_hot |
 |---|---|---|---|---|---|---|---|---|
-| centre_frequency | at least -3, at most 3 % | -1.349 | -0.5348 | 0.5248 | 2.33 | -0.4794 | 1.613 | 0.1279 |
-| untrimmed_centre_frequency | no limit % | 28.52 | -21.5 | -19.59 | 34.62 | 29.61 | -20.56 | -21.19 |
-| bandwidth | at least 0.8, at most 1.3 MHz | 1.073 | 1.063 | 1.049 | 1.098 | 1.072 | 1.067 | 1.065 |
-| centre_gain | at least -2, at most 1 dB | -0.4827 | -0.2471 | 0.3643 | -0.1145 | -0.3863 | 0.2893 | -0.106 |
-| attenuation_1mhz | at least 12 dB | 21.13 | 21.55 | 22 | 21.87 | 21.36 | 22.11 | 21.72 |
-| attenuation_5mhz | at least 12 dB | 18.39 | 18.65 | 18.23 | 16.81 | 18.14 | 17.67 | 18.36 |
-| attenuation_1mhz_stretch | at least 18 dB | 21.13 | 21.55 | 22 | 21.87 | 21.36 | 22.11 | 21.72 |
-| attenuation_5mhz_stretch | at least 18 dB | 18.39 | 18.65 | 18.23 | **16.81** missed | 18.14 | **17.67** missed | 18.36 |
-| phase_margin_highpass | at least 45 deg | 87.49 | 89.38 | 81.44 | 83.22 | 86.51 | 82.8 | 88.69 |
-| phase_margin_lowpass_low_q | at least 45 deg | 77.88 | 80.87 | 57.02 | 72.26 | 76.6 | 56.54 | 77.91 |
-| phase_margin_lowpass_high_q | at least 45 deg | 63.89 | 66.52 | 55.39 | 57.81 | 62.65 | 56.43 | 64.94 |
-| phase_margin_tuning_loop | at least 45 deg | 72.92 | 73.96 | 58.17 | 58.13 | 72.96 | 58.06 | 73.49 |
-| phase_margin_highpass_cm | at least 45 deg | 92.56 | 90.2 | 83.36 | 84.08 | 93.19 | 83.21 | 89.19 |
-| phase_margin_lowpass_low_q_cm | at least 45 deg | 86.82 | 85.06 | 78.99 | 78.08 | 87.16 | 79.17 | 84.43 |
-| phase_margin_lowpass_high_q_cm | at least 45 deg | 77.96 | 78.64 | 73.31 | 70.77 | 77.79 | 73.76 | 77.9 |
-| tuning_unit_hd3 | at most -60 dBc | -71.63 | -63.88 | -63.86 | -65.71 | -79.08 | -64.92 | -64.08 |
-| tuning_headroom | at least 0.05 V | 0.2221 | 0.1799 | 0.6182 | 0.3454 | 0.1638 | 0.6554 | 0.4587 |
-| bridge_balance | at least -0.1, at most 0.1 mV | -0.009963 | -0.007607 | -0.01247 | -0.01672 | -0.005837 | -0.01606 | -0.006954 |
-| output_common_mode | at least -5, at most 5 mV | 1.299 | 0.2352 | 2.856 | 0.6874 | 2.898 | 1.94 | 1.653 |
-| common_mode_drift | at least -1, at most 1 mV | 0.1427 | 0.03199 | -0.1306 | **-1.657** missed | 0.5545 | 0.208 | -0.07903 |
-| trim_prediction | at least -0.5, at most 0.5 % | **0.8013** missed | -0.2191 | **0.6829** missed | -0.3124 | **0.8113** missed | **0.7522** missed | 0.04806 |
-| phase_margin_bridge_middle | at least 45 deg | 97.23 | 110.2 | 114 | 98.92 | 93.96 | 115.8 | 113.6 |
+| centre_frequency | at least -3, at most 3 % | -0.2875 | 0.6246 | 0.556 | 0.6796 | -1.67 | 1.855 | 1.642 |
+| untrimmed_centre_frequency | no limit % | 29.47 | -20.57 | -19.25 | 34.35 | 30.14 | -20.05 | -20.07 |
+| bandwidth | at least 0.8, at most 1.3 MHz | 1.215 | 1.224 | 1.229 | 1.23 | 1.188 | 1.253 | 1.238 |
+| centre_gain | at least -2, at most 1 dB | 0.7388 | 0.5269 | **1.027** missed | **1.09** missed | 0.8926 | 0.9096 | 0.6193 |
+| attenuation_1mhz | at least 12 dB | 21.37 | 21.53 | 21.56 | 21.58 | 21.23 | 21.7 | 21.71 |
+| attenuation_5mhz | at least 12 dB | 15.36 | 15.3 | 14.92 | 14.74 | 16.07 | 14.3 | 14.78 |
+| attenuation_1mhz_stretch | at least 18 dB | 21.37 | 21.53 | 21.56 | 21.58 | 21.23 | 21.7 | 21.71 |
+| attenuation_5mhz_stretch | at least 18 dB | **15.36** missed | **15.3** missed | **14.92** missed | **14.74** missed | **16.07** missed | **14.3** missed | **14.78** missed |
+| phase_margin_highpass | at least 45 deg | 86.37 | 90.63 | 85.39 | 83.56 | 85.4 | 86.82 | 90.38 |
+| phase_margin_lowpass_low_q | at least 45 deg | 83.27 | 87.2 | 69.24 | 78.37 | 82.16 | 69.22 | 85.85 |
+| phase_margin_lowpass_high_q | at least 45 deg | 71.54 | 73.84 | 63.07 | 64.95 | 70.49 | 64.12 | 72.45 |
+| phase_margin_tuning_loop | at least 45 deg | 76.15 | 80.16 | 62.1 | 54.08 | 74.29 | 64.12 | 80.06 |
+| phase_margin_highpass_cm | at least 45 deg | 73.23 | 75.38 | 69.93 | 66.15 | 72.78 | 70.25 | 74.43 |
+| phase_margin_lowpass_low_q_cm | at least 45 deg | 85.37 | 84.63 | 80.77 | 79.15 | 85.11 | 81.28 | 84.96 |
+| phase_margin_lowpass_high_q_cm | at least 45 deg | 82.04 | 82.3 | 77.12 | 75.43 | 81.33 | 77.87 | 81.9 |
+| stability_measured | at least 0, at most 0 loops | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| tuning_unit_hd3 | at most -60 dBc | -76.14 | -63.39 | -63.43 | -65.57 | -79.23 | -64.32 | -63.5 |
+| tuning_headroom | at least 0.05 V | 0.2032 | 0.1556 | 0.6116 | 0.3402 | 0.1483 | 0.6475 | 0.4305 |
+| bridge_balance | at least -0.1, at most 0.1 mV | -0.02252 | 0.02276 | -0.02414 | -0.03071 | -0.03236 | -0.02051 | -0.01327 |
+| output_common_mode | at least -5, at most 5 mV | 1.907 | 0.9773 | 2.856 | 0.6872 | 2.898 | 2.405 | 2.363 |
+| common_mode_drift | at least -1, at most 1 mV | 0.2365 | 0.1778 | -0.1306 | **-1.657** missed | 0.5545 | 0.208 | -0.07895 |
+| trim_prediction | at least -0.5, at most 0.5 % | 0.3819 | -0.07789 | 0.44 | -0.3897 | **0.523** missed | **0.5019** missed | 0.3183 |
+| phase_margin_bridge_middle | at least 45 deg | 73.44 | 85.62 | 89.14 | 77.33 | 71.09 | 91.51 | 86.59 |
+
+The previous run, before the noise placement (lowpass_high_q at Q 1.6, the highpass on fdbuf_double), the low-offset servo and the steeper reference, missed trim_prediction at four crossings (+0.68 to +0.81%) and common_mode_drift at ss_low_passives_cold (-1.66 mV), and met centre_gain everywhere (-0.48 to +0.36 dB); the noise placement lifted the centre gain at every corner by about 0.5 to 0.8 dB and cut the 5 MHz attenuation to 14 to 16 dB.
 
 ## First run
 
@@ -55,13 +58,17 @@ The first run, before the bridge's temperature reference, the trim table from th
 
 ## Failures
 
+### Centre gain at slow, cold crossings
+
+The centre gain reads +1.027 dB at ss_cold_high_supply (code 26) and +1.090 dB at ss_low_passives_cold (code 2), against the locked row's +1 dB; at the locked ss_cold corner the nominal part reads below it. The gain at the centre rises with the section Q, which the buffers' phase lag at 3 MHz lifts most where the transistors are slow and cold; the noise placement put lowpass_high_q at Q 1.6 with the centre gain within about 0.2 dB of the row at ss_cold. The section here is the schematic, without the extracted capacitance: at the locked corners the schematic section reads up to +1.06 dB (`make plots`) and the extracted one up to +0.79 dB (CI of commit 173958c, datasheet), so these two crossings would likely hold with the section extracted, which was not run. Not mended: a lower gain of the highpass section (its R2 to R1) or a lower Q of lowpass_high_q would restore the margin, and either moves the noise placement, so it stays listed in `signoff/pending`.
+
 ### Trim prediction
 
-The step from code 16 lands 0.68 to 0.81% off the trim's prediction at four crossings: ff at 85 °C and 1.62 V with low passives (code 3), ss at 85 °C with low passives (code 2), ss at -40 °C and 1.98 V and ff at -40 °C with high passives (codes 28 and 29). The trim's table is the conductance of a unit at rest at every code at tt. At the end codes the units part from the servo's replica by an amount that moves with process and temperature, and the table at tt leaves that part. The trimmed centre still lands within -1.35% and +2.33% at every crossing. A table per reading (the code-16 reading tells the passives, not the transistors) or a smaller voltage across the replica would reduce it, at the cost of the bridge's sensitivity against the servo's offset.
+The step from code 16 lands +0.52% off the trim's prediction at ss_low_passives_hot (code 2) and +0.50% at ff_high_passives_cold (code 27), against ±0.5%; the other five crossings read -0.39 to +0.44%. The cause is the one at the locked corners (design note "Tuning range, drift and start-up"): the centre curve is taken at tt and 27 °C, and the buffers' bandwidth makes the centre rise by a different share per step of conductance at the corner. The trimmed centre lands within -1.67% and +1.86% at every crossing.
 
 ### Common-mode drift at ss with low passives and -40 °C
 
-The outputs move -1.66 mV from their value at 27 °C with the same part and supply, against the project's 1 mV row, as at the locked ss_cold corner (-1.6 mV). The offset itself is +0.69 mV.
+The outputs move -1.66 mV from their value at 27 °C with the same part and supply, against the project's 1 mV row, as at the locked ss_cold corner. The offset itself is +0.69 mV. The drift is the cmfb tail leaving saturation at slow, cold transistors and 1.62 V (design note "Output common mode of the sections").
 
 ## Not run
 
