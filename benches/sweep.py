@@ -214,6 +214,10 @@ def confirm(process, point, condition):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(EXTRACTED.read_text())
+    # the kit's HSPICE compatibility and one thread, as signoff's runs have, whatever the caller's HOME holds
+    init = folder / "init"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     runs = {"room": ([("reading", trim.MEASURED_CODE), ("room", point["code"])], ROOM),
             "trimmed": ([("trimmed", point["code"])], condition)}
     found = {}
@@ -222,10 +226,10 @@ def confirm(process, point, condition):
         corner_file.write_text(header(process, PROCESSES[process]["passives"], point["res_factor"],
                                       point["cap_factor"], temp, vdd, leaves=False))
         os.environ.update(SIGNOFF_DIR=str(folder / name), SIGNOFF_HEADER=str(corner_file),
-                          SIGNOFF_NETLIST=str(netlist))
+                          SIGNOFF_NETLIST=str(netlist), SPICE_USERINIT_DIR=str(init))
         for (run, _), (freq, gain, _) in zip(codes, filter.responses(codes)):
             found[run] = measure.passband(*measure.resampled(freq, gain))["fc_mhz"]
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"):
         os.environ.pop(name, None)
     return found
 

@@ -231,7 +231,7 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - ``code`` of the ac bench at every corner; ``benches/blocks/tuning_overdrive.sp``; ``tuning_headroom`` and ``bridge_balance``.
    * - 29
      - One trim is thin at a step's edge: a reading just past an edge lands +1.0 to +1.2% at 27 °C, and the cold drift adds +1.2 to +1.45%.
-     - Open. ``make sweep`` moves the passives continuously across two to seven steps at tt, ss and ff in the model, trims every point at 27 °C and 1.8 V and judges it at -40 and 85 °C, 1.62 and 1.98 V. On the circuit before the low-offset servo its worst points read +2.62% (tt), -2.75% (ss) and +2.84% (ff) in the model and +2.18%, -3.20% and +2.37% on transistors at the model's code, with the section extracted, and the drift after the trim (+1.38 to +1.60% cold, -1.55% hot) was twice its share (design note "Trim across a step"). The bridge reference is now 1.18 times steeper, the steepest whole count of its resistor that keeps the bridge row at ss_hot with the 4 µm FET, which moves the tuned conductance by about -0.45% at -40 °C and +0.5% at 85 °C and removes about a third of the drift (design note "Tuning range, drift and start-up", section "Reference slope"). The sweep was not rerun on this circuit.
+     - Open. ``make sweep`` moves the passives continuously across two to seven steps at tt, ss and ff in the model, trims every point at 27 °C and 1.8 V and judges it at -40 and 85 °C, 1.62 and 1.98 V. On the circuit before the low-offset servo its worst points read +2.62% (tt), -2.75% (ss) and +2.84% (ff) in the model and +2.18%, -3.20% and +2.37% on transistors at the model's code, with the section extracted, and the drift after the trim (+1.38 to +1.60% cold, -1.55% hot) was twice its share (design note "Trim across a step"). The bridge reference is now 1.18 times steeper, the steepest whole count of its resistor that keeps the bridge row at ss_hot with the 4 µm FET, which moves the tuned conductance by about -0.45% at -40 °C and +0.5% at 85 °C and removes about a third of the drift (design note "Tuning range, drift and start-up", section "Reference slope"). Rerun on the circuit with the steeper reference, the low-offset servo and the shared bias net, the worst points read +2.37% (tt), -2.50% (ss) and +2.55% (ff) in the model and +1.72%, -2.86% and +1.75% on transistors, with drifts of +1.15, -1.21 and +1.00%; the plan's 2.15% before mismatch is still missed.
      - ``make sweep``, outside CI, with its result in ``doc/notes/step-sweep.txt``; ``tests/test_sweep.py`` for the interpolation, the step edges, the worst and the terms.
    * - 30
      - The noise target did not give the stated margin: 85 nV/√Hz at tt times 1.177 reaches 100 at ff_hot.

@@ -18,24 +18,28 @@ At the worst point of each process, the whole filter is run on transistors with 
 
 ## Results
 
-Model and schematic leaves with lowpass_high_q extracted, `make sweep` on this change (the summary lines of `doc/notes/step-sweep.txt`). Every window crosses at least two steps on every line.
+Model and schematic leaves with lowpass_high_q extracted, `make sweep` on the circuit with the noise placement, the low-offset servo, the reference 1.18 times steeper and the shared bias net of each section (commit 9159cc2 with the start-up file of the transistor runs below; the summary lines of `doc/notes/step-sweep.txt`). Every window crosses at least two steps on every line.
 
 | process | codes crossed (together) | error at 27 °C, 1.8 V | worst end, model | worst point | transistors at that point | quantisation | prediction | drift |
 |---|---|---|---|---|---|---|---|---|
-| tt | 18 to 23 | -1.12 to +1.09% | +2.62% at -40 °C, 1.98 V | res 0.023, cap 0.5, code 21 | +2.18% | +0.67% | -0.09% | +1.60% |
-| ss | 23 to 28 | -1.22 to +1.16% | -2.75% at 85 °C, 1.62 V | res 0.505, cap 1.0, code 25 | -3.20% | -1.51% | -0.14% | -1.55% |
-| ff | 5 to 12 | -0.97 to +1.40% | +2.84% at -40 °C, 1.98 V | res -1.0, cap -0.637, code 8 | +2.37% | +0.67% | +0.32% | +1.38% |
+| tt | 17 to 22 | -1.10 to +1.07% | +2.37% at -40 °C, 1.98 V | res 0.0, cap 0.50, code 20 | +1.72% | +0.62% | -0.05% | +1.15% |
+| ss | 22 to 27 | -1.24 to +1.05% | -2.50% at 85 °C, 1.62 V | res 0.508, cap 0.963, code 24 | -2.86% | -1.55% | -0.10% | -1.21% |
+| ff | 4 to 11 | -1.00 to +1.24% | +2.55% at -40 °C, 1.98 V | res -0.967, cap -0.5, code 8 | +1.75% | +0.60% | +0.15% | +1.00% |
 
-The model reads about 0.4% above the transistors at code 16, so its step edges lie at slightly other passives than the transistors'. At the tt and ff points the transistors' own reading trims to the model's code, for which the trim predicts +0.67% at 27 °C. At the ss point it trims to code 26, one above the model's, so the -3.20% at code 25 is a part that the trim would not make. A part whose transistor reading sits at that step's edge lands about -1.2% at 27 °C, and with the -1.55% of drift near -2.9%.
+The model reads about 0.4% above the transistors at code 16, so its step edges lie at slightly other passives than the transistors'. At the tt and ff points the transistors' own reading trims to the model's code. At the ss point it trims to code 25, one above the model's, so the -2.86% at code 24 is a part that the trim would not make; a part whose transistor reading sits at that step's edge lands about -1.2% at 27 °C, and with the -1.21% of drift near -2.4%.
+
+The first run of the sweep, on the circuit before the low-offset servo and the steeper reference, read +2.62% (tt), -2.75% (ss) and +2.84% (ff) in the model and +2.18%, -3.20% and +2.37% on transistors, with drifts of +1.60, -1.55 and +1.38% at the worst points. Between the two runs the drift at the worst points fell by about a quarter at each process; of the changes between them, the steeper reference is the one made for the drift.
+
+The rerun first stopped in its transistor runs with "could not find a valid modelname" on the servo's 2000/5 µm pair: the runs took the caller's start-up file, and without the kit's HSPICE compatibility ngspice bins the ten-finger device by its whole width. Every transistor run of the sweep now gets its own start-up file with `ngbehavior=hsa` and one thread, as signoff's runs do, and the block runs were reused.
 
 ## Failure
 
-The sweep misses the plan's trim budget at all three processes. Without mismatch the budget allows 2.15% (quantisation 1.05%, drift 0.5%, supply 0.2%, prediction 0.3%, bridge balance 0.1%), and the model reaches 2.62 to 2.84%. With the 0.6% mismatch share the worst part would reach about 3.4% against the 3% row.
+The sweep still misses the plan's trim budget at all three processes. Without mismatch the budget allows 2.15% (quantisation 1.05%, drift 0.5%, supply 0.2%, prediction 0.3%, bridge balance 0.1%), and the model reaches 2.37 to 2.55%; the transistors read 1.72 to 2.86% at the model's worst points. With the 0.6% mismatch share the worst part would reach about 3.1% in the model against the 3% row, so the plan's margin is not held, though every point of the sweep lies within ±3% before mismatch.
 
-Quantisation and prediction are near their shares. The steps are 2.2 to 2.4% wide where the sweep crosses them, so a reading at an edge leaves ±1.1 to 1.2% at 27 °C, and ff's range is offset by +0.2% because the trim's centre curve is taken at tt. The transistors miss the trim's prediction by -0.14 to +0.32%.
+Quantisation and prediction are near their shares. The steps are 2.1 to 2.4% wide where the sweep crosses them, so a reading at an edge leaves ±1.0 to 1.24% at 27 °C. The transistors miss the trim's prediction by -0.10 to +0.15%.
 
-The cause is drift. After the trim at 27 °C and 1.8 V the centre moves by +1.60% (tt) and +1.38% (ff) at -40 °C and 1.98 V, and by -1.55% (ss) at 85 °C and 1.62 V, on transistors at the worst points, against the 0.7% that the budget gives temperature and supply together. Supply alone moves it by 0.6 to 0.7% between 1.62 and 1.98 V (tt at the worst point in the model: +2.02 and +2.62% at -40 °C, -0.50 and +0.23% at 85 °C), against ±0.2%. The worst points are those where the step left at 27 °C and the drift have the same sign.
+The cause is drift. After the trim at 27 °C and 1.8 V the centre moves by +1.15% (tt) and +1.00% (ff) at -40 °C and 1.98 V, and by -1.21% (ss) at 85 °C and 1.62 V, on transistors at the worst points, against the 0.7% that the budget gives temperature and supply together. Supply alone moves it by about 0.6 to 0.7% between 1.62 and 1.98 V (design note "Supply term of the trimmed centre"). The worst points are those where the step left at 27 °C and the drift have the same sign.
 
 ## Fix
 
-Not made. The drift must come down to about ±0.7% over temperature and supply at every process. The plan gives the temperature part to the bridge reference, whose slope must be set for the filter's centre rather than the unit's conductance. Where the supply term comes from was not traced. Finer steps would buy only what they take from the trim range. The sweep is rerun with `make sweep` after a change to the tuning cell or the buffers.
+In part. The reference is 1.18 times steeper (design note "Tuning range, drift and start-up", section "Reference slope"), and the drift at the worst points is about a quarter lower; a steeper one broke other rows and was withdrawn. The supply term comes from the buffers' tails (design note "Supply term of the trimmed centre") and is not mended. Finer steps would buy only what they take from the trim range. The sweep is rerun with `make sweep` after a change to the tuning cell or the buffers.

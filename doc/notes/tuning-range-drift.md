@@ -1,6 +1,6 @@
 # Tuning range, drift and start-up
 
-The tuning cell on this branch is the one of the design note "Tuning reference" (2000/5 µm servo pair, stacked mirror, 16 pF Miller capacitor, four-unit replica, codes 4, 17 and 27 at the nominal corners). This note records the attempts made on its start-up, its range at ss, 85 °C and 1.62 V, the filter's drift after the one trim and the trim prediction. Only the reference slope of section "Reference slope" is kept. Every other change below missed a row that the committed design meets, and the reasons are given with each. All figures are schematic unless the filter is named, where lowpass_high_q is extracted.
+The tuning cell of this note is the one of the design note "Tuning reference" (2000/5 µm servo pair, stacked mirror, 16 pF Miller capacitor, four-unit replica, codes 4, 17 and 27 at the nominal corners). This note records the attempts made on its start-up, its range at ss, 85 °C and 1.62 V, the filter's drift after the one trim and the trim prediction. Only the reference slope of section "Reference slope" is kept. Every other change below missed a row that the committed design meets, and the reasons are given with each. All figures are schematic unless the filter is named, where lowpass_high_q is extracted.
 
 `python3 benches/blocks/tuning_blocks.py DECK --tag NAME` runs one block deck of the tuning cell (`tuning_startup.sp`, `tuning_loop.sp`, `tuning_overdrive.sp` or `tuning_codes.sp`) at the five locked corners with the corner lines of `benches/corner.py`, at the codes given with `--code`, two ngspice at a time. `--servo` and `--rtune` take other netlists of those leaves, and `--ramp` and `--stop` set the start-up deck's supply ramp and stop time. Its runs are folders under `build/work-reference/blocks`.
 
