@@ -23,6 +23,16 @@ MIM_SIDES = model_decks.MIM_SIDES
 NOISE_HZ = 3e6
 
 
+def allocation_freq():
+    """The allocation's own grid. Its centres lie at code 16 with parts from the ideal ones to the corner's,
+    and at the code in use, so it takes the ac bench's whole band at its density rather than the band of one
+    code's transistor run: a part trimmed to an end code (a planted fault reaches code 0) would put the
+    code-16 edges outside that run's band."""
+    start, stop = filter.AC_BAND_HZ
+    points = int(math.ceil(filter.AC_POINTS_PER_DECADE * math.log10(stop / start))) + 1
+    return np.geomspace(start, stop, points)
+
+
 def sides(circuit):
     drawn = {width for network in circuit.networks.values() for _, _, width, length in network.capacitors
              if width == length}
@@ -193,8 +203,7 @@ def main():
     for row, value in zip(table, predicted):
         row["trim_predicted_mhz"] = value
 
-    freq = runs[code][0]
-    untrimmed, trimmed = allocation(circuit, corner, room, code, freq)
+    untrimmed, trimmed = allocation(circuit, corner, room, code, allocation_freq())
 
     log = filter.simulate("model_noise", filter.deck(f"aarband noise at code {code}", model_decks.noise_body(folder), code))
     found = re.findall(r"^irn\s*=\s*(\S+)", log, re.M)

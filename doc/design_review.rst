@@ -219,7 +219,7 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - ``make mim-unit``, run by ``make check`` in CI; ``tests/test_mim_unit.py`` for the runner's reading.
    * - 26
      - The mismatch row could not fail: its 30 samples were trimmed and judged at 27 °C and 1.8 V, where the trim absorbs the mismatch.
-     - The locked row judges every sample at every corner after its own trim at 27 °C and 1.8 V, and the ac bench reads each sample at code 16 with the same draw as the trimmed run. The first such run put 4 of 30 samples outside ±3% at ff_cold (to +4.58%) and 3 at ss_hot (to -3.48%) (CI of commit 173958c). The project adds the same 30 samples at every corner to its common-mode rows, and the datasheet gives the statistics of the trimmed centre, the code, the bridge error and the common mode at each corner.
+     - The locked row judges every sample at every corner after its own trim at 27 °C and 1.8 V, and the ac bench reads each sample at code 16 with the same draw as the trimmed run. The first such run put 4 of 30 samples outside ±3% at ff_cold (to +4.58%) and 3 at ss_hot (to -3.48%) (CI of commit 173958c). With the low-offset servo, the steeper reference and the shared bias net every sample lies within ±3% at every corner: -0.98 to +1.06% at tt, -0.46 to +2.03% at ss_cold, -2.70 to -0.26% at ss_hot, -0.49 to +2.69% at ff_cold and -1.26 to +0.85% at ff_hot (CI of commit b9a97d6, section extracted). The project adds the same 30 samples at every corner to its common-mode rows, and the datasheet gives the statistics of the trimmed centre, the code, the bridge error and the common mode at each corner.
      - ``centre_frequency_mismatch``, ``output_common_mode_mismatch`` and ``common_mode_drift_mismatch`` at every corner.
    * - 27
      - The output common mode under mismatch was six times its budget: 30 samples at tt spread over -34.7 to +23.1 mV (σ 11.4 mV) against 5 mV at 3σ.

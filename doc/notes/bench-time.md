@@ -39,3 +39,7 @@ The model bench hardly gained, because its time goes to the 32 operating points 
 ## CI time
 
 Counting each run of a bench in CI at its tt time above, and an unchanged bench at its before time in both columns, the benches sum to about 10800 s before and 9030 s after, 16% less. The bench sum sets most of CI, so about 25 minutes on 8 idle cores becomes about 21. This is an estimate: no CI run was made with this change.
+
+## Failure: the model's allocation outside its band
+
+The first CI with the shorter model bench (on commit b9a97d6) missed the planted fault `model_gates_to_vdd`: at ff_cold and ff_hot the model bench stopped with "a -3 dB edge lies outside the sweep" and gave no figure, so signoff could not count the fault as caught, though it read 14 to 16% of model error at the other three corners. The faulted part reads 4.35 MHz at code 16 and trims to code 0, whose transistor run spans 0.84 to 5.29 MHz. The error allocation took that run's grid for the model's centres at code 16 with the corner's passives, whose upper edge lies above it. The allocation now takes its own grid, the ac bench's 0.5 to 12 MHz at 40 points a decade, which the model evaluates without a transistor run. With the fault applied to a copy, `signoff sim signoff/aarband.toml model --corner ff_cold --samples 0 -j 1` then read model_agreement 11.7% at code 0, missed as the fault intends. The nominal parts' allocation moves only by the resampling of its grid.
