@@ -10,11 +10,15 @@ PLOTS := response_corners hd3_spectrum
 SYNTHESIS_BLOCKS := --unit build/generated/rtune_ac.log --buffer fdbuf=build/generated/fdbuf_open.data \
 	--buffer fdbuf_double=build/generated/fdbuf_double_open.data
 
-.PHONY: all netlists generated filter check test pending signoff plots placement sweep supply-terms clean
+.PHONY: all netlists leaves generated filter check test pending signoff plots placement sweep supply-terms clean
 
 all: netlists filter
 
 netlists: $(NETLISTS) generated
+
+# the leaves' netlists alone, which is all that the filter reads of the build besides the layout; the
+# generated files are committed, and make netlists redoes them
+leaves: $(NETLISTS)
 
 # xschem needs its own folder under HOME, and runs started together can cut a netlist short, so they run one at a time
 build/xschem/%.spice: xschem/%.sch
@@ -69,9 +73,21 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# the configurations run side by side, since the filter's planted faults leave cores idle, each to its
+# own log; the logs are printed in turn with each run's time once both have ended, and a run that left
+# no exit status counts as failed
 signoff: netlists layout
-	@status=0; for config in $(RUNS); do \
-	  start=$$(date +%s); signoff run $$config || status=1; seconds=$$(( $$(date +%s) - start )); \
+	@mkdir -p build/check
+	@rm -f build/check/*.log build/check/*.rc build/check/*.seconds
+	@for config in $(RUNS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc; \
+	    echo $$(( $$(date +%s) - start )) > build/check/$$name.seconds ) & \
+	done; wait; \
+	status=0; for config in $(RUNS); do \
+	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
+	  rc=$$(cat build/check/$$name.rc 2>/dev/null || echo missing); [ "$$rc" = 0 ] || status=1; \
+	  seconds=$$(cat build/check/$$name.seconds 2>/dev/null || echo 0); \
 	  printf '%s took %d min %02d s\n' $$config $$((seconds / 60)) $$((seconds % 60)); \
 	done; exit $$status
 

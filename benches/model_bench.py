@@ -1,5 +1,6 @@
 """The error and noise model against the transistors at every trim code, at the corner that signoff sets."""
 
+import concurrent.futures
 import csv
 import json
 import math
@@ -86,9 +87,23 @@ def section_view():
     return "extracted"
 
 
+# the bench's own ngspice runs at a time, each on one thread: the corner's and 27 C block sets side by
+# side, then the codes in two decks, since loading the filter and solving each code's operating point
+# take most of its time
+WORKERS = 2
+
+
 def transistors(folder):
-    """Centre frequency of the whole filter at every code, from one deck that steps the code."""
-    filter.simulate("model_filter", filter.deck("aarband at every code", model_decks.filter_body(folder), 0))
+    """Centre frequency of the whole filter at every code, from two decks that step the code, the lower
+    and the upper half of the codes side by side."""
+    halves = [range(0, model_decks.CODES // 2), range(model_decks.CODES // 2, model_decks.CODES)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        done = [pool.submit(filter.simulate, f"model_filter_{index}",
+                            filter.deck(f"aarband at codes {codes[0]} to {codes[-1]}",
+                                        model_decks.filter_body(folder, codes), 0))
+                for index, codes in enumerate(halves)]
+        for future in done:
+            future.result()
     results = []
     for code in range(model_decks.CODES):
         freq, gain = measure.read_columns(folder / f"filter_code{code}", 2)
@@ -180,10 +195,12 @@ def main():
         circuit.plates[section] = cascade.extracted_wiring(text, section, circuit.networks[section])
         circuit.view = view
 
-    corner = run_blocks("model_corner", header, circuit)
-    room = run_blocks("model_room", header, circuit, temp=filter.ROOM_C, supply=filter.ROOM_V)
-
-    code, reading = filter.trimmed()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        corner_run = pool.submit(run_blocks, "model_corner", header, circuit)
+        room_run = pool.submit(run_blocks, "model_room", header, circuit, temp=filter.ROOM_C, supply=filter.ROOM_V)
+        trim_run = pool.submit(filter.trimmed)
+        corner, room = corner_run.result(), room_run.result()
+        code, reading = trim_run.result()
     runs = transistors(folder)
 
     table, errors = [], []

@@ -243,9 +243,9 @@ def filter_band(code):
     return tuple(float(f"{edge * scale:.6g}") for edge in FILTER_BAND_HZ)
 
 
-def filter_body(folder):
+def filter_body(folder, codes=None):
     steps = []
-    for code in range(CODES):
+    for code in (range(CODES) if codes is None else codes):
         start, stop = filter_band(code)
         steps.append(FILTER_CODE.format(code=code, points=FILTER_POINTS_PER_DECADE, start=start, stop=stop,
                                         folder=folder))

@@ -68,7 +68,7 @@ The project needs ngspice, xschem and Magic with the SKY130 PDK under `$PDK_ROOT
 |---|---|
 | `make` | netlists the xschem leaves, runs the buffer, unit and tuning decks, generates the networks, the tap string and the trim table, runs the error and noise model's blocks at tt for the centre curve, runs the whole filter trimmed at typical and writes `build/plots/response.png` |
 | `make layout` | draws lowpass_high_q and its leaves in Magic and writes their GDS and the section's schematic under `build/layout/` |
-| `make check` | runs the unit tests and `signoff run` on every configuration in `signoff/`, and prints the time that each configuration took |
+| `make check` | runs the unit tests and `signoff run` on every configuration in `signoff/`, the configurations side by side, each to its log in `build/check/`, and prints each log and the time that each configuration took |
 | `make placement` | walks the synthesis over the grid of section placements, units and buffer cells with the noise in its objective and writes the ranked table to `doc/notes/placement.txt`, outside CI |
 | `make crossings` | runs the ac, unit and stability benches at the seven crossings of process, passives, temperature and supply, outside CI |
 | `make sweep` | runs the error and noise model over the passives across several trim steps at tt, ss and ff, trims every point at 27 °C and 1.8 V, judges it at both ends of temperature and supply, confirms the worst point of each process on transistors and writes `doc/notes/step-sweep.txt`, outside CI |

@@ -43,3 +43,17 @@ Counting each run of a bench in CI at its tt time above, and an unchanged bench 
 ## Failure: the model's allocation outside its band
 
 The first CI with the shorter model bench (on commit b9a97d6) missed the planted fault `model_gates_to_vdd`: at ff_cold and ff_hot the model bench stopped with "a -3 dB edge lies outside the sweep" and gave no figure, so signoff could not count the fault as caught, though it read 14 to 16% of model error at the other three corners. The faulted part reads 4.35 MHz at code 16 and trims to code 0, whose transistor run spans 0.84 to 5.29 MHz. The error allocation took that run's grid for the model's centres at code 16 with the corner's passives, whose upper edge lies above it. The allocation now takes its own grid, the ac bench's 0.5 to 12 MHz at 40 points a decade, which the model evaluates without a transistor run. With the fault applied to a copy, `signoff sim signoff/aarband.toml model --corner ff_cold --samples 0 -j 1` then read model_agreement 11.7% at code 0, missed as the fault intends. The nominal parts' allocation moves only by the resampling of its grid.
+
+## CI time with the mismatch run at every corner
+
+The CI of commit b9a97d6 took about 34 minutes on 8 otherwise idle cores, against 30: `make netlists` and the layout about 4 minutes, the filter's configuration 27 min 02 s (spec 1037 s, planted faults 585 s) and the section's 3 min 36 s, one after the other. The spec stage's benches sum to 7413 s of ngspice (ac 3821 s over 155 runs, function 989, model 856, hd3 824, stability 786), 927 s on 8 cores; the model runs came last and were its tail. In the fault stage the three faults ran side by side, two runs each at a time, so about six cores were busy: the two model faults took three waves of the model bench each (about 480 s), and the compensation fault first rebuilt with `make netlists layout`, whose generated files the filter does not read (about 160 s), then three waves of the stability bench (about 560 s in all).
+
+Three changes, none of which drops a row, a corner or a sample:
+
+| change | what it saves |
+|---|---|
+| the model bench runs its corner and 27 °C block sets and the trim reading two at a time, and the 32 codes in two decks of 16 side by side | the model bench at tt took 92 s under `signoff sim` on an idle machine (about 70 s of its own) against 165 s in CI; every figure the same to the printed digit, the allocation within 0.03% (its own grid) |
+| the compensation fault builds with `make leaves layout`: the leaves' netlists and the layout, which are what the filter reads | about 150 s of the fault stage (3 s against about 160 s) |
+| `make check` runs the two configurations side by side, each to its log, and prints them in turn | the section's 3.6 minutes run on the cores that the fault stage leaves idle |
+
+The CI run that follows these changes gives the time that counts; it is recorded in the datasheet's run name and the summary of `make check`.
