@@ -243,7 +243,7 @@ The landed filter with its model and its drawn section was reviewed by rerunning
      - ``benches/blocks/servo_mismatch.py``; ``centre_frequency_mismatch`` at every corner.
    * - 32
      - References of tens of µm² could not reach the common-mode budget, and the 8 µm² cmfb pair alone took 6.3 mV at 3σ.
-     - Open. References of 200 µm² were not built: a long reference does not mirror into the 0.35 µm tails that the input stack needs (a 20/10 µm diode sits at 1.43 V against 1.02 V for the 8/0.35 µm one), and the tails themselves would still leave about 4 mV. The 32 µm² pair with 338 fF of bypass was built only inside the mirror-loaded cmfb of case 27, where the lowpass_high_q common-mode loop read 50.2 to 52.5° at ff_cold extracted, and was withdrawn with it (same design note). Instead the buffer and the cmfb of each section share one bias net (case 27), which removes the diodes' and the bias stacks' share without a long reference; a 64/0.5 µm pair with its tail doubled was drawn and not run.
+     - Open. References of 200 µm² were not built: a long reference does not mirror into the 0.35 µm tails that the input stack needs (a 20/10 µm diode sits at 1.43 V against 1.02 V for the 8/0.35 µm one), and the tails themselves would still leave about 4 mV. The 32 µm² pair with 338 fF of bypass was built only inside the mirror-loaded cmfb of case 27, where the lowpass_high_q common-mode loop read 50.2 to 52.5° at ff_cold extracted, and was withdrawn with it (same design note). Instead the buffer and the cmfb of each section share one bias net (case 27), which removes the diodes' and the bias stacks' share without a long reference; a 64/0.5 µm pair with its tail current doubled read σ 3.1 mV about +2.7 mV at ff_cold (20 of 90 section values outside ±5 mV, one ``signoff sim`` of the ac bench) and was not carried into the filter.
      - ``output_common_mode_mismatch``; ``phase_margin_lowpass_high_q_cm``.
    * - 33
      - The plan named a reference that the kit cannot hold without lvt devices; the follower cut off at ss, -40 °C, 1.62 V.

@@ -18,45 +18,47 @@ The plot is the trimmed response at the five corners, with lowpass_high_q from i
 
 ## Results
 
-The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a clean clone with an empty HOME (CI of commit 173958c, the noise placement), with lowpass_high_q drawn and extracted, and the leaf cells' transistor netlists with the SPICE above them for the rest (the networks, tap string and trim table generated). Every figure carries the 4.2% of wiring capacitance that Magic's extraction puts between the plates of each MIM of the drawn section (design note "Wiring capacitance over a MIM unit"). tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row with its source.
+The figures below come from `signoff run signoff/aarband.toml` by `.ci/run` on a clean clone with an empty HOME (CI of commit ba2c961: the noise placement, the low-offset servo, the reference 1.18 times steeper and the shared bias net of each section; 28 min 52 s on 8 cores), with lowpass_high_q drawn and extracted, and the leaf cells' transistor netlists with the SPICE above them for the rest (the networks, tap string and trim table generated). Every figure carries the 4.2% of wiring capacitance that Magic's extraction puts between the plates of each MIM of the drawn section (design note "Wiring capacitance over a MIM unit"). tt is 1.8 V and 27 °C, and the worst value is taken over the five locked corners (ss at 1.62 V with high passives and ff at 1.98 V with low passives, each at -40 and 85 °C). Every trimmed row uses the code that one AC run at code 16, 27 °C and 1.8 V gives for the corner's own process and passives. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest value of every row with its source.
 
 | row | limit | unit | tt | worst of the five corners | status |
 |---|---|---|---|---|---|
-| centre_frequency | -3 to 3 | % | +0.24 | +2.17 (ff_cold) | met |
-| untrimmed_centre_frequency | none | % | -3.92 | -24.3 to +26.5 | printed |
-| centre_frequency_mismatch | -3 to 3 | % | -1.09 to +0.97 over 30 samples | -1.23 to +4.58 at ff_cold (4 of 30 outside), -3.48 to +0.32 at ss_hot (3 of 30 outside) | missed at ff_cold and ss_hot |
-| bandwidth | 0.8 to 1.3 | MHz | 1.17 | 1.21 (ff_cold) | met |
-| centre_gain | -2 to 1 | dB | +0.73 | +0.79 (ss_cold) | met |
-| attenuation_1mhz | ≥ 12 | dB | 21.8 | 21.5 (ss_hot) | met |
-| attenuation_5mhz | ≥ 12 | dB | 15.7 | 14.5 (ff_cold) | met |
-| attenuation_1mhz_stretch | ≥ 18 | dB | 21.8 | 21.5 (ss_hot) | stretch, met |
-| attenuation_5mhz_stretch | ≥ 18 | dB | 15.7 | 14.5 (ff_cold) | stretch, missed at every corner |
-| input_noise | ≤ 100 | nV/√Hz | 71.9 | 83.9 (ff_hot) | met |
-| input_noise_stretch | ≤ 70 | nV/√Hz | 71.9 | 83.9 (ff_hot) | stretch, met at ss_cold and ff_cold only |
-| hd3 | ≤ -50 | dBc | -62.3 | -53.6 (ff_cold) | met |
-| phase_margin_highpass | ≥ 45 | ° | 86.5 | 83.1 (ff_cold) | met |
-| phase_margin_lowpass_low_q | ≥ 45 | ° | 73.4 | 67.5 (ss_cold) | met |
-| phase_margin_lowpass_high_q | ≥ 45 | ° | 57.1 | 53.1 (ff_cold) | met |
-| phase_margin_tuning_loop | ≥ 45 | ° | 70.6 | 58.6 (ff_cold) | met |
-| phase_margin_highpass_cm | ≥ 45 | ° | 71.9 | 67.8 (ff_cold) | met |
-| phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 85.3 | 80.9 (ss_cold) | met |
-| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 66.9 | 62.1 (ff_cold) | met |
+| centre_frequency | -3 to 3 | % | +0.04 | -2.16 (ss_hot) | met |
+| untrimmed_centre_frequency | none | % | -2.03 | -22.4 to +28.4 | printed |
+| centre_frequency_mismatch | -3 to 3 | % | -0.98 to +1.06 over 30 samples | -2.70 (ss_hot) and +2.69 (ff_cold) over 150 samples, none outside | met at every corner |
+| bandwidth | 0.8 to 1.3 | MHz | 1.17 | 1.18 (ss_cold) | met |
+| centre_gain | -2 to 1 | dB | +0.73 | +0.80 (ss_cold) | met |
+| attenuation_1mhz | ≥ 12 | dB | 21.8 | 21.4 (ss_hot) | met |
+| attenuation_5mhz | ≥ 12 | dB | 15.8 | 15.4 (ff_cold) | met |
+| attenuation_1mhz_stretch | ≥ 18 | dB | 21.8 | 21.4 (ss_hot) | stretch, met |
+| attenuation_5mhz_stretch | ≥ 18 | dB | 15.8 | 15.4 (ff_cold) | stretch, missed at every corner |
+| input_noise | ≤ 100 | nV/√Hz | 71.9 | 83.5 (ff_hot) | met |
+| input_noise_stretch | ≤ 70 | nV/√Hz | 71.9 | 83.5 (ff_hot) | stretch, met at ss_cold and ff_cold only |
+| hd3 | ≤ -50 | dBc | -61.5 | -53.0 (ff_cold) | met |
+| phase_margin_highpass | ≥ 45 | ° | 87.1 | 83.7 (ff_cold) | met |
+| phase_margin_lowpass_low_q | ≥ 45 | ° | 74.1 | 68.3 (ss_cold) | met |
+| phase_margin_lowpass_high_q | ≥ 45 | ° | 57.9 | 53.7 (ff_cold) | met |
+| phase_margin_tuning_loop | ≥ 45 | ° | 75.3 | 57.1 (ff_cold) | met |
+| phase_margin_highpass_cm | ≥ 45 | ° | 71.1 | 67.9 (ff_cold) | met |
+| phase_margin_lowpass_low_q_cm | ≥ 45 | ° | 81.9 | 79.0 (ss_cold) | met |
+| phase_margin_lowpass_high_q_cm | ≥ 45 | ° | 65.6 | 61.7 (ff_cold) | met |
 | supply_current | ≤ 2.4 | mA | 1.96 | tt only | met |
 | channel_gain | -2 to 1 | dB | +0.70 | tt only | met |
-| channel_rejection | ≥ 12 | dB | 15.7 | 14.2 (ff_cold) | met |
-| model_agreement | ≤ 2 | % | 0.69 | 1.02 (ff_cold) | met, model against the transistors at all 32 codes |
-| tuning_unit_hd3 (project) | ≤ -60 | dBc | -68.7 | -62.2 (ss_cold) | met |
+| channel_rejection | ≥ 12 | dB | 15.7 | 15.2 (ff_cold) | met |
+| model_agreement | ≤ 2 | % | 0.66 | 0.99 (ff_cold) | met, model against the transistors at all 32 codes |
+| tuning_unit_hd3 (project) | ≤ -60 | dBc | -68.8 | -62.3 (ss_cold) | met |
 | tuning_headroom (project) | ≥ 0.05 | V | 0.47 | 0.10 (ss_hot) | met |
-| bridge_balance (project) | -0.1 to 0.1 | mV | -0.010 | +0.020 (ss_hot) | met |
+| bridge_balance (project) | -0.1 to 0.1 | mV | -0.018 | +0.074 (ss_hot) | met |
 | output_common_mode (project) | -5 to 5 | mV | +2.3 | +3.2 (ff_hot) | met |
+| output_common_mode_mismatch (project) | -5 to 5 | mV | -12.0 to +13.0 over 30 samples (σ 5.3) | -13.8 (ss_cold) and +13.5 (ff_hot); 169 of 450 section values outside | missed at every corner |
 | common_mode_drift (project) | -1 to 1 | mV | 0 | -1.6 (ss_cold) | missed at ss_cold |
-| trim_prediction (project) | -0.5 to 0.5 | % | -0.00 | +0.51 (ff_hot) | missed at ff_hot |
-| phase_margin_bridge_middle (project) | ≥ 45 | ° | 109 | 103 (ff_hot) | met |
+| common_mode_drift_mismatch (project) | -1 to 1 | mV | 0 (tt is at 27 °C) | -2.94 (ss_cold), +1.91 (ss_hot); 89 of 390 values outside | missed at ss_cold and ss_hot |
+| trim_prediction (project) | -0.5 to 0.5 | % | -0.00 | -0.58 (ff_cold) | missed at ff_cold and ss_hot |
+| phase_margin_bridge_middle (project) | ≥ 45 | ° | 82.3 | 74.0 (ff_hot) | met |
 | stability_measured (project) | 0 | loops | 0 | 0 at every corner | met |
 
 Each phase margin is taken at the code in use and at codes 0 and 31 (the tuning loops at code 16 and at the code in use), and the worst is shown. The rows marked project are the project's own: the bootstrapped unit's linearity from its block testbench, vtune's distance from VDD, the bridge balance at code 16 and at the code in use, each section's output common mode and its drift from 27 °C, the trim's prediction of the step, and the second servo of the tuning bridge.
 
-The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, its planted layout fault is caught, and its own configuration meets both of its loops extracted (52.7° differential and 61.2° common mode at ff_cold, the worst corner, in the same CI run). Its area is 0.378 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.61 mm². The filter's configuration runs the section extracted in every bench (design note "Layout of the high-Q lowpass section").
+The drawn lowpass_high_q passes DRC (KLayout and Magic) and LVS in `signoff run signoff/lowpass_high_q.toml`, its planted layout fault is caught, and its own configuration meets both of its loops extracted (53.3° differential and 61.6° common mode at ff_cold, the worst corner, in the same CI run). Its area is 0.378 mm² against the plan's 0.12 mm², and the datasheet estimates the whole filter at 0.61 mm². The filter's configuration runs the section extracted in every bench (design note "Layout of the high-Q lowpass section").
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons. Design failures and their fixes are in `doc/notes/`, and the review findings in `doc/design_review.rst`.
 

@@ -56,4 +56,4 @@ Three changes, none of which drops a row, a corner or a sample:
 | the compensation fault builds with `make leaves layout`: the leaves' netlists and the layout, which are what the filter reads | about 150 s of the fault stage (3 s against about 160 s) |
 | `make check` runs the two configurations side by side, each to its log, and prints them in turn | the section's 3.6 minutes run on the cores that the fault stage leaves idle |
 
-The CI run that follows these changes gives the time that counts; it is recorded in the datasheet's run name and the summary of `make check`.
+The CI of commit ba2c961, on the same idle machine, took 28 min 52 s from `.ci/run`'s start to its end: the filter's configuration 26 min 27 s (spec 1103 s, faults 482 s) and the section's 6 min 37 s beside it. The spec stage took 66 s longer than before, since the section's runs shared its cores, and the fault stage 103 s less. Every figure of the filter's rows was the same as in the CI of commit b9a97d6. The margin to 30 minutes is about a minute, so a bench added to CI must pay for itself.

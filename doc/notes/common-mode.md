@@ -234,4 +234,11 @@ The runs were `signoff sim signoff/aarband.toml ac --corner C -j 4` with lowpass
 
 The common mode still spreads three times beyond its budget, so its mismatch rows stay in `signoff/pending` with this fourth attempt. Holding the rest within ±5 mV for 30 samples needs about 1.7 mV σ, which the cmfb pair alone (2.0 mV) exceeds, and a current-ratio term of the diode load falls only with area at the same current density, that is, with current. Because the fdbuf and the cmfb tails now share a gate across two cells, a difference in their vdd is a tail-ratio error of about 2 mV of output common mode per mV. In the drawn section both cells take vdd from one rail, and the extraction holds capacitance only, so that drop is not simulated.
 
-A fifth attempt, the cmfb pair at 64/0.5 µm (32 µm²) with its tail at six times the reference (52 µA), was drawn into the cmfb schematic and the section's network and was not run to the end: no figure of it exists, and the filter does not use it. At the same current density it would halve the pair's offset and the tail's ratio error at twice the cmfb tail current.
+A fifth attempt scaled the cmfb for area at the same current density: the pair at 64/0.5 µm (32 µm², four times the area), its tail at six times the reference (52 µA, twice the current), the nfet load and its resistors at twice the width and the bypass capacitors at 14 µm (four times), with the section's network refitted and the section redrawn. One run was made, `signoff sim signoff/aarband.toml ac --corner ff_cold -j 4` with the section extracted:
+
+| corner | output common mode, 30 samples | outside ±5 mV | drift from 27 °C | trimmed centre, 30 samples | nominal offset |
+|---|---|---|---|---|---|
+| ff_cold, shared bias net (in use) | -11.65 to +13.38 mV (σ 5.3, mean +2.2) | 35 of 90 | -0.24 to +0.37 mV | -0.49 to +2.69% | +2.42 to +3.14 mV |
+| ff_cold, scaled cmfb | -9.77 to +8.23 mV (σ 3.1, mean +2.7) | 20 of 90 | -0.52 to +0.18 mV | -0.30 to +2.55% | +2.86 to +3.45 mV |
+
+The spread falls by a factor of 1.7, between the square roots of the pair's and the tail's area ratios (2 and 1.4), but the row is still missed, and the systematic offset of about +3 mV, which the diode load leaves at every corner, takes more than half of the ±5 mV. The scaled cmfb was not carried into the filter: its stability, start-up, the other corners and a CI run were not made, and by its tail sizes it would draw about 80 µA more supply current (not measured). The row stands in `signoff/pending` with five recorded attempts; what is left is the systematic offset of the diode load and a further factor of two in σ, which area alone buys only at four times the area again.
