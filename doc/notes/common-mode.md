@@ -242,3 +242,33 @@ A fifth attempt scaled the cmfb for area at the same current density: the pair a
 | ff_cold, scaled cmfb | -9.77 to +8.23 mV (σ 3.1, mean +2.7) | 20 of 90 | -0.52 to +0.18 mV | -0.30 to +2.55% | +2.86 to +3.45 mV |
 
 The spread falls by a factor of 1.7, between the square roots of the pair's and the tail's area ratios (2 and 1.4), but the row is still missed, and the systematic offset of about +3 mV, which the diode load leaves at every corner, takes more than half of the ±5 mV. The scaled cmfb was not carried into the filter: its stability, start-up, the other corners and a CI run were not made, and by its tail sizes it would draw about 80 µA more supply current (not measured). The row stands in `signoff/pending` with five recorded attempts; what is left is the systematic offset of the diode load and a further factor of two in σ, which area alone buys only at four times the area again.
+
+## Drift at ss_cold
+
+### Failure
+
+At ss_cold the nominal part's output common mode moves -1.49 to -1.60 mV from its value at 27 °C with the same code (27) and supply (1.62 V), against the project's 1 mV row, in every CI since the noise placement; under mismatch the 30 samples read -2.94 to -0.78 mV there (CI of commit ba2c961).
+
+### Cause
+
+An operating point of the filter at code 27 and 1.62 V with the ss_cold corner file of that CI (a plain ngspice run of the filter deck, section extracted, highpass and lowpass_low_q cmfbs read; the extracted section's devices have other names) gives, for the highpass cmfb:
+
+| | -40 °C | 27 °C |
+|---|---|---|
+| tail M2 (24/0.35 µm): Vsd, Vdsat | 0.153 V, 0.102 V | 0.259 V, 0.119 V |
+| tail current | 23.3 µA | 25.5 µA |
+| pair M3, M4 (16/0.5 µm): Vsd, Vdsat | 0.426 V, 0.100 V | 0.324 V, 0.119 V |
+| pair currents, M3 against M4 | +0.14 µA | -0.11 µA |
+| output common mode against vcm | -0.77 mV | +0.72 mV |
+
+The pair's threshold rises at -40 °C and lifts its sources, so the tail keeps only 51 mV above its Vdsat, and its current falls against the buffer tails that mirror the same gate with more drain voltage. The pair must carry the difference, 2.1% of its current from one end to the other, as an input offset. The lowpass_low_q cmfb reads the same voltages to within 1 mV and its pair currents to within 0.1 µA.
+
+### Attempts
+
+| attempt | run | ss_cold drift | ss_cold offset | kept |
+|---|---|---|---|---|
+| mirror-loaded cmfb with its systematic offset removed (section "Systematic offset of the mirror") | `signoff sim` of the ac bench, section extracted | -0.044 to -0.025 mV | -0.028 to -0.002 mV | no: cycles after the supply ramp at ss_cold |
+| the cmfb scaled for area: pair 64/0.5 µm, tail current doubled, load and bypass scaled (section "Shared bias net") | `signoff sim signoff/aarband.toml ac --corner ss_cold --samples 0 -j 1`, section extracted and redrawn | -1.04 to -0.94 mV | +2.17 to +2.61 mV | no: still missed, not carried through stability, start-up and CI |
+| the pair alone at 64/0.5 µm (lower Vsg, more Vsd for the tail), cell and section redrawn, network not refitted | the same | -0.97 to -0.88 mV | +3.08 to +3.53 mV | no: met by 25 µV, with the nominal offset moved from -0.8 to +3.5 mV, DRC, LVS, stability and the mismatch run not made |
+
+The pair's overdrive buys the tail's headroom, but not enough for a margin on the row, and it moves the systematic offset by about 4 mV, which the mismatch spread cannot afford. What is left is a tail that keeps its current at 0.15 V, which means a wider, lower-density tail with the pair's reference scaled with it, or a cmfb with a higher loop gain that does not cycle at start-up (sections above). common_mode_drift stands in `signoff/pending` with these three attempts.
