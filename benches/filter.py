@@ -45,14 +45,23 @@ def header():
     return f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt\n.temp 27\n.param vdd=1.8\n{leaves}'
 
 
+# signoff's start-up file: one thread and the kit's HSPICE compatibility, without which the PDK's
+# parameters evaluate wrongly and a device of many fingers is binned by its whole width
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def init_folder(path):
+    """A folder holding the start-up file, for SPICE_USERINIT_DIR."""
+    path.mkdir(parents=True, exist_ok=True)
+    (path / ".spiceinit").write_text(SPICEINIT)
+    return path
+
+
 def environment():
-    """A plain run gets the same start-up file as signoff's runs: one thread and the kit's HSPICE compatibility."""
+    """A plain run gets the same start-up file as signoff's runs."""
     if "SIGNOFF_HEADER" in os.environ:
         return dict(os.environ)
-    init = folder() / "init"
-    init.mkdir(exist_ok=True)
-    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    return dict(os.environ, SPICE_USERINIT_DIR=str(init))
+    return dict(os.environ, SPICE_USERINIT_DIR=str(init_folder(folder() / "init")))
 
 
 STEADY = "vdd vdd 0 dc {vdd}\nibench vdd ibias dc 10u"

@@ -214,10 +214,8 @@ def confirm(process, point, condition):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(EXTRACTED.read_text())
-    # the kit's HSPICE compatibility and one thread, as signoff's runs have, whatever the caller's HOME holds
-    init = folder / "init"
-    init.mkdir(exist_ok=True)
-    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    # signoff's start-up file, whatever the caller's HOME holds
+    init = filter.init_folder(folder / "init")
     runs = {"room": ([("reading", trim.MEASURED_CODE), ("room", point["code"])], ROOM),
             "trimmed": ([("trimmed", point["code"])], condition)}
     found = {}
