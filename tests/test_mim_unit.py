@@ -11,7 +11,7 @@ import mim_unit  # noqa: E402
 
 
 def test_plate_capacitance_sums_both_orders():
-    text = (CASES / "mim_unit_extracted.spice").read_text()
+    text = (CASES / "mim_unit_plates.spice").read_text()
     assert mim_unit.plate_capacitance(text) == pytest.approx(42.45e-15)
 
 
