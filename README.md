@@ -80,7 +80,7 @@ The project needs ngspice, xschem and Magic with the SKY130 PDK under `$PDK_ROOT
 | `make plots` | runs the ac bench at the five corners with lowpass_high_q from its schematic and extracted, and the hd3 bench at its worst corner, and writes their pictures to `doc/plots/` |
 | `python3 doc/datasheet.py --run TEXT` | types the datasheet's tables and model plots from the reports of `make check` and the runs of `make plots` |
 
-A production test measures the centre frequency at code 16, 27 °C and 1.8 V and runs `python3 -m aarband.trim --model FC_MHZ`, which prints the code.
+A production test measures the centre frequency at code 16, 27 °C and 1.8 V, with the filter driven through the 1 kΩ differential source (500 Ω in each leg) and loaded by 2 pF on each output, as in use, and runs `python3 -m aarband.trim --model FC_MHZ`, which prints the code. The 1 kΩ source is part of the highpass section's network, so a reading taken through a lower source impedance reads high and can give a code with which the part misses the centre_frequency row.
 
 ## Views
 

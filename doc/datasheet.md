@@ -27,7 +27,7 @@ Aarband is a trimmable sixth-order bandpass filter for the low-IF path of a Blue
 
 ## Operating conditions
 
-The corners are tt (1.8 V, 27 °C), ss with high passives at 1.62 V and ff with low passives at 1.98 V, each at -40 and 85 °C. Every trimmed figure uses the code that the trim reading at 27 °C and 1.8 V gives for the corner's own process and passives.
+The corners are tt (1.8 V, 27 °C), ss with high passives at 1.62 V and ff with low passives at 1.98 V, each at -40 and 85 °C. Every trimmed figure uses the code that the trim reading at 27 °C and 1.8 V gives for the corner's own process and passives. Gains are taken from the open-circuit voltage of the 1 kΩ differential source to the differential output, and the input-referred noise is referred to that same voltage.
 
 ## Electrical characteristics
 
@@ -80,7 +80,7 @@ Each row gives the least, typical (tt) and greatest value over the five corners.
 
 ## Trim
 
-The production test applies code 16, measures the centre frequency (the geometric mean of the -3 dB edges) at 27 °C and 1.8 V, and runs `python3 -m aarband.trim --model FC_MHZ`, which prints the code. The procedure steps from the reading along the units' conductance at rest against the code (`aarband/rest_ratios.py`) and corrects the step with the centre curve of the synthesis model (`aarband/centre_curve.py`). Both tables are generated from block runs at tt.
+The production test applies code 16, measures the centre frequency (the geometric mean of the -3 dB edges) at 27 °C and 1.8 V with the filter driven through the 1 kΩ differential source (500 Ω in each leg) and loaded by 2 pF on each output, as in use, and runs `python3 -m aarband.trim --model FC_MHZ`, which prints the code. The 1 kΩ source is part of the highpass section's network, so the reading moves with the source impedance: a reading taken through a lower source impedance reads high and can give a code with which the part misses the centre_frequency row. The procedure steps from the reading along the units' conductance at rest against the code (`aarband/rest_ratios.py`) and corrects the step with the centre curve of the synthesis model (`aarband/centre_curve.py`). Both tables are generated from block runs at tt.
 
 Range: the nominal parts use codes 4 (ff), 17 (tt) and 27 (ss), and the 30 mismatch samples at each corner codes 4 to 5, 16 to 18 and 27 to 28 (table "Mismatch"), inside the 4 to 27 that the plan asks for the nominal corners, with 4 codes left at each end. The least rest overdrive at the lowest code in use is 0.182 V (ff, -40 °C, code 4; `benches/blocks/tuning_overdrive.sp`, schematic), where the unit reads -67.0 dBc against the -60 dBc row (this run, unit bench at ff_cold). At the top, code 27 at ss_hot keeps 0.102 V of vtune headroom with 0.074 mV of bridge error (this run), and code 31 there keeps only 32 mV with +0.6 mV, so a slow part two sigma out is not held (`signoff/pending`, tuning_range_code31; design note "Tuning range, drift and start-up").
 
